@@ -1,0 +1,105 @@
+ota1_ac bench
+* ----------------------------------------------------------------------------
+* ota1_ac.sp  first-integrator OTA gain and loop phase margin
+* ----------------------------------------------------------------------------
+.options method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+vdda   vdda  0  {vdd}
+vddd   vddd  0  {vddd}
+xptat  vdda  0  pbias  pbias  ptat_gen
+
+xcore  vdda  0  pbias  ve1  ve5  ve5r  bipolar_core
+
+* ----------------------------------------------------------------------------
+* Controls held in ph2 of a fine cycle, kb = 14
+* ----------------------------------------------------------------------------
+
+vph1     ph1     0  0
+vph2     ph2     0  {vddd}
+vpre     pre     0  0
+vkb4     kb4     0  0
+vkb3     kb3     0  {vddd}
+vkb2     kb2     0  {vddd}
+vkb1     kb1     0  {vddd}
+vkb0     kb0     0  0
+vguard   guard   0  0
+vpol     pol     0  0
+vchop    chop    0  0
+vcoarse  coarse  0  0
+vrst1    rst1    0  0
+vrst2    rst2    0  0
+vbypass  bypass  0  0
+vstrobe  strobe  0  0
+
+xint1 vdda vddd 0 ve1 ve5 ve5r y1p y1n sump sumn pbias ph1 ph2 pre
++ kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
+
+* ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+
+xint2  vdda vddd 0 y1p y1n y2p y2n pbias ph1 ph2 rst2 bypass int2
+xcmp   vdda 0 y1p y1n y2p y2n strobe bs comparator
+
+* ----------------------------------------------------------------------------
+* Bench-only DC paths
+* ----------------------------------------------------------------------------
+
+* Summing nodes go to vcm, not across Cint1, because the inputs sit 0.27 V below y1.
+lyp  y1p          xint1.vcmo  1e15
+lyn  y1n          xint1.vcmo  1e15
+lcm  xint1.cmfb   xint1.vbn   1e15
+lsp  sump         xint1.vcm   1e15
+lsn  sumn         xint1.vcm   1e15
+
+* int2 as in ota2_ac: Cint2 bridged, its CMFB node where its loop settles
+lg2p xint2.g2p    xint2.o2n   1e15
+lg2n xint2.g2n    xint2.o2p   1e15
+ecm2 cm2ref 0 vol = 'max(0.3, v(pbias) + (v(xint2.o2p) + v(xint2.o2n))/2 - v(xint2.vcm))'
+lcm2 xint2.cmfb   cm2ref      1e15
+
+* ----------------------------------------------------------------------------
+* Excitation
+* ----------------------------------------------------------------------------
+
+* gates pinned through 1 F for the forward gain, output current for beta
+vacp  acp  0  dc 0 ac 0.5
+vacn  acn  0  dc 0 ac -0.5
+cgp   acp  xint1.gp  1
+cgn   acn  xint1.gn  1
+iyp   0    y1p  dc 0 ac 0
+iyn   0    y1n  dc 0 ac 0
+
+.control
+op
+
+* forward gain from the gates to y1
+ac dec 20 0.001 1e8
+let fwd = (v(y1p)-v(y1n))/(v(xint1.gp)-v(xint1.gn))
+let fwd_db = db(fwd)
+meas ac gain_low find fwd_db at=0.01
+setplot ac1
+
+* feedback factor with the gates released
+alter cgp 1e-18
+alter cgn 1e-18
+alter iyp acmag=1
+alter iyn acmag=-1
+ac dec 20 0.001 1e8
+let beta = (v(xint1.gp)-v(xint1.gn))/(v(y1p)-v(y1n))
+
+* loop gain and margin at the last crossing
+let loop = -ac1.fwd*beta
+let loop_db = db(loop)
+let loop_deg = 180/pi*ph(loop)
+meas ac f_cross when loop_db=0 cross=last
+meas ac phase_cross find loop_deg at=f_cross
+let phase_margin_deg = 180+phase_cross
+echo "dc_gain_db = $&ac1.gain_low"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

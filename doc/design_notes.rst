@@ -1,0 +1,142 @@
+============================
+glow-zoom design notes
+============================
+
+Each entry records a failure met while the blocks were designed, its cause
+and the fix. Figures come from ngspice runs of the block named, at the corner
+named, with the kit's models.
+
+1. PTAT generator
+=================
+
+1.1 Unit current low at typical
+-------------------------------
+The first sizing of the rhigh resistor (4 x 49.5 um) gave 84 nA in the 1x
+core branch at tt instead of 100 nA. The npn13G2 base current and the
+resistor's contact ends were not in the hand estimate. The resistor was
+shortened to 4 x 41.5 um, which gives 100.5 nA and X_op = 14.19 at tt.
+
+1.2 No start-up at slow_cold
+----------------------------
+The first start-up branch sensed va, the 1x emitter node, and released when
+va passed about 0.3 V. At slow_cold the transient from a 10 us supply ramp
+ended with 3 pA in the core (ptat_startup, slow_cold, 1 ms). With no current
+va still floats near 0.55 V when cold, so the detector released at once. The
+detector now senses the amplifier's own tail bias current through an NMOS
+mirror of nbias, which exists only once the loop conducts. The same bench
+then settles in 24 us (tt), 30 us (slow_cold) and 18 us (fast_hot).
+
+1.3 Start-up pull-up current
+----------------------------
+A single 0.15/40 um PMOS pull-up with its gate at va drew 14 nA at tt and
+52 nA at fast_hot once the loop ran. Two such devices in series halve it
+(6.7 nA at tt), which keeps ptat_gen at 0.33 uA against its 0.35 uA budget.
+
+2. Second integrator
+====================
+
+2.1 Integration sign
+--------------------
+The first netlist sampled y1p on the P-side capacitor, which integrated
+-a2 y1 (int2 dev bench, tt: -9.3 mV per cycle for +20 mV at y1). The sampling
+inputs are crossed, so y2 now accumulates +0.465 y1 per cycle.
+
+2.2 AC bench operating point
+----------------------------
+With the CMFB node tied to pbias through an inductor, the output common
+mode settled at 0.40 V, far from the 0.60 V that the switched-capacitor loop
+sets, so the measured gain described another circuit. A bench-only source
+that holds the node at pbias plus the output common mode minus vcm fixed
+that at tt, but at slow_cold .op converged to a false solution with pbias at
+-0.92 V, held there by transmission gates conducting below ground. The
+source is clamped at 0.3 V, and all three corners then solve to the expected
+point.
+
+3. Comparator
+=============
+
+3.1 Operating point with strobe high
+------------------------------------
+With strobe high at DC (clk low, the first phase) the latch is evaluating and
+the summing nodes float, and .op failed at slow_cold with 'timestep too
+small'. The strobe was made a pulse at the start of the first phase (ph1 AND
+pre in clkgen), so at DC the latch and the summing nodes are held in reset.
+
+3.2 Metastable SR latch at DC
+-----------------------------
+In the whole circuit the SR latch after the StrongARM settled at its
+metastable point in .op (bs = 0.594 V at tt) and drew 24 uA through both
+NOR gates, which also sat on the bridge threshold into the controller. The
+latch is now cleared while strobe is low, so it has one DC state, and holds
+the decision from the strobe rise until well after clk_ctl. Its spare input
+is grounded on the other side, so both StrongARM outputs see equal loads.
+
+3.3 Decision bias
+-----------------
+A sweep of y1 alone (comparator dev bench, no mismatch) decides correctly
+for |y1| of 2 mV and more at tt, slow_cold and fast_hot, and leans towards
+bs = 1 below that: the common-mode rise of both StrongARM outputs reaches the
+SR latch before regeneration has split them. About 1.5 mV at y1 is 0.09 of a
+coarse step at -40 C, within the 0.3 step that the coarse step allows, and
+the fine step shapes it away. It is left as it is in the first cut.
+
+4. First integrator
+===================
+
+4.1 Gain at hot corners
+-----------------------
+With the input and output common modes equal, the input pair had about
+0.11 V of drain headroom and the OTA gain fell to 48 dB to 56 dB at 85 C
+(ota1_ac dev runs). The output common mode vcmo now sits about 0.27 V above
+the input common mode vcm through rhigh in one 200 nA chain, and the pair and
+NMOS cascodes are 4/15 um, because NMOS gm/gds limits the gain in this kit.
+ota1_ac then gives 62 dB to 70 dB over the corners and supply ends.
+
+4.2 First fine cycle after the coarse step
+------------------------------------------
+With the coarse-step offset storage at vcmo, every top plate jumped 0.28 V at
+the first fine ph1 and dumped about 1 pC into vcm, which drifted into ve1.
+That cycle transferred 17 mV instead of 25.3 mV at tt (sequence dev run). The
+offset is now stored at vcm through a level-shift capacitor between y1 and
+the summing node, with the Cint1 output plates shorted, so nothing jumps at
+the change of step. The first fine cycle then lies within 0.3 % of the
+others at tt and within 3 % at slow_cold.
+
+4.3 Bottom plates of unselected units
+-------------------------------------
+Unselected units held at vssa moved between vssa and the rails when kb
+changed, kicked vcm, and took up to 53 mV off ve1 in the coarse steps. They
+are now parked on the reference that their side's selected units take in
+ph1, so a kb change inside pre moves no bottom plate. Their top plates still
+join the summing node in ph2, so the offset charge does not depend on k.
+
+4.4 Idle state
+--------------
+With no unit selected, idle integrated V_BE every ph2 and left y1 at 0.30 V
+before the first coarse step. The clear of the summing nodes and y1 is held
+in both phases while idle.
+
+4.5 ve1 dip at the phase edges
+------------------------------
+Cs and the rail reached ve1 through unequal switches and ve1 dipped 0.25 V,
+which stopped the transient in the npn at tt. 0.6 pF of cap_cmim on ve1 and
+on ve5 inside int1 holds the dip to about 30 mV.
+
+5. Whole circuit
+================
+
+5.1 Controller outputs at the operating point
+---------------------------------------------
+d_cosim holds every output at 0 through the operating point, so int1 and int2
+were not idle there, the CMFB nodes had no DC path and .op failed. The
+wrapper now puts out coarse, rst1, rst2 and bypass inverted, clkgen's drivers
+for them are inverters, and an all-zero controller reads as idle. While
+rst_n is low the wrapper also puts out the reset values itself, because the
+co-simulation has no reset edge at time zero.
+
+5.2 Second operating point
+--------------------------
+A separate .op followed by the transient failed in the transient's own
+operating point ('timestep too small'), though each alone converges. The
+conversion deck runs the transient only and takes X_op from its first
+point, which is the operating point of the same netlist.

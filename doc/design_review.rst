@@ -1,0 +1,146 @@
+=============================
+glow-zoom design review
+=============================
+
+The plan was reviewed before design work by reading it against the
+requirements, working concrete cases through it, and recomputing its
+budgets. A second reading of the plan added cases C1 to C4. The table below
+keeps each fault with its failing case, its severity, the fix, and the test
+or run that covers it. A run named "pending" is listed in signoff/pending and
+printed by every CI run until it exists.
+
+1. Findings
+===========
+
+The findings are listed in the order they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The guard capacitor sampled -dV_BE, so the SAR ended at
+       floor(X - 1/2). At X_op = 14.19 it returned 13, the fine step stuck
+       and X read 14.00.
+     - serious
+     - Cg samples +dV_BE, so trial k compares against (k - 1/2) dV_BE and
+       the SAR returns round(X).
+     - Controller test at X = 14.19, 14.45 and 14.55 (make
+       controller-test), and conversion at tt (n_typical).
+   * - R2
+     - Step B, with the input swapped, kept the step A rule and became
+       positive feedback. At X = 14.15 y1 passed 150 mV by cycle 9.
+     - serious
+     - Step B selects k from bs XOR pol.
+     - Controller test, and conversion at tt (x_typical, int1_swing).
+   * - R3
+     - The 40 comparator bits were weighted in place of the 40 k values
+       actually integrated, an error up to 0.074 in X.
+     - serious
+     - Decimation over the applied k sequence, the first-cycle k = n - 1
+       followed by decisions 1 to 39; the last strobe of a step is dropped.
+     - Controller test against hand-worked bitstreams, and conversion at tt.
+   * - R4
+     - X in 5.11 fixed point carries n - 1 when X < n, so n read from it was
+       one low at slow_cold.
+     - serious (verification)
+     - Separate ports n[4:0] and x[15:0]; the conversion bench reads n.
+     - Controller test (X = 14.55 gives n = 15 with integer field 14), and
+       conversion at tt.
+   * - R5
+     - Every k unit toggled between ve1 and ve5 drew 6.6 nA from the 500 nA
+       branch and moved X by +0.12.
+     - serious
+     - A replica branch ve5r precharges each bottom plate about to join ve5
+       during pre.
+     - Conversion at tt (x_typical).
+   * - R6
+     - Mismatch of the 1:5 sources in weak inversion offsets dV_BE by a
+       constant that the trim does not remove.
+     - serious
+     - Unit sources of 40 um2 in moderate inversion, common-centroid in
+       layout.
+     - temperature_error with 20 fixed-seed samples, pending until the
+       model bench exists.
+   * - R7
+     - All array units on the summing node made beta 0.05 to 0.10, and the
+       OTA did not settle at slow_cold.
+     - serious
+     - OTA1 is sized for linear settling at slow_cold. The units stay on the
+       summing node in ph2 after C1, so the OTA is sized for beta near 0.11.
+     - Conversion at every corner (x_corners), and the int1 settling run
+       in doc/design_notes.rst.
+   * - R8
+     - The AC benches had no DC point on the summing and CMFB nodes.
+     - serious (verification)
+     - Bench-only inductors across each Cint and from each CMFB node. The
+       conversion deck needs no .ic, because the CMFB is preset while idle
+       (C3).
+     - ota1_ac and ota2_ac operating points at every corner.
+   * - R9
+     - A delay-cell non-overlap made the whole-circuit run too slow for CI.
+     - serious
+     - One current-starved stage per delay; the conversion prints its CPU
+       time.
+     - conversion cpu_s at every corner.
+   * - R10
+     - One analog row cannot judge three extracted rows.
+     - serious (verification)
+     - The layout key of int1 in the configuration makes every bench use
+       the extracted cell.
+     - Pending with the int1 layout.
+   * - R11
+     - A swing of a few mV fails the unit check as a possible missing prefix.
+     - minor
+     - int1_swing_mv is listed under as_printed if it stays under 5 mV.
+     - Not needed: the swing at tt is tens of mV (conversion at tt).
+   * - R12
+     - 166 delay cells would draw 0.64 uA.
+     - minor
+     - Removed with R9.
+     - supply_current at tt.
+   * - C1
+     - With only the selected units on the summing node, the OTA1 offset
+       charge is (1 + k) Cs Vos. Chopping every cycle locks to the
+       bitstream. The behavioural loop model (model/loop_model.py) with a
+       5 mV offset at X = 14.06 reads 14.034, an error of -0.026.
+     - serious
+     - Every k unit, Cs and Cg sit on the summing node in ph2 whether
+       selected or not, and the bottom plates of unselected units are held
+       at vssa, so the offset charge no longer depends on k. The same model
+       then reads 14.061.
+     - tests/test_loop_model.py, and the conversion at every corner for
+       settling with beta near 0.11.
+   * - C2
+     - A comparator offset of 0.73 coarse step (12 mV at y1 when cold)
+       moves the SAR result at X = 21.2 to n = 20, and X reads 20.90. No
+       transistor run has mismatch.
+     - serious
+     - The comparator offset must stay under 0.3 step, about 5 mV at y1 at
+       -40 C. The model bench must take the comparator's offset from its
+       own simulation at each corner and sample.
+     - tests/test_loop_model.py for the mechanism; temperature_error with
+       the comparator in the model bench, pending.
+   * - C3
+     - The conversion bench preset the CMFB nodes by .ic, so a first
+       conversion after power-up was never run.
+     - serious
+     - While the controller is idle (coarse and rst1 both high) int1 and
+       int2 preset their CMFB capacitors through switches. The conversion
+       deck has no .ic and starts from the operating point, as after
+       power-up, with start taken about 20 us after reset.
+     - Conversion at every corner.
+   * - C4
+     - The start-up bench took its final current from the end of the run,
+       so a generator that never started passed.
+     - serious
+     - The final current comes from an operating point at the same corner,
+       checked to be the conducting state (dV_BE of the core within 10 %
+       of kT/q ln 5); a run that is not conducting prints no figure. The
+       first start-up branch did fail at slow_cold (doc/design_notes.rst).
+     - ptat_startup at every corner.

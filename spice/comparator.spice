@@ -1,0 +1,70 @@
+* ----------------------------------------------------------------------------
+* comparator.spice  Passive feed-forward sum and StrongARM latch
+* ----------------------------------------------------------------------------
+.subckt comparator vdda vssa y1p y1n y2p y2n strobe bs
+
+* ----------------------------------------------------------------------------
+* Sequencing
+* ----------------------------------------------------------------------------
+* Reset and tracking stop at the strobe edge, the bottom plates are shared
+* one gate delay later, and the latch fires after a second delay. Tracking
+* waits for the share to end, so y1p and y1n are never bridged.
+xg_sd1  share   strobe        vdda vssa sg13g2_dlygate4sd3_1
+xg_sd2  fire    share         vdda vssa sg13g2_dlygate4sd3_1
+xg_shb  shareb  share         vdda vssa sg13g2_inv_1
+xg_trk  track   strobe share  vdda vssa sg13g2_nor2_1
+xg_trb  trackb  track         vdda vssa sg13g2_inv_1
+xg_rst  rst     strobe        vdda vssa sg13g2_inv_1
+xg_frb  fireb   fire          vdda vssa sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Passive sum, c = C1/C2 = 2
+* ----------------------------------------------------------------------------
+xc2p    sp      b2p     cap_cmim w=4u l=4u
+xc2n    sn      b2n     cap_cmim w=4u l=4u
+xc1pa   sp      b1p     cap_cmim w=4u l=4u
+xc1pb   sp      b1p     cap_cmim w=4u l=4u
+xc1na   sn      b1n     cap_cmim w=4u l=4u
+xc1nb   sn      b1n     cap_cmim w=4u l=4u
+
+xs_t1   b1p     y1p     track  trackb vdda vssa tgate
+xs_t2   b1n     y1n     track  trackb vdda vssa tgate
+xs_t3   b2p     y2p     track  trackb vdda vssa tgate
+xs_t4   b2n     y2n     track  trackb vdda vssa tgate
+xs_s1   b1p     b1n     share  shareb vdda vssa tgate
+xs_s2   b2p     b2n     share  shareb vdda vssa tgate
+
+* top plates reset to ground, which suits the PMOS pair
+xr_p    sp      rst     vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr_n    sn      rst     vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ----------------------------------------------------------------------------
+* StrongARM latch, PMOS input
+* ----------------------------------------------------------------------------
+* Sharing moves sp by -(C1 y1 + C2 y2)/Csum, so the side whose gate is sp
+* wins when y2 + c y1 is positive.
+xmt     tail    fireb   vdda   vdda sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4 um2 pair, offset about 1.5 mV
+xm1     xp      sp      tail   vdda sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2     xn      sn      tail   vdda sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm3     win     lose    xp     vdda sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm4     lose    win     xn     vdda sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5     win     lose    vssa   vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm6     lose    win     vssa   vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reset while fire is low
+xm7     win     fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm8     lose    fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm9     xp      fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm10    xn      fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ----------------------------------------------------------------------------
+* SR latch
+* ----------------------------------------------------------------------------
+* Cleared while strobe is low, so bs has one DC state and holds the decision
+* from the strobe rise until well after clk_ctl has taken it.
+xg_q    bs      lose    rst    bsb  vdda vssa sg13g2_nor3_1
+* spare input grounded, so that win and lose see equal loads
+xg_qb   bsb     win     vssa   bs   vdda vssa sg13g2_nor3_1
+
+.ends comparator

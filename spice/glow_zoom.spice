@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------------
+* glow_zoom.spice  Top level, wiring of the analog blocks
+* ----------------------------------------------------------------------------
+.subckt glow_zoom vdda vddd vssa clk clk_ctl bs
++ kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsebi rst1bi rst2bi bypassbi
+
+* ----------------------------------------------------------------------------
+* Bias and sensing
+* ----------------------------------------------------------------------------
+xptat   vdda vssa pbias pbias ptat_gen
+xcore   vdda vssa pbias ve1 ve5 ve5r bipolar_core
+
+* ----------------------------------------------------------------------------
+* Loop filter and quantiser
+* ----------------------------------------------------------------------------
+xint1   vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn pbias ph1 ph2 pre
++       kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
+xint2   vdda vddd vssa y1p y1n y2p y2n pbias ph1 ph2 rst2 bypass int2
+xcmp    vdda vssa y1p y1n y2p y2n strobe bs comparator
+
+* ----------------------------------------------------------------------------
+* Clocks and switch drivers
+* ----------------------------------------------------------------------------
+xclk    vdda vddd vssa pbias clk ph1 ph2 pre strobe clk_ctl
++       kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsebi rst1bi rst2bi bypassbi
++       kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass clkgen
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Lengths taken from a floorplan with the array in the middle: bias and
+* sensing nets cross the array, outputs and controls run along one edge.
+cw_pbias  pbias  vssa 50f
+cw_ve1    ve1    vssa 30f
+cw_ve5    ve5    vssa 30f
+cw_ve5r   ve5r   vssa 30f
+cw_y1p    y1p    vssa 20f
+cw_y1n    y1n    vssa 20f
+cw_y2p    y2p    vssa 10f
+cw_y2n    y2n    vssa 10f
+cw_ph1    ph1    vssa 30f
+cw_ph2    ph2    vssa 30f
+cw_pre    pre    vssa 20f
+cw_strobe strobe vssa 10f
+cw_clkctl clk_ctl vssa 5f
+cw_bs     bs     vssa 5f
+cw_kb4    kb4    vssa 20f
+cw_kb3    kb3    vssa 20f
+cw_kb2    kb2    vssa 20f
+cw_kb1    kb1    vssa 20f
+cw_kb0    kb0    vssa 20f
+cw_guard  guard  vssa 20f
+cw_pol    pol    vssa 20f
+cw_chop   chop   vssa 20f
+cw_coarse coarse vssa 20f
+cw_rst1   rst1   vssa 20f
+cw_rst2   rst2   vssa 10f
+cw_bypass bypass vssa 10f
+
+.ends glow_zoom

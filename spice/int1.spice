@@ -1,0 +1,335 @@
+* ----------------------------------------------------------------------------
+* int1.spice  First integrator, chopped telescopic OTA and array
+* ----------------------------------------------------------------------------
+.subckt int1 vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1 ph1 ph2 pre
++ kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+* tail reference, one unit into a quarter-size tail device
+xmb1   vbn   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb2   vbn   vbn    vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pmos cascode gate, the long diode leaves 0.12 V to 0.2 V on the loads
+xmb3   vbcp  vbn    vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb4   vbcp  vbcp   vdda vdda sg13_lv_pmos w=1u   l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* vcm, vbcn and vcmo from one 200 nA chain
+* The long diode holds vcm near 0.4 V at every corner, and the rhigh drop
+* grows with temperature as the input pair needs more drain headroom.
+xmb5a  vcmo  ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb5b  vcmo  ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrb1   vcmo  vbcn   vssa rhigh w=0.5u l=125u
+xrb2   vbcn  vcm    vssa rhigh w=0.5u l=290u
+xmb6   vcm   vcm    vssa vssa sg13_lv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcb1   vcm   vssa   cap_cmim w=6u l=6u
+xcb2   vcmo  vssa   cap_cmim w=6u l=6u
+
+* ----------------------------------------------------------------------------
+* OTA
+* ----------------------------------------------------------------------------
+
+* input pair and nmos cascodes, long because nmos gm/gds sets the gain
+xm1p   d1p   gp     tail vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1n   d1n   gn     tail vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2p   outp  vbcn   d1p  vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2n   outn  vbcn   d1n  vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* pmos cascodes, short for headroom
+xm3p   outp  vbcp   d3p  vdda sg13_lv_pmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm3n   outn  vbcp   d3n  vdda sg13_lv_pmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* loads, three pbias units a side
+xm4p1  d3p   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4p2  d3p   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4p3  d3p   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4n1  d3n   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4n2  d3n   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4n3  d3n   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* tail, six units of the reference under common-mode control
+xm5a   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5b   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5c   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5d   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5e   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5f   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Choppers
+* ----------------------------------------------------------------------------
+
+* input, between the summing nodes and the gates
+xchi1  sump  gp     chopb chop  vdda vssa int1_tg w=0.5u
+xchi2  sumn  gn     chopb chop  vdda vssa int1_tg w=0.5u
+xchi3  sump  gn     chop  chopb vdda vssa int1_tg w=0.5u
+xchi4  sumn  gp     chop  chopb vdda vssa int1_tg w=0.5u
+
+* output
+xcho1  outp  y1p    chopb chop  vdda vssa int1_tg w=0.5u
+xcho2  outn  y1n    chopb chop  vdda vssa int1_tg w=0.5u
+xcho3  outp  y1n    chop  chopb vdda vssa int1_tg w=0.5u
+xcho4  outn  y1p    chop  chopb vdda vssa int1_tg w=0.5u
+
+* ----------------------------------------------------------------------------
+* Common-mode feedback
+* ----------------------------------------------------------------------------
+
+* sense capacitors
+xcc1   y1p   cmfb   cap_cmim w=4u l=4u
+xcc2   y1n   cmfb   cap_cmim w=4u l=4u
+
+* switched capacitors, refreshed in ph2 and shared in ph1
+* A quarter of the sense capacitors, because each one drags y1 toward vcmo
+* at the start of ph1 and costs charge on Cint1.
+xcs1   csap  csbp   cap_cmim w=2u l=2u
+xcs2   csan  csbn   cap_cmim w=2u l=2u
+xss1   csap  y1p    ph1   ph1b  vdda vssa int1_tg
+xss2   csan  y1n    ph1   ph1b  vdda vssa int1_tg
+xss3   csbp  cmfb   ph1   ph1b  vdda vssa int1_tg
+xss4   csbn  cmfb   ph1   ph1b  vdda vssa int1_tg
+xss5   csap  vcmo   ph2   ph2b  vdda vssa int1_tg
+xss6   csan  vcmo   ph2   ph2b  vdda vssa int1_tg
+xss7   csbp  vbn    ph2   ph2b  vdda vssa int1_tg
+xss8   csbn  vbn    ph2   ph2b  vdda vssa int1_tg
+
+* idle preset, the DC path of y1 and cmfb at power-up
+* Without it the OTA settles with y1 near vdda at slow_cold. The y1 switches
+* fight the OTA, so they act only while idle.
+xsi1   y1p   vcmo   idle  idleb vdda vssa int1_tg
+xsi2   y1n   vcmo   idle  idleb vdda vssa int1_tg
+xsi3   cmfb  vbn    idle  idleb vdda vssa int1_tg
+
+* ----------------------------------------------------------------------------
+* Integrator
+* ----------------------------------------------------------------------------
+
+* Cint1, four units a side for a1 = 0.5, in series with a 0.5u switch
+xcfp1  sump  intp   cap_cmim w=6u l=6u
+xcfp2  sump  intp   cap_cmim w=6u l=6u
+xcfp3  sump  intp   cap_cmim w=6u l=6u
+xcfp4  sump  intp   cap_cmim w=6u l=6u
+xcfn1  sumn  intn   cap_cmim w=6u l=6u
+xcfn2  sumn  intn   cap_cmim w=6u l=6u
+xcfn3  sumn  intn   cap_cmim w=6u l=6u
+xcfn4  sumn  intn   cap_cmim w=6u l=6u
+xcf1   intp  y1p    cdsb  cds   vdda vssa int1_tg w=0.5u
+xcf2   intn  y1n    cdsb  cds   vdda vssa int1_tg w=0.5u
+
+* offset storage in coarse steps, Cl four units for the loop gain of ph2
+* The loop closes through Cl, which hangs on y1 and is refreshed from vcm,
+* while the Cint1 output plates are shorted together. The top plates then
+* store the offset at vcm, and the summing nodes keep the fine-step common
+* mode. Any step there when the fine step starts would reach vcm and drift
+* into ve1 through the sampling array for microseconds.
+xclp   lsp   y1p    cap_cmim w=12u l=12u
+xcln   lsn   y1n    cap_cmim w=12u l=12u
+xcl1   lsp   sump   cds   cdsb  vdda vssa int1_tg
+xcl2   lsn   sumn   cds   cdsb  vdda vssa int1_tg
+xcl3   lsp   vcm    rf    rfb   vdda vssa int1_tg
+xcl4   lsn   vcm    rf    rfb   vdda vssa int1_tg
+xcl5   intp  intn   cds   cdsb  vdda vssa int1_tg
+
+* clear in ph1 of the first fine cycle, and in both phases while idle
+* Idle holds no k, so the array would otherwise integrate V_BE every ph2
+* and leave y1 near its limit for the first coarse step.
+xr1    sump  vcm    clr   clrn  vdda vssa int1_tg w=0.5u
+xr2    sumn  vcm    clr   clrn  vdda vssa int1_tg w=0.5u
+xr3    y1p   y1n    clr   clrn  vdda vssa int1_tg w=0.5u
+
+* top plates, 1u for the 33.5 units behind them
+xt1    topp  sump   tsum  tsumb vdda vssa int1_tg w=1u
+xt2    topn  sumn   tsum  tsumb vdda vssa int1_tg w=1u
+xt3    topp  vcm    tvcm  tvcmb vdda vssa int1_tg w=1u
+xt4    topn  vcm    tvcm  tvcmb vdda vssa int1_tg w=1u
+
+* ----------------------------------------------------------------------------
+* Sampling array
+* ----------------------------------------------------------------------------
+
+* reference decoupling
+* Cs and the rail meet ve1 in the same edge through unequal switches.
+* Without these ve1 dips by 0.25 V and the npn model stalls.
+xcd1   ve1   vssa   cap_cmim w=20u l=20u
+xcd2   ve5   vssa   cap_cmim w=20u l=20u
+
+* rails, precharged from ve5r before they join ve5, 1u for 31 units
+xrp1   railp ve1    pha    phab    vdda vssa int1_tg w=1u
+xrp2   railp ve5r   phbpre phbpreb vdda vssa int1_tg w=1u
+xrp3   railp ve5    phbrun phbrunb vdda vssa int1_tg w=1u
+xrn1   railn ve1    phb    phbb    vdda vssa int1_tg w=1u
+xrn2   railn ve5r   phapre phapreb vdda vssa int1_tg w=1u
+xrn3   railn ve5    pharun pharunb vdda vssa int1_tg w=1u
+
+* park nodes, each side on the reference its k units take in ph1
+* A kb change in pre then moves no bottom plate, so it draws nothing from
+* ve1 and puts no charge on vcm, which would drift into ve1 for microseconds.
+xpp1   parkp ve1    polb   pol     vdda vssa int1_tg w=1u
+xpp2   parkp ve5    pol    polb    vdda vssa int1_tg w=1u
+xpn1   parkn ve5    polb   pol     vdda vssa int1_tg w=1u
+xpn2   parkn ve1    pol    polb    vdda vssa int1_tg w=1u
+
+* P side: Cs, k units in binary groups, guard on the opposite rail
+* A group's units share one bottom plate and one switch pair: on the rail
+* when selected, parked otherwise.
+xcsp   topp  bsp    cap_cmim w=6u l=6u
+xsp1   bsp   ve1    pha   phab  vdda vssa int1_tg
+xsp2   bsp   phb    vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkp0   topp  bkp0   int1_unit
+xkp1   topp  bkp1   int1_k2
+xkp2   topp  bkp2   int1_k4
+xkp3   topp  bkp3   int1_k8
+xkp4   topp  bkp4   int1_k16
+xgp    topp  bgp    int1_unit l=3u
+xskp0  bkp0  railp  parkp kb0   kbb0   vdda vssa int1_sel
+xskp1  bkp1  railp  parkp kb1   kbb1   vdda vssa int1_sel
+xskp2  bkp2  railp  parkp kb2   kbb2   vdda vssa int1_sel
+xskp3  bkp3  railp  parkp kb3   kbb3   vdda vssa int1_sel
+xskp4  bkp4  railp  parkp kb4   kbb4   vdda vssa int1_sel
+xsgp   bgp   railn  parkn guard guardb vdda vssa int1_sel
+
+* N side, mirror of P
+xcsn   topn  bsn    cap_cmim w=6u l=6u
+xsn1   bsn   ve1    phb   phbb  vdda vssa int1_tg
+xsn2   bsn   pha    vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkn0   topn  bkn0   int1_unit
+xkn1   topn  bkn1   int1_k2
+xkn2   topn  bkn2   int1_k4
+xkn3   topn  bkn3   int1_k8
+xkn4   topn  bkn4   int1_k16
+xgn    topn  bgn    int1_unit l=3u
+xskn0  bkn0  railn  parkn kb0   kbb0   vdda vssa int1_sel
+xskn1  bkn1  railn  parkn kb1   kbb1   vdda vssa int1_sel
+xskn2  bkn2  railn  parkn kb2   kbb2   vdda vssa int1_sel
+xskn3  bkn3  railn  parkn kb3   kbb3   vdda vssa int1_sel
+xskn4  bkn4  railn  parkn kb4   kbb4   vdda vssa int1_sel
+xsgn   bgn   railp  parkp guard guardb vdda vssa int1_sel
+
+* ----------------------------------------------------------------------------
+* Switch logic
+* ----------------------------------------------------------------------------
+
+* complements
+xi1    ph1b    ph1               vddd vssa int1_inv
+xi2    ph2b    ph2               vddd vssa int1_inv
+xi3    preb    pre               vddd vssa int1_inv
+xi4    polb    pol               vddd vssa int1_inv
+xi5    chopb   chop              vddd vssa int1_inv
+xi6    guardb  guard             vddd vssa int1_inv
+xi7    kbb0    kb0               vddd vssa int1_inv
+xi8    kbb1    kb1               vddd vssa int1_inv
+xi9    kbb2    kb2               vddd vssa int1_inv
+xi10   kbb3    kb3               vddd vssa int1_inv
+xi11   kbb4    kb4               vddd vssa int1_inv
+
+* phases a and b, exchanged by pol
+xa1    pa1     ph1     polb      vddd vssa int1_nand
+xa2    pa2     ph2     pol       vddd vssa int1_nand
+xa3    pha     pa1     pa2       vddd vssa int1_nand
+xa4    phab    pha               vddd vssa int1_inv
+xb1    pb1     ph2     polb      vddd vssa int1_nand
+xb2    pb2     ph1     pol       vddd vssa int1_nand
+xb3    phb     pb1     pb2       vddd vssa int1_nand
+xb4    phbb    phb               vddd vssa int1_inv
+
+* ve5r during pre, ve5 after it
+xp1    phapreb pha     pre       vddd vssa int1_nand
+xp2    phapre  phapreb           vddd vssa int1_inv
+xp3    pharunb pha     preb      vddd vssa int1_nand
+xp4    pharun  pharunb           vddd vssa int1_inv
+xp5    phbpreb phb     pre       vddd vssa int1_nand
+xp6    phbpre  phbpreb           vddd vssa int1_inv
+xp7    phbrunb phb     preb      vddd vssa int1_nand
+xp8    phbrun  phbrunb           vddd vssa int1_inv
+
+* ph1 actions wait for the end of pre, while the controls are still settling
+xc1    lateb   ph1     preb      vddd vssa int1_nand
+xc2    late    lateb             vddd vssa int1_inv
+xc3    rst1b   rst1              vddd vssa int1_inv
+xc4    crsb    coarse  rst1b     vddd vssa int1_nand
+xc5    crs     crsb              vddd vssa int1_inv
+xc6    cdsb    late    crs       vddd vssa int1_nand
+xc7    cds     cdsb              vddd vssa int1_inv
+xc8    clrb    late    rst1      vddd vssa int1_nand
+xc9    idleb   coarse  rst1      vddd vssa int1_nand
+xc10   clr     clrb    idleb     vddd vssa int1_nand
+xc11   clrn    clr               vddd vssa int1_inv
+xc12   idle    idleb             vddd vssa int1_inv
+
+* top plates on vcm in ph1, except during the offset storage
+xc13   tvcmb   ph1     cdsb      vddd vssa int1_nand
+xc14   tvcm    tvcmb             vddd vssa int1_inv
+xc15   tsumb   ph2     cds       vddd vssa int1_nor
+xc16   tsum    tsumb             vddd vssa int1_inv
+
+* Cl refresh, in ph2 and while idle for a DC path at power-up
+xc17   rfb     ph2     idle      vddd vssa int1_nor
+xc18   rf      rfb               vddd vssa int1_inv
+
+.ends int1
+
+* ----------------------------------------------------------------------------
+* Array units
+* ----------------------------------------------------------------------------
+
+* one unit, its own cap_cmim instance for matching
+.subckt int1_unit top bot l=6u
+xc     top   bot    cap_cmim w=6u l={l}
+.ends int1_unit
+
+.subckt int1_k2 top bot
+x1     top   bot    int1_unit
+x2     top   bot    int1_unit
+.ends int1_k2
+
+.subckt int1_k4 top bot
+x1     top   bot    int1_k2
+x2     top   bot    int1_k2
+.ends int1_k4
+
+.subckt int1_k8 top bot
+x1     top   bot    int1_k4
+x2     top   bot    int1_k4
+.ends int1_k8
+
+.subckt int1_k16 top bot
+x1     top   bot    int1_k8
+x2     top   bot    int1_k8
+.ends int1_k16
+
+* ----------------------------------------------------------------------------
+* Switches and gates
+* ----------------------------------------------------------------------------
+
+* group bottom plate, on the rail when selected and parked otherwise
+.subckt int1_sel bot rail park sel selb vdd vss
+xs     bot   rail   sel   selb  vdd vss int1_tg
+xp     bot   sel    park  vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends int1_sel
+
+* transmission gate, near minimum for low charge injection
+.subckt int1_tg a b en enb vdd vss w=0.3u
+xn     a     en     b     vss   sg13_lv_nmos w={w}   l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
+xp     a     enb    b     vdd   sg13_lv_pmos w={2*w} l=0.13u ng=1 as={w*0.68e-6} ad={w*0.68e-6} ps={4*w+0.68e-6} pd={4*w+0.68e-6}
+.ends int1_tg
+
+.subckt int1_inv y a vdd vss
+xn     y     a      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp     y     a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends int1_inv
+
+.subckt int1_nand y a b vdd vss
+xna    y     a      mid   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnb    mid   b      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpa    y     a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb    y     b      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends int1_nand
+
+.subckt int1_nor y a b vdd vss
+xna    y     a      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnb    y     b      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpa    mid   a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb    y     b      mid   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends int1_nor

@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# test_conversion_post.py  Known answers for the conversion figures
+# ----------------------------------------------------------------------------
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import conversion_post as post  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDDD = 1.2
+
+
+def write_run(folder, n=14, x_word=29062, ve1=0.6045, ve5=0.6471, current=3e-6,
+              swing=(0.025, -0.031), start=20e-6, log_extra=""):
+    """One synthetic conversion: rst1 falls at start, done rises 850 us later."""
+    time = np.linspace(0, start + 900e-6, 9201)
+    stop = start + 850e-6
+    fine = start + 50e-6
+    high = lambda mask: np.where(mask, VDDD, 0.0)
+
+    y1d = np.zeros_like(time)
+    y1d[np.argmin(abs(time - (fine + 100e-6)))] = swing[0]
+    y1d[np.argmin(abs(time - (fine + 500e-6)))] = swing[1]
+    # a large coarse-step excursion that the swing figure must leave out
+    y1d[np.argmin(abs(time - (start + 20e-6)))] = 0.110
+
+    columns = {
+        "time": time,
+        "idd": np.full_like(time, current),
+        "y1d": y1d,
+        "coarse": high((time < fine) | (time >= stop)),
+        "rst1": high((time < start) | (time >= stop)),
+        "done": high(time >= stop),
+    }
+    for i, bit in enumerate(post.N_BITS):
+        columns[bit] = high((time >= stop) & bool((n >> (4 - i)) & 1))
+    for i, bit in enumerate(post.X_BITS):
+        columns[bit] = high((time >= stop) & bool((x_word >> (15 - i)) & 1))
+
+    table = np.column_stack([columns[name] for name in post.COLUMNS])
+    np.savetxt(os.path.join(folder, "tran.txt"), table, header=" ".join(post.COLUMNS), comments="")
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(f"ve1_op_v = {ve1}\nve5_op_v = {ve5}\nvddd_v = {VDDD}\n{log_extra}")
+        handle.write("Total analysis time (seconds) = 123.5\n")
+
+
+def test_known_conversion(tmp_path):
+    write_run(tmp_path)
+    values = post.figures(tmp_path)
+    x_op = 0.6045 / (0.6471 - 0.6045)
+    assert values["x_op"] == pytest.approx(x_op, abs=1e-9)
+    assert values["n_result"] == 14
+    assert values["x_result"] == pytest.approx(29062 / 2048)
+    assert values["x_error"] == pytest.approx(29062 / 2048 - x_op, abs=1e-9)
+    assert values["n_error"] == 0
+    assert values["supply_current_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert values["cpu_s"] == pytest.approx(123.5)
+
+
+def test_swing_takes_largest_magnitude_in_either_order(tmp_path):
+    write_run(tmp_path, swing=(0.025, -0.031))
+    assert post.figures(tmp_path)["int1_swing_mv"] == pytest.approx(31.0)
+    write_run(tmp_path, swing=(0.031, -0.025))
+    assert post.figures(tmp_path)["int1_swing_mv"] == pytest.approx(31.0)
+
+
+def test_x_error_sign(tmp_path):
+    write_run(tmp_path, x_word=29062 - 41)
+    assert post.figures(tmp_path)["x_error"] < -0.019
+
+
+def test_current_is_time_weighted(tmp_path):
+    time = np.array([0.0, 1.0, 4.0])
+    value = np.array([1.0, 1.0, 4.0])
+    # 1 for the first unit, then a ramp from 1 to 4 over three units
+    assert post.mean_over(time, value, 0.0, 4.0) == pytest.approx((1.0 + 7.5) / 4.0)
+
+
+def test_coarse_error_near_half_step():
+    assert post.coarse_error(14, 14.19) == 0
+    assert post.coarse_error(13, 14.19) == -1
+    assert post.coarse_error(15, 14.19) == 1
+    assert post.coarse_error(14, 14.47) == 0
+    assert post.coarse_error(15, 14.47) == 0
+    assert post.coarse_error(15, 14.44) == 1
+    assert post.coarse_error(13, 14.47) == -1
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(OSError):
+        post.figures(tmp_path)
+    write_run(tmp_path)
+    os.remove(tmp_path / "tran.txt")
+    with pytest.raises(OSError):
+        post.figures(tmp_path)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    write_run(tmp_path)
+    log = (tmp_path / "run.log").read_text().replace("ve5_op_v", "ve5_other")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
+
+
+def test_garbled_case_fails(tmp_path):
+    write_run(tmp_path)
+    shutil.copy(os.path.join(CASES, "conversion_garbled", "run.log"), tmp_path / "run.log")
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    write_run(tmp_path)
+    text = (tmp_path / "tran.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "q", 1)
+    (tmp_path / "tran.txt").write_text("\n".join(text))
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
+
+
+def test_unfinished_conversion_fails(tmp_path):
+    write_run(tmp_path)
+    table = (tmp_path / "tran.txt").read_text().splitlines()
+    done = post.COLUMNS.index("done")
+    rows = [table[0]] + [" ".join(r.split()[:done] + ["0"] + r.split()[done + 1:]) for r in table[1:]]
+    (tmp_path / "tran.txt").write_text("\n".join(rows))
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
+
+
+def test_main_exits_nonzero_on_bad_folder(tmp_path, capsys):
+    assert post.main(["conversion_post.py", str(tmp_path)]) == 1
