@@ -65,6 +65,10 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsebi_d
 * on every node stops the npn13G2 instances from stalling the step control
 * at phase edges ('timestep too small').
 
+* The operating point at slow_cold converges only from a guess near the
+* conducting bias point; the guess holds within 50 mV at every corner.
+.nodeset v(xtop.pbias)={vdd - 0.4} v(xtop.xptat.va)=0.65 v(xtop.xptat.vb)=0.65 v(xtop.ve1)=0.65
+
 .control
 save vdda#branch vddd xtop.ve1 xtop.ve5 xtop.y1p xtop.y1n xtop.coarse xtop.rst1 done n4 n3 n2 n1 n0 x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 

@@ -140,3 +140,41 @@ A separate .op followed by the transient failed in the transient's own
 operating point ('timestep too small'), though each alone converges. The
 conversion deck runs the transient only and takes X_op from its first
 point, which is the operating point of the same netlist.
+
+5.3 Transient stops at phase edges
+----------------------------------
+The whole-circuit transient stopped with 'timestep too small' between 6 us
+and 101 us, always naming an npn13G2 instance of ptat_gen or bipolar_core
+(conversion deck at tt, 120 us windows). The following did not cure it:
+rshunt of 1e11 and 1e12, abstol from 1e-11 to 1e-9, vntol 5e-5, gmin 1e-11
+and 1e-10, Gear of order 1 and 2, trapezoidal integration, a maximum step of
+50 ns and 100 ns, the KLU solver, reltol 5e-3, the npn's self-heating
+switched on and off, and a tie of the npn's internal substrate node. The
+following diagnosis runs, which are not part of the product, narrowed it
+down. Ideal diodes in place of the npn13G2 still stopped (at 40 us), and so
+did ideal resistors in place of rhigh and a run without the controller, so
+the bipolar model itself is not the cause. ptat_gen, bipolar_core and clkgen
+alone ran 300 us. Adding int1 stopped at 31 us, at the first offset-storage
+edge, while the same int1 driven by ideal 1 ns phases ran 150 us. With 0.6 pF
+of decoupling, ve1 dipped about 30 mV at the clkgen edges; 2.4 pF on ve1 and
+ve5 inside int1 holds the dip near 8 mV, and that run passed 150 us with
+reltol 1e-3.
+
+Two more changes made the failure rarer without removing it. clkgen's pre
+now rises inside the non-overlap gap, so no phase starts with the ve5 path
+briefly on ahead of ve5r. ptat_gen carries 1 pF on va and on vb against
+kicks through the amplifier's gate-drain capacitance, which lowers its loop
+phase margin from 84 deg to 65 deg at tt (ptat_loop). With both, 120 us
+windows passed at fast_hot and at tt with 85 C and 1.32 V, and stopped at
+31 us (tt) and 35 us (slow_cold). reltol 1e-4 with the XSPICE default of
+trtol got a 120 us window through with the earlier netlist, at about three
+times the CPU time. The rows of the conversion bench stay pending.
+
+5.4 CPU time of the conversion
+------------------------------
+The plan allowed 6 CPU minutes for one conversion at tt. With reltol 1e-3
+the circuit of about 650 PSP transistors runs at roughly 1 s to 3 s of CPU
+per microsecond of simulated time, so a conversion of 880 us takes well
+over that. The figure is printed by the conversion bench as cpu_s. Most of
+the cost is in the evaluation of the PSP devices at the clock edges, and the
+transistor count of the switch logic is the main lever left.

@@ -72,7 +72,7 @@ xptn   tpi     tp      vssa  vssa  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p a
 xpip   tpb     tpi     vddd  vddd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, limits crowbar on the slow tpi
 xpin   tpb     tpi     vssa  vssa  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, limits crowbar on the slow tpi
 xpfb   tpi     tpb     vddd  vddd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak latch, xptn must win at precharge
-xpre   pre     gapb    tpb   vddd  vssa  sg13g2_and2_1  ; buffered output for the precharge switches
+xpre   pre     tpb     vddd  vssa  sg13g2_buf_1  ; rises inside the gap, so each phase starts under pre
 
 * control drivers
 xbkb4  kb4     kbi4    vddd  vssa  sg13g2_buf_1  ; buf_1 for about 20 fF of switch logic

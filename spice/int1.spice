@@ -149,11 +149,13 @@ xt4    topn  vcm    tvcm  tvcmb vdda vssa int1_tg w=1u
 * Sampling array
 * ----------------------------------------------------------------------------
 
-* reference decoupling
-* Cs and the rail meet ve1 in the same edge through unequal switches.
-* Without these ve1 dips by 0.25 V and the npn model stalls.
-xcd1   ve1   vssa   cap_cmim w=20u l=20u
-xcd2   ve5   vssa   cap_cmim w=20u l=20u
+* reference decoupling, 2.4 pF each
+* Cs and the rail meet ve1 in the same edge through unequal switches. With
+* 0.6 pF ve1 still dipped about 30 mV at the edges from clkgen, and the
+* transient stalled in the npn13G2 instances; 2.4 pF holds the dip near 8 mV
+* and still settles within a few tenths of the 5 us phase.
+xcd1   ve1   vssa   cap_cmim w=40u l=40u
+xcd2   ve5   vssa   cap_cmim w=40u l=40u
 
 * rails, precharged from ve5r before they join ve5, 1u for 31 units
 xrp1   railp ve1    pha    phab    vdda vssa int1_tg w=1u

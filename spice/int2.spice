@@ -16,6 +16,12 @@ xnc1  vcm    vcm    vmid  vssa sg13_lv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p 
 xnc2  vmid   vmid   vssa  vssa sg13_lv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcv   vcm    vssa   cap_cmim w=6u l=6u
 
+* filtered copy of pbias for the CMFB reference
+* The switched capacitors would otherwise kick pbias, which also sets the
+* 1:5 bipolar currents, at every phase edge.
+xrf   ibias2 vbp    vssa  rhigh w=0.5u l=50u
+xcf   vdda   vbp    cap_cmim w=10u l=10u
+
 * ----------------------------------------------------------------------------
 * OTA
 * ----------------------------------------------------------------------------
@@ -43,11 +49,11 @@ xcr2  crn    crbn   cap_cmim w=4u l=4u
 xg_ph1b ph1b   ph1           vddd vssa sg13g2_inv_1
 xg_ph2b ph2b   ph2           vddd vssa sg13g2_inv_1
 
-* refresh from vcm and pbias in ph1, share with the sense caps in ph2
+* refresh from vcm and vbp in ph1, share with the sense caps in ph2
 xs_cr1 crp    vcm    ph1     ph1b     vddd vssa tgate
 xs_cr2 crn    vcm    ph1     ph1b     vddd vssa tgate
-xs_cr3 crbp   ibias2 ph1     ph1b     vddd vssa tgate
-xs_cr4 crbn   ibias2 ph1     ph1b     vddd vssa tgate
+xs_cr3 crbp   vbp    ph1     ph1b     vddd vssa tgate
+xs_cr4 crbn   vbp    ph1     ph1b     vddd vssa tgate
 xs_cr5 crp    o2p    ph2     ph2b     vddd vssa tgate
 xs_cr6 crn    o2n    ph2     ph2b     vddd vssa tgate
 xs_cr7 crbp   cmfb   ph2     ph2b     vddd vssa tgate
@@ -56,7 +62,7 @@ xs_cr8 crbn   cmfb   ph2     ph2b     vddd vssa tgate
 * preset while idle
 xg_idle idle   bypass rst2   vddd vssa sg13g2_and2_1
 xg_idlb idleb  idle          vddd vssa sg13g2_inv_1
-xs_pre cmfb   ibias2 idle    idleb    vddd vssa tgate
+xs_pre cmfb   vbp    idle    idleb    vddd vssa tgate
 
 * ----------------------------------------------------------------------------
 * Sampling and integration

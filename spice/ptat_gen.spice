@@ -14,6 +14,10 @@ xmb  vb    pmirror vdda vdda sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8
 
 xqa  va    va    vssa vssa npn13G2 Nx=1 selft=0
 
+* 1 pF on each loop input, against kicks through the amplifier's Cgd
+xcva va    vssa  cap_cmim w=26u l=26u
+xcvb vb    vssa  cap_cmim w=26u l=26u
+
 * 1:8 emitter ratio, 54 mV at 300 K
 xrb1 vb    vr1   vssa rhigh w=0.5u l=41.5u
 xrb2 vr1   vr2   vssa rhigh w=0.5u l=41.5u
