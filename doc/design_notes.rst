@@ -18,7 +18,7 @@ shortened to 4 x 41.5 um, which gives 100.5 nA and X_op = 14.19 at tt.
 
 1.2 No start-up at slow_cold
 ----------------------------
-The first start-up branch sensed va, the 1x emitter node, and released when
+The first start-up branch sensed va, the node of the 1x diode, and released when
 va passed about 0.3 V. At slow_cold the transient from a 10 us supply ramp
 ended with 3 pA in the core (ptat_startup, slow_cold, 1 ms). With no current
 va still floats near 0.55 V when cold, so the detector released at once. The
@@ -122,10 +122,62 @@ Cs and the rail reached ve1 through unequal switches and ve1 dipped 0.25 V,
 which stopped the transient in the npn at tt. 0.6 pF of cap_cmim on ve1 and
 on ve5 inside int1 holds the dip to about 30 mV.
 
-5. Whole circuit
+5. Clock generator
+==================
+
+5.1 Non-overlap too long
+------------------------
+A PMOS mirror of w=4u l=10u feeding the starved stage gave a gap of 67 ns to
+81 ns at tt, from the drain capacitance and channel charge of the long
+device. Short-L NMOS sinks from a local diode give 9 ns to 20 ns over the
+corners.
+
+5.2 Kicks on the bias lines
+---------------------------
+Switch kicks on an undecoupled bias node made the gap 26 ns to 53 ns and
+asymmetric, and a switch above the PMOS mirror moved pbias by 6 mV at the
+strobe edges. The fast sinks have their own diode with 300 fF of cap_cmim,
+and every timer current runs through NMOS mirrors, so pbias only feeds two
+quarter-unit PMOS devices.
+
+5.3 Timer spread and early flips
+--------------------------------
+The pre pulse after ph1 was 10 % longer than after ph2, because the clk_ctl
+sink switch kicked the timer bias; both timers are now always on, with
+clk_ctl gated by ph1. pre fell to 0.45 us at fast_hot, under its 0.6 us
+floor, from the 2.9x spread of the PTAT current; a timer diode shorter than
+its sinks cuts the spread to 1.23x. A latch on the ramp capacitor flipped up
+to 20 % early at long time steps, so the latches act on the small inverter
+node. Crowbar current in kit gates fed by the slow latch node raised vddd to
+300 nA at tt, and a long-L second inverter now drives them.
+
+6. Controller and co-simulation
+===============================
+
+6.1 Output vector width
+-----------------------
+With one 34-bit output vector, bits 33 and 32 read back as bits 1 and 0 (kb
+read 4 instead of 16), because the ngspice shim shifts a 32-bit value. The
+outputs are split into a 13-bit and a 21-bit vector.
+
+6.2 Library name and path
+-------------------------
+vlnggen names its library after the first source ending in .v, and ngspice
+expands environment variables in .include paths but not in model strings.
+make links the wrapper as controller_cosim.v and writes a .mod file with the
+library's absolute path, which the decks include through $ROOT.
+
+6.3 Zero comparator input in the test
+-------------------------------------
+At X = 14.19 the comparator input of the test's loop is exactly zero in
+cycle 24 of both steps, and double precision decided it one way in step A
+and the other in step B. The test's loop runs in integers, so a zero input
+decides 0, as the bs equation says.
+
+7. Whole circuit
 ================
 
-5.1 Controller outputs at the operating point
+7.1 Controller outputs at the operating point
 ---------------------------------------------
 d_cosim holds every output at 0 through the operating point, so int1 and int2
 were not idle there, the CMFB nodes had no DC path and .op failed. The
@@ -134,14 +186,14 @@ for them are inverters, and an all-zero controller reads as idle. While
 rst_n is low the wrapper also puts out the reset values itself, because the
 co-simulation has no reset edge at time zero.
 
-5.2 Second operating point
+7.2 Second operating point
 --------------------------
 A separate .op followed by the transient failed in the transient's own
 operating point ('timestep too small'), though each alone converges. The
 conversion deck runs the transient only and takes X_op from its first
 point, which is the operating point of the same netlist.
 
-5.3 Transient stops at phase edges
+7.3 Transient stops at phase edges
 ----------------------------------
 The whole-circuit transient stopped with 'timestep too small' between 6 us
 and 101 us, always naming an npn13G2 instance of ptat_gen or bipolar_core
@@ -164,15 +216,15 @@ Two more changes made the failure rarer without removing it. clkgen's pre
 now rises inside the non-overlap gap, so no phase starts with the ve5 path
 briefly on ahead of ve5r. ptat_gen carries 1 pF on va and on vb against
 kicks through the amplifier's gate-drain capacitance, which lowers its loop
-phase margin from 84 deg to 65 deg at tt (ptat_loop). With both, 120 us
+phase margin from 84 deg to 65 deg at tt and 59 deg at slow_cold (ptat_loop). With both, 120 us
 windows passed at fast_hot and at tt with 85 C and 1.32 V, and stopped at
 31 us (tt) and 35 us (slow_cold). reltol 1e-4 with the XSPICE default of
 trtol got a 120 us window through with the earlier netlist, at about three
 times the CPU time. The rows of the conversion bench stay pending.
 
-5.4 CPU time of the conversion
+7.4 CPU time of the conversion
 ------------------------------
-The plan allowed 6 CPU minutes for one conversion at tt. With reltol 1e-3
+The budget for one conversion at tt is 6 CPU minutes. With reltol 1e-3
 the circuit of about 650 PSP transistors runs at roughly 1 s to 3 s of CPU
 per microsecond of simulated time, so a conversion of 880 us takes well
 over that. The figure is printed by the conversion bench as cpu_s. Most of

@@ -7,7 +7,9 @@ requirements, working concrete cases through it, and recomputing its
 budgets. A second reading of the plan added cases C1 to C4. The table below
 keeps each fault with its failing case, its severity, the fix, and the test
 or run that covers it. A run named "pending" is listed in signoff/pending and
-printed by every CI run until it exists.
+printed by every CI run until it exists. The whole-circuit conversion does not
+yet run to its end (design notes, section 7.3), so every row that relies on
+it is pending for now.
 
 1. Findings
 ===========
@@ -31,34 +33,36 @@ The findings are listed in the order they were raised.
      - Cg samples +dV_BE, so trial k compares against (k - 1/2) dV_BE and
        the SAR returns round(X).
      - Controller test at X = 14.19, 14.45 and 14.55 (make
-       controller-test), and conversion at tt (n_typical).
+       controller-test); conversion at tt (n_typical), pending.
    * - R2
      - Step B, with the input swapped, kept the step A rule and became
        positive feedback. At X = 14.15 y1 passed 150 mV by cycle 9.
      - serious
      - Step B selects k from bs XOR pol.
-     - Controller test, and conversion at tt (x_typical, int1_swing).
+     - Controller test; conversion at tt (x_typical, int1_swing),
+       pending.
    * - R3
      - The 40 comparator bits were weighted in place of the 40 k values
        actually integrated, an error up to 0.074 in X.
      - serious
      - Decimation over the applied k sequence, the first-cycle k = n - 1
        followed by decisions 1 to 39; the last strobe of a step is dropped.
-     - Controller test against hand-worked bitstreams, and conversion at tt.
+     - Controller test against hand-worked bitstreams; conversion at tt,
+       pending.
    * - R4
      - X in 5.11 fixed point carries n - 1 when X < n, so n read from it was
        one low at slow_cold.
      - serious (verification)
      - Separate ports n[4:0] and x[15:0]; the conversion bench reads n.
-     - Controller test (X = 14.55 gives n = 15 with integer field 14), and
-       conversion at tt.
+     - Controller test (X = 14.55 gives n = 15 with integer field 14);
+       conversion at tt, pending.
    * - R5
      - Every k unit toggled between ve1 and ve5 drew 6.6 nA from the 500 nA
        branch and moved X by +0.12.
      - serious
      - A replica branch ve5r precharges each bottom plate about to join ve5
        during pre.
-     - Conversion at tt (x_typical).
+     - Conversion at tt (x_typical), pending.
    * - R6
      - Mismatch of the 1:5 sources in weak inversion offsets dV_BE by a
        constant that the trim does not remove.
@@ -73,21 +77,22 @@ The findings are listed in the order they were raised.
      - serious
      - OTA1 is sized for linear settling at slow_cold. The units stay on the
        summing node in ph2 after C1, so the OTA is sized for beta near 0.11.
-     - Conversion at every corner (x_corners), and the int1 settling run
-       in doc/design_notes.rst.
+     - The int1 sequence run in the design notes (section 4.2);
+       conversion at every corner (x_corners), pending.
    * - R8
      - The AC benches had no DC point on the summing and CMFB nodes.
      - serious (verification)
      - Bench-only inductors across each Cint and from each CMFB node. The
        conversion deck needs no .ic, because the CMFB is preset while idle
        (C3).
-     - ota1_ac and ota2_ac operating points at every corner.
+     - ota1_ac and ota2_ac at every corner.
    * - R9
      - A delay-cell non-overlap made the whole-circuit run too slow for CI.
      - serious
      - One current-starved stage per delay; the conversion prints its CPU
        time.
-     - conversion cpu_s at every corner.
+     - conversion cpu_s, pending; the 6 CPU-minute budget is not met
+       (design notes, section 7.4).
    * - R10
      - One analog row cannot judge three extracted rows.
      - serious (verification)
@@ -103,7 +108,7 @@ The findings are listed in the order they were raised.
      - 166 delay cells would draw 0.64 uA.
      - minor
      - Removed with R9.
-     - supply_current at tt.
+     - supply_current at tt, pending.
    * - C1
      - With only the selected units on the summing node, the OTA1 offset
        charge is (1 + k) Cs Vos. Chopping every cycle locks to the
@@ -114,8 +119,8 @@ The findings are listed in the order they were raised.
        selected or not, and the bottom plates of unselected units are held
        at vssa, so the offset charge no longer depends on k. The same model
        then reads 14.061.
-     - tests/test_loop_model.py, and the conversion at every corner for
-       settling with beta near 0.11.
+     - tests/test_loop_model.py; the int1 sequence run for settling with
+       beta near 0.11; conversion at every corner, pending.
    * - C2
      - A comparator offset of 0.73 coarse step (12 mV at y1 when cold)
        moves the SAR result at X = 21.2 to n = 20, and X reads 20.90. No
@@ -134,7 +139,7 @@ The findings are listed in the order they were raised.
        int2 preset their CMFB capacitors through switches. The conversion
        deck has no .ic and starts from the operating point, as after
        power-up, with start taken about 20 us after reset.
-     - Conversion at every corner.
+     - Conversion at every corner, pending.
    * - C4
      - The start-up bench took its final current from the end of the run,
        so a generator that never started passed.
@@ -142,5 +147,5 @@ The findings are listed in the order they were raised.
      - The final current comes from an operating point at the same corner,
        checked to be the conducting state (dV_BE of the core within 10 %
        of kT/q ln 5); a run that is not conducting prints no figure. The
-       first start-up branch did fail at slow_cold (doc/design_notes.rst).
+       first start-up branch did fail at slow_cold (design notes, section 1.2).
      - ptat_startup at every corner.

@@ -32,11 +32,50 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/glow_zoom.toml`, schematic
-netlists with estimated wire loads, no mismatch. The run is named beside
-each table.
+The table below comes from one CI run of `signoff run signoff/glow_zoom.toml`
+on commit f39b1aa, on schematic netlists with estimated wire loads and no
+mismatch, over the corners tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.14 V)
+and fast_hot (ff, 85 C, 1.32 V). The verdict of that run was SIGNOFF OPEN:
+every row that failed is listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| n_typical, conversion | 0 steps | not measured | tt | pending |
+| x_typical, conversion | +-0.02 | not measured | tt | pending |
+| n_corners, x_corners, int1_swing | 0 steps, +-0.05, 150 mV | not measured | 12 points | pending |
+| supply_current | 4.0 uA | not measured | tt | pending |
+| ota1_dc_gain | >= 60 dB | 63.2 dB | fast_hot | met |
+| ota1_phase_margin | >= 60 deg | 84.5 deg | fast_hot | met |
+| ota2_phase_margin | >= 60 deg | 73.0 deg | slow_cold | met |
+| ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | met |
+| ptat_startup | <= 500 us | 25.2 us | slow_cold | met |
+| temperature_error, model_agreement, resolution | | not built | | pending |
+| controller bench, reset, route, setup, hold | | not built | | pending |
+
+The whole-circuit conversion does not run to its end yet. In that CI run
+every one of the 13 conversion points stopped with 'timestep too small' in
+ngspice, between 5 us and 281 us into the 880 us transient, so no conversion
+figure, and no CPU time of a conversion, exists yet. The design notes
+(section 7.3) list what was tried.
+
+The static supply current at the operating point, with the controller idle,
+was taken from a development run with one supply per block at tt. It is
+given against the design budget, and it is not the specification's figure,
+which is the mean over a conversion.
+
+| Block | vdda at tt, idle | Budget |
+|---|---|---|
+| ptat_gen | 0.32 uA | 0.35 uA |
+| bipolar_core and replica, 11 units | 1.10 uA | 1.10 uA |
+| int1 | 1.03 uA | 1.10 uA |
+| int2 | 0.36 uA | 0.40 uA |
+| comparator and clkgen | 0.06 uA | 0.25 uA |
+| Total | 2.87 uA | 3.20 uA |
+
+The controller test (`make controller-test`, Icarus Verilog) runs the coarse
+step and both fine steps against a behavioural loop and passes all five
+cases, among them X = 14.19, 14.45 and 14.55, which read back as 14.1904,
+14.4487 and 14.5513.
 
 ## 3. Use
 
