@@ -60,10 +60,10 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsebi_d
 .model to_level dac_bridge out_low=0 out_high={vddd} t_rise=20n t_fall=20n
 
 .options method=gear reltol=1e-3 xtrtol=7 cshunt=1e-17
-* XSPICE bridges force trtol to 1, which doubled the time points for no
-* change in the figures, so xtrtol puts back the default of 7. A 10 aF shunt
-* on every node stops the npn13G2 instances from stalling the step control
-* at phase edges ('timestep too small').
+* XSPICE bridges force trtol to 1, which doubled the time points, so xtrtol
+* puts back the default of 7. A 10 aF shunt on every node made the stalls
+* at phase edges ('timestep too small' in an npn13G2 instance) rarer, but
+* does not end them.
 
 * The operating point at slow_cold converges only from a guess near the
 * conducting bias point; the guess holds within 50 mV at every corner.
