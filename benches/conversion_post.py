@@ -51,8 +51,9 @@ def read_table(path):
             raise MeasurementError(f"{path}: {error}") from error
     if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
         raise MeasurementError(f"{path}: table has shape {data.shape}")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    # ngspice repeats a time point at breakpoints, so equal times are kept
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
     return {name: data[:, i] for i, name in enumerate(COLUMNS)}
 
 

@@ -230,3 +230,41 @@ per microsecond of simulated time, so a conversion of 880 us takes well
 over that. The figure is printed by the conversion bench as cpu_s. Most of
 the cost is in the evaluation of the PSP devices at the clock edges, and the
 transistor count of the switch logic is the main lever left.
+
+7.5 A conversion run to its end
+-------------------------------
+With reltol 1e-4, the XSPICE default of trtol and the 10 aF shunt, a
+development copy of the conversion deck ran at tt to its end (2125 s of
+CPU). Its figures, from the same measurement script as the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - n (X_op = 14.1907)
+     - 14, n_error 0
+     - 0
+   * - X
+     - 14.2271, x_error +0.036
+     - +-0.02
+   * - int1_swing_mv
+     - 49.9
+     - 150
+   * - supply_current_ua
+     - 2.91
+     - 4.0
+
+The same settings in the bench would put CI past its time limit at 13
+points, so the bench keeps reltol 1e-3 and stays pending.
+
+8. Attempts at x_typical
+========================
+
+Attempt 1. The tt run of section 7.5 reads X 0.036 high, or 0.25 %,
+outside the specification's +-0.02. A gain mismatch of that size between the
+V_BE path and the dV_BE path would explain it. The int1 sequence run at
+slow_cold fitted gains of 0.918 on the V_BE path and 0.913 on the dV_BE path
+per cycle, a 0.6 % mismatch, but no such fit was made at tt, so the cause is
+not confirmed. It is not fixed yet.

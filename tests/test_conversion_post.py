@@ -124,6 +124,23 @@ def test_garbled_table_fails(tmp_path):
         post.figures(tmp_path)
 
 
+def test_time_running_backwards_fails(tmp_path):
+    write_run(tmp_path)
+    rows = (tmp_path / "tran.txt").read_text().splitlines()
+    rows[10], rows[11] = rows[11], rows[10]
+    (tmp_path / "tran.txt").write_text("\n".join(rows))
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
+
+
+def test_repeated_time_point_is_kept(tmp_path):
+    write_run(tmp_path)
+    rows = (tmp_path / "tran.txt").read_text().splitlines()
+    rows.insert(11, rows[10])
+    (tmp_path / "tran.txt").write_text("\n".join(rows))
+    assert post.figures(tmp_path)["supply_current_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
 def test_unfinished_conversion_fails(tmp_path):
     write_run(tmp_path)
     table = (tmp_path / "tran.txt").read_text().splitlines()

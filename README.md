@@ -56,7 +56,11 @@ The whole-circuit conversion does not run to its end yet. In that CI run
 every one of the 13 conversion points stopped with 'timestep too small' in
 ngspice, between 5 us and 281 us into the 880 us transient, so no conversion
 figure, and no CPU time of a conversion, exists yet. The design notes
-(section 7.3) list what was tried.
+(section 7.3) list what was tried. A development copy of the bench with
+reltol 1e-4 did run to the end at tt, in 2125 s of CPU, outside sign-off:
+n = 14 for X_op = 14.1907 (n_error 0), X = 14.2271 (x_error +0.036, outside
+the specification's +-0.02), int1 swing 49.9 mV and supply current 2.91 uA
+(design notes, section 7.5).
 
 The static supply current at the operating point, with the controller idle,
 was taken from a development run with one supply per block at tt. It is
