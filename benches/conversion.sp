@@ -66,7 +66,8 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsebi_d
 * does not end them.
 
 * The operating point at slow_cold converges only from a guess near the
-* conducting bias point; the guess holds within 50 mV at every corner.
+* conducting bias point. The guess is within about 50 mV of pbias and
+* 0.13 V of the V_BE nodes at every corner.
 .nodeset v(xtop.pbias)={vdd - 0.4} v(xtop.xptat.va)=0.65 v(xtop.xptat.vb)=0.65 v(xtop.ve1)=0.65
 
 .control

@@ -115,38 +115,41 @@ def test_garbled_case_fails(tmp_path):
         post.figures(tmp_path)
 
 
+def edit_table(folder, change):
+    """Rewrite tran.txt in folder with change(rows), header row included."""
+    path = folder / "tran.txt"
+    path.write_text("\n".join(change(path.read_text().splitlines())))
+
+
 def test_garbled_table_fails(tmp_path):
     write_run(tmp_path)
-    text = (tmp_path / "tran.txt").read_text().splitlines()
-    text[5] = text[5].replace("e", "q", 1)
-    (tmp_path / "tran.txt").write_text("\n".join(text))
+    edit_table(tmp_path, lambda rows: rows[:5] + [rows[5].replace("e", "q", 1)] + rows[6:])
     with pytest.raises(post.MeasurementError):
         post.figures(tmp_path)
 
 
 def test_time_running_backwards_fails(tmp_path):
     write_run(tmp_path)
-    rows = (tmp_path / "tran.txt").read_text().splitlines()
-    rows[10], rows[11] = rows[11], rows[10]
-    (tmp_path / "tran.txt").write_text("\n".join(rows))
+    edit_table(tmp_path, lambda rows: rows[:10] + [rows[11], rows[10]] + rows[12:])
     with pytest.raises(post.MeasurementError):
         post.figures(tmp_path)
 
 
 def test_repeated_time_point_is_kept(tmp_path):
     write_run(tmp_path)
-    rows = (tmp_path / "tran.txt").read_text().splitlines()
-    rows.insert(11, rows[10])
-    (tmp_path / "tran.txt").write_text("\n".join(rows))
+    edit_table(tmp_path, lambda rows: rows[:11] + [rows[10]] + rows[11:])
     assert post.figures(tmp_path)["supply_current_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
 def test_unfinished_conversion_fails(tmp_path):
     write_run(tmp_path)
-    table = (tmp_path / "tran.txt").read_text().splitlines()
     done = post.COLUMNS.index("done")
-    rows = [table[0]] + [" ".join(r.split()[:done] + ["0"] + r.split()[done + 1:]) for r in table[1:]]
-    (tmp_path / "tran.txt").write_text("\n".join(rows))
+
+    def clear_done(rows):
+        cleared = [row.split() for row in rows[1:]]
+        return [rows[0]] + [" ".join(row[:done] + ["0"] + row[done + 1:]) for row in cleared]
+
+    edit_table(tmp_path, clear_done)
     with pytest.raises(post.MeasurementError):
         post.figures(tmp_path)
 
