@@ -30,9 +30,9 @@ test-python: venv
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# One conversion at the typical corner; prints n, X, X_op and the current.
+# One conversion at 27 C and 1.2 V; prints n, X, X_op, the current and the cost.
 typical: all venv
-	signoff sim $(CONFIG) conversion --corner tt
+	signoff sim $(CONFIG) conversion --corner tt --at temp=27 --at vdd=1.2
 
 signoff: all venv
 	signoff run $(CONFIG)

@@ -13,7 +13,17 @@ CYCLES = 85
 PERIOD = 10e-6
 N_BITS = [f"n{i}" for i in range(4, -1, -1)]
 X_BITS = [f"x{i}" for i in range(15, -1, -1)]
-COLUMNS = ["time", "idd", "y1d", "coarse", "rst1", "done"] + N_BITS + X_BITS
+COLUMNS = ["time", "qsup", "y1d", "coarse", "rst1", "done"] + N_BITS + X_BITS
+
+# the deck's supply-charge integrator, volts per coulomb
+CHARGE_SCALE = 1 / 1e-9
+
+# rusage lines and the figures they give
+COSTS = {
+    "newton_iterations": "Transient iterations",
+    "timepoints": "Transient timepoints",
+    "rejected_timepoints": "Rejected timepoints",
+}
 
 
 class MeasurementError(Exception):
@@ -33,11 +43,15 @@ def read_value(text, name):
         raise MeasurementError(f"{name}: {found[0]!r} is not a number") from error
 
 
-def read_cpu_seconds(text):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
+def read_rusage(text, label):
+    """Last value of an ngspice 'rusage all' line."""
+    found = re.findall(rf"^{re.escape(label)} = (\S+)\s*$", text, flags=re.M)
     if not found:
-        raise MeasurementError("cpu: no 'Total analysis time' line")
-    return float(found[-1])
+        raise MeasurementError(f"no '{label}' line")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise MeasurementError(f"{label}: {found[-1]!r} is not a number") from error
 
 
 def read_table(path):
@@ -74,11 +88,9 @@ def word(table, bits, index, threshold):
     return value
 
 
-def mean_over(time, value, start, stop):
-    """Time-weighted mean over [start, stop] of a trace on a non-uniform grid."""
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    samples = np.interp(grid, time, value)
-    return np.trapezoid(samples, grid) / (stop - start)
+def mean_current(time, charge, start, stop):
+    """Mean current over [start, stop] from the integrated supply charge."""
+    return (np.interp(stop, time, charge) - np.interp(start, time, charge)) / (stop - start)
 
 
 def coarse_error(n, x_op):
@@ -127,16 +139,19 @@ def figures(folder):
     n = word(table, N_BITS, last, threshold)
     x = word(table, X_BITS, last, threshold) / 2048
 
-    return {
+    values = {
         "x_op": x_op,
         "n_result": n,
         "x_result": x,
         "n_error": coarse_error(n, x_op),
         "x_error": x - x_op,
         "int1_swing_mv": 1e3 * np.max(np.abs(table["y1d"][fine])),
-        "supply_current_ua": 1e6 * mean_over(time, table["idd"], start, stop),
-        "cpu_s": read_cpu_seconds(log),
+        "supply_current_ua": 1e6 * mean_current(time, table["qsup"] / CHARGE_SCALE, start, stop),
+        "cpu_s": read_rusage(log, "Total analysis time (seconds)"),
     }
+    for name, label in COSTS.items():
+        values[name] = int(read_rusage(log, label))
+    return values
 
 
 def main(argv):

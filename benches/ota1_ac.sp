@@ -18,9 +18,21 @@ xcore  vdda  0  pbias  ve1  ve5  ve5r  bipolar_core
 * Controls held in ph2 of a fine cycle, kb = 14
 * ----------------------------------------------------------------------------
 
+vph1e    ph1e    0  0
+vph2e    ph2e    0  {vddd}
 vph1     ph1     0  0
+vph1b    ph1b    0  {vddd}
 vph2     ph2     0  {vddd}
+vph2b    ph2b    0  0
+vph1d    ph1d    0  0
+vph1db   ph1db   0  {vddd}
+vph2d    ph2d    0  {vddd}
+vph2db   ph2db   0  0
 vpre     pre     0  0
+vpreb    preb    0  {vddd}
+vrun     run     0  {vddd}
+vrunb    runb    0  0
+vlate    late    0  0
 vkb4     kb4     0  0
 vkb3     kb3     0  {vddd}
 vkb2     kb2     0  {vddd}
@@ -33,17 +45,17 @@ vcoarse  coarse  0  0
 vrst1    rst1    0  0
 vrst2    rst2    0  0
 vbypass  bypass  0  0
-vstrobe  strobe  0  0
 
-xint1 vdda vddd 0 ve1 ve5 ve5r y1p y1n sump sumn pbias ph1 ph2 pre
+xint1 vdda vddd 0 ve1 ve5 ve5r y1p y1n sump sumn pbias
++ ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
 + kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
 
 * ----------------------------------------------------------------------------
 * Next stage
 * ----------------------------------------------------------------------------
 
-xint2  vdda vddd 0 y1p y1n y2p y2n pbias ph1 ph2 rst2 bypass int2
-xcmp   vdda 0 y1p y1n y2p y2n strobe bs comparator
+xint2  vdda vddd 0 y1p y1n y2p y2n pbias ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst2 bypass int2
+xcmp   vdda 0 y1p y1n y2p y2n ph1 ph1b ph2 ph2b ph1db bs comparator
 
 * ----------------------------------------------------------------------------
 * Bench-only DC paths

@@ -12,14 +12,19 @@ vy1p   y1p 0 0.6
 vy1n   y1n 0 0.6
 
 * integration phase, no reset, no bypass
-vph1   ph1 0 0
-vph2   ph2 0 {vddd}
-vrst   rst2 0 0
+vph1   ph1   0 0
+vph1b  ph1b  0 {vddd}
+vph2   ph2   0 {vddd}
+vph2b  ph2b  0 0
+vph1d  ph1d  0 0
+vph1db ph1db 0 {vddd}
+vph2d  ph2d  0 {vddd}
+vph2db ph2db 0 0
+vrst   rst2  0 0
 vbyp   bypass 0 0
-vstb   strobe 0 0
 
-xint2  vdda vddd 0 y1p y1n y2p y2n pbias ph1 ph2 rst2 bypass int2
-xcmp   vdda 0 y1p y1n y2p y2n strobe bs comparator
+xint2  vdda vddd 0 y1p y1n y2p y2n pbias ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst2 bypass int2
+xcmp   vdda 0 y1p y1n y2p y2n ph1 ph1b ph2 ph2b ph1db bs comparator
 
 * DC paths that exist only here: Cint2 bridged, and the CMFB node held
 * where the switched-capacitor loop settles, pbias + output CM - vcm

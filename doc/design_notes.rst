@@ -52,6 +52,14 @@ that at tt, but at slow_cold .op converged to a false solution with pbias at
 source is clamped at 0.3 V, and all three corners then solve to the expected
 point.
 
+2.3 No DC path in ph2
+---------------------
+With the operating point moved into ph2 (section 7.6), int2's OTA gates
+touched only capacitors and open switches, and .op failed in every homotopy.
+int2 is now held in reset (gates to outputs) throughout the bypass as well
+as in ph1 of the first fine cycle, so its gates have a DC path in either
+phase while the controller is idle or in coarse steps.
+
 3. Comparator
 =============
 
@@ -79,6 +87,16 @@ bs = 1 below that: the common-mode rise of both StrongARM outputs reaches the
 SR latch before regeneration has split them. About 1.5 mV at y1 is 0.09 of a
 coarse step at -40 C, within the 0.3 step that the coarse step allows, and
 the fine step shapes it away. It is left as it is in the first cut.
+
+3.4 Share and fire from the phases
+----------------------------------
+The second clock generator sequences the comparator with the phases alone
+(track in ph2, share in ph1, fire on ph1d), which removed its two kit delay
+gates. ph1d comes only two inverter delays after the share switches close,
+while the shared bottom plates settle through minimum transmission gates,
+so two long inverters (L = 0.5 um) hold the StrongARM off a little longer.
+Inverters of L = 2 um cost 8 % more Newton iterations on a 60 us window,
+and wide share switches with kit inverters 60 % more.
 
 4. First integrator
 ===================
@@ -150,6 +168,26 @@ its sinks cuts the spread to 1.23x. A latch on the ramp capacitor flipped up
 to 20 % early at long time steps, so the latches act on the small inverter
 node. Crowbar current in kit gates fed by the slow latch node raised vddd to
 300 nA at tt, and a long-L second inverter now drives them.
+
+5.4 Second clock generator
+--------------------------
+The first generator spent about 45 % of a conversion's time points in its
+two starved 19 ns gaps and about a quarter in timer ramps that ended in
+weak-feedback latches (design review, R13). It was replaced by a four-phase
+generator of kit gates (a cross-coupled NOR pair, each followed by four
+inverters), whose non-overlap is a few gate delays, and by two precharge
+timers, one per phase, each a ramp capacitor held high while its phase is
+low and discharged by a mirrored 25 nA sink, ending in a long inverter. The
+NOR outputs set int1's top plates through one gate pair there, and the
+delayed phases, four inverters after the NOR outputs, drive the bottom
+plates. int1's own phase decode went with it:
+the polarity swap exchanges the reference lines instead of the phases, and a
+side's unselected units park on its ph1 line. The whole circuit went from 551
+to 453 MOS devices and the time per Newton iteration from 6.4 ms to about
+3.3 ms. A 60 us window (tt, reltol 1e-4) still spends about 150 time points
+at each clock edge, in the cascade of the phase generator, and 65 to 105 at
+each timer crossing, about 550 accepted time points a cycle in all. Six
+inverters a side in place of four cost 5 % more Newton iterations.
 
 6. Controller and co-simulation
 ===============================
@@ -258,6 +296,132 @@ CPU). Its figures, from the same measurement script as the bench:
 
 The same settings in the bench would put CI past its time limit at 13
 points, so the bench keeps reltol 1e-3 and stays pending.
+
+7.6 Operating point of the second cut
+-------------------------------------
+The conversion deck now solves its operating point with clk high (ph2),
+where the comparator's summing nodes are held at ground, and takes X_op from
+a separate .op at reltol 1e-6 before the transient (design review, R20). The
+.op failed in every homotopy until two faults were found. The phase
+generator's NOR loop, with about fourteen gains in its ring, took gmin and
+source stepping to a wrong state, so the deck gives its nodes a .nodeset in
+ph2. int2's gates had no DC path in ph2 (section 2.3). The second operating
+point, that of the transient, then converges too, which section 7.2 had not
+found.
+
+7.7 First fine cycle lost
+-------------------------
+The first whole conversion with the second clock generator (tt, reltol
+1e-4) read X = 14.1597 for X_op = 14.1900, an x_error of -0.030. y1 at the
+end of the first fine cycle of each step was about 0 mV, where 25 mV was
+due. int1's late signal was taken from clk_ctl, which falls only a few
+nanoseconds after ph2 has started, so the clear of the summing nodes (late
+AND rst1) still held them at vcm while the bottom plates moved, and the
+whole first charge went into vcm. late is now ph1 AND the ph1 timer's
+output, so it ends with ph1. The same run then read X = 14.1880, an
+x_error of -0.002.
+
+7.8 Simulator options and cost
+------------------------------
+The options were chosen on a 60 us window of the conversion deck at tt,
+with the same tran line and an early stop, from Newton iterations and time
+points counted by rusage. Six runs shared the machine, so their CPU times
+do not compare. The first row is the deck as first written, with 10 ns
+clock edges and 20 ns edges at the controller's bridges. Every other row
+has 1 ns edges, which the deck keeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Newton iterations
+     - Accepted points
+     - Rejected points
+   * - gear, reltol 1e-4, slow edges
+     - 29,071
+     - 3,362
+     - 1,392
+   * - gear, reltol 1e-4
+     - 19,685
+     - 3,100
+     - 1,227
+   * - gear, reltol 1e-3
+     - 23,478
+     - 1,025
+     - 338
+   * - gear, reltol 1e-4, abstol 1e-10
+     - 19,898
+     - 1,201
+     - 496
+   * - gear, reltol 1e-4, itl4 30
+     - 19,685
+     - 3,100
+     - 1,227
+   * - gear, reltol 1e-4, maxord 1
+     - 69,775
+     - 11,809
+     - 10,446
+   * - gear, reltol 1e-4, tmax 100 ns
+     - 21,667
+     - 3,421
+     - 1,199
+   * - gear, reltol 1e-4, rshunt 1e12
+     - 21,623
+     - 3,146
+     - 1,222
+   * - trap, reltol 1e-4
+     - 15,436
+     - 2,140
+     - 823
+   * - trap, reltol 1e-4, tmax 100 ns
+     - 16,869
+     - 2,537
+     - 791
+   * - trap, reltol 2e-4
+     - 20,866
+     - 1,030
+     - 376
+
+Looser tolerances save time points but not Newton iterations, which rise to
+15 to 23 a point, so reltol 1e-4 is kept. Replacing the eight npn13G2 of
+ptat_gen's 8x branch by one device of Nx = 8 did not lower the count
+(21,785 iterations) and was not kept.
+
+7.9 Stops at the controller's step
+----------------------------------
+With the second clock generator the transient still stopped now and then
+with 'timestep too small', naming an npn13G2 of ptat_gen or bipolar_core:
+at 41 us and at 611 us at tt (reltol 1e-4, the second with trapezoidal
+integration), at 275 us at tt with reltol 1e-5, and at 27 us, 47 us and
+132 us at slow_cold. Most stops fell just before the ph1 timer's end, where
+clk_ctl rises and the controller's bridges switch, after a step of about
+0.4 us. The stop was repeatable to the picosecond in a given deck, but moved
+or went away with changes that do not touch the circuit, such as the list
+of saved vectors. At slow_cold the deck stopped at 46.77 us, and at
+26.70 us with a hysteresis of 0.3 to 0.7 vddd at the bridges' inputs. From
+the second of these, the following were tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - itl4 100
+     - stops at 26.70 us
+   * - KLU in place of Sparse 1.3
+     - stops at 46.77 us
+   * - gmin 1e-10
+     - stops at 27.08 us
+   * - kit inverter as the timer's threshold
+     - stops at 26.79 us
+   * - abstol 1e-11 or 1e-10
+     - passes 60 us, but the tt deck then stopped at 41 us
+   * - clk_ctl held low at the controller's input
+     - passes 60 us
+   * - steps of at most 50 ns
+     - passes 60 us, with fewer Newton iterations than the failing run
+
+The deck now limits the step to 50 ns and keeps the default abstol.
 
 8. Attempts at x_typical
 ========================

@@ -4,12 +4,13 @@ glow-zoom design review
 
 The plan was reviewed before design work by reading it against the
 requirements, working concrete cases through it, and recomputing its
-budgets. A second reading of the plan added cases C1 to C4. The table below
-keeps each fault with its failing case, its severity, the fix, and the test
-or run that covers it. A run named "pending" is listed in signoff/pending and
-printed by every CI run until it exists. The whole-circuit conversion does not
-yet run to its end (design notes, section 7.3), so every row that relies on
-it is pending for now.
+budgets. A second reading of the plan added cases C1 to C4. The first cut
+was then reviewed from its netlists and measured runs (R13 to R21), and the
+second clock and switch timing that answers R13 was reviewed before it was
+adopted (section 3). Each table keeps the fault with its failing case, its
+severity, the fix, and the test or run that covers it. A run named
+"pending" is listed in signoff/pending and printed by every CI run until it
+exists.
 
 1. Findings
 ===========
@@ -149,3 +150,81 @@ The findings are listed in the order they were raised.
        of kT/q ln 5); a run that is not conducting prints no figure. The
        first start-up branch did fail at slow_cold (design notes, section 1.2).
      - ptat_startup at every corner.
+
+2. Review of the first cut
+==========================
+
+The first cut was read as netlists and its conversion deck was measured
+with rusage on windows of 12 us to 40 us. Its findings and their fixes are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - A conversion cost about 600,000 Newton iterations and 3,500 CPU s at
+       tt, and stopped with 'timestep too small' at all 13 points. Most
+       time points sat in the starved non-overlap gaps and the timer ramps
+       into weak latches.
+     - serious
+     - Second clock generator with kit-gate phases, two timers that end in
+       a plain inverter, and no phase decode in int1 (design notes,
+       section 5.4). 551 MOS devices became 453. Steps are limited to
+       50 ns against the stops at the controller's step (section 7.9).
+     - The conversion bench prints newton_iterations, timepoints,
+       rejected_timepoints and cpu_s at every point, and a goal bounds
+       newton_iterations at 300,000.
+   * - R14
+     - X read 0.036 high at tt.
+     - serious
+     - The second cut's sampling switches replace the first cut's. Its first
+       conversion read 0.030 low, from a first fine cycle lost to the clear
+       of the summing nodes, and late now ends with ph1 (design notes,
+       section 7.7).
+     - x_typical at tt.
+   * - R15
+     - supply_current counted vdda alone and followed the time grid.
+     - serious (verification)
+     - A bench-only integrator of vdda plus vddd gives the charge; each
+       block's share comes from a development run with one supply per
+       block (README).
+     - supply_current at tt.
+   * - R16
+     - Loose options could meet x_typical by numerical error alone.
+     - serious (verification)
+     - Every option set in use is run against a reltol 1e-5 reference.
+     - Reference runs in the design notes (section 7.10), outside CI.
+   * - R17
+     - 2 x 2.4 pF on ve1 and ve5 was sized against the simulator.
+     - minor
+     - Sized from the ve1 dip and its settling (int1, beside the devices).
+     - Development runs in the design notes (section 7.11).
+   * - R18
+     - make typical ran five conversions.
+     - minor
+     - make typical runs one conversion at 27 C and 1.2 V.
+     - make typical.
+   * - R19
+     - The comparator leans to bs = 1 below 2 mV.
+     - minor
+     - To be watched with the comparator's offset in the mismatch run.
+     - temperature_error with the comparator in the model bench, pending.
+   * - R20
+     - At reltol 1e-3 an operating point was 0.43 mV off and moved X_op by
+       0.25.
+     - serious
+     - The conversion deck takes X_op from an .op at reltol 1e-6. The model
+       bench's front end at reltol 1e-5 comes with that bench.
+     - x_typical and x_corners; the model bench, pending.
+   * - R21
+     - The front end alone leaves 0.55 C of the 1.0 C budget at fast_hot,
+       from a V_BE shift with ff MOS when hot.
+     - serious (risk)
+     - Not fixed yet.
+     - temperature_error, pending.

@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 // The ngspice shim reads each port bit with a 32-bit shift, so the 34 output
-// bits are split into two ports of at most 32 bits. coarse, rst1, rst2 and
-// bypass leave inverted, as the clock generator's drivers expect them.
+// bits are split into two ports of at most 32 bits. Every control but done
+// leaves inverted, as the clock generator's drivers expect them.
 module controller_cosim (
   input  logic [3:0]  inputs,
   output logic [12:0] controls,
@@ -33,12 +33,12 @@ module controller_cosim (
     .x       (core_results[15:0])
   );
 
-  // d_cosim holds every output at 0 through the operating point, so the
-  // active-low lines read as idle there, and while rst_n is low the wrapper
-  // puts out the reset values itself, as there is no reset edge at time zero.
-  localparam logic [12:0] ACTIVE_LOW = 13'b00000_0_0_0_1_1_1_1_0;
+  // d_cosim holds every output at 0 through the operating point, which the
+  // drivers read as idle, and while rst_n is low the wrapper puts out 0
+  // itself, as there is no reset edge at time zero.
+  localparam logic [12:0] INVERTED = 13'b11111_1_1_1_1_1_1_1_0;
 
-  assign controls = inputs[2] ? core_controls ^ ACTIVE_LOW : '0;
+  assign controls = inputs[2] ? core_controls ^ INVERTED : '0;
   assign results  = inputs[2] ? core_results : '0;
 
 endmodule

@@ -1,92 +1,99 @@
 * ----------------------------------------------------------------------------
-* clkgen.spice  phase generator, precharge timer and switch drivers
+* clkgen.spice  Four-phase clock, precharge timers and control drivers
 * ----------------------------------------------------------------------------
-.subckt clkgen vdda vddd vssa pbias clk ph1 ph2 pre strobe clk_ctl
-+ kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsebi rst1bi rst2bi bypassbi
+.subckt clkgen vdda vddd vssa pbias clk
++ ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late clk_ctl
++ kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsei rst1i rst2i bypassi
 + kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass
 
-* clock input
-xclkb  clkb    clk     vddd  vssa  sg13g2_inv_1  ; only gate on the slow bench edge
-xclkr  clkr    clkb    vddd  vssa  sg13g2_inv_1
+* ----------------------------------------------------------------------------
+* Non-overlapping phases
+* ----------------------------------------------------------------------------
+* Each side is a NOR and four inverters. The NOR output (ph1e, ph2e) sets the
+* top plates of int1 through one gate pair there, the phase two inverters
+* later (ph1, ph2) drives the other early switches, and the delayed phase
+* (ph1d, ph2d) two inverters after that drives every bottom plate, so each
+* bottom plate lets go after its top plate. A side starts only once the
+* other's delayed phase has fallen.
+xclkb  clkb    clk     vddd  vssa  sg13g2_inv_1
 
-* sink bias
-* Every delay current is sunk by NMOS mirrors from two local diodes, so the
-* clock-rate charge kicks of the delay stages land on nbias and nfast, not on pbias.
-xmbp   nbias   pbias   vdda  vdda  sg13_lv_pmos w=1u    l=10u   ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; quarter unit, 29 nA static
-xmbn   nbias   nbias   vssa  vssa  sg13_lv_nmos w=2u    l=2u    ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  ; shorter than its 4u sinks, see timers
-xmbc   nbias   vssa    cap_cmim w=20u l=20u                                                                 ; 600 fF holds nbias through precharge kicks
-xmfp   nfast   pbias   vdda  vdda  sg13_lv_pmos w=1u    l=10u   ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; quarter unit, 29 nA static
-xmfn   nfast   nfast   vssa  vssa  sg13_lv_nmos w=0.7u  l=0.5u  ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; same L as the fast sinks
-xmfc   nfast   vssa    cap_cmim w=14u l=14u                                                                 ; 300 fF against switch kicks
+xnor1  ph1e    clk     ph2d  vddd  vssa  sg13g2_nor2_1
+xi11   ph1b    ph1e    vddd  vssa  sg13g2_inv_1
+xi12   ph1     ph1b    vddd  vssa  sg13g2_inv_2
+xi13   ph1db   ph1     vddd  vssa  sg13g2_inv_1
+xi14   ph1d    ph1db   vddd  vssa  sg13g2_inv_2
 
-* non-overlap latch
-xnand1 a1      clkb    s2b   vddd  vssa  sg13g2_nand2_1
-xnand2 a2      clkr    s1b   vddd  vssa  sg13g2_nand2_1
-xout1  ph1     a1      vddd  vssa  sg13g2_inv_2  ; drives the ph1 switch logic of int1 and int2
-xout2  ph2     a2      vddd  vssa  sg13g2_inv_2  ; drives the ph2 switch logic of int1 and int2
+xnor2  ph2e    clkb    ph1d  vddd  vssa  sg13g2_nor2_1
+xi21   ph2b    ph2e    vddd  vssa  sg13g2_inv_1
+xi22   ph2     ph2b    vddd  vssa  sg13g2_inv_2
+xi23   ph2db   ph2     vddd  vssa  sg13g2_inv_1
+xi24   ph2d    ph2db   vddd  vssa  sg13g2_inv_2
 
-* starved delay, ph1 side
-xs1p   s1      a1      vddd  vddd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; fast reset edge
-xs1n   s1      nfast   y1    vssa  sg13_lv_nmos w=1.8u  l=0.5u  ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u  ; 2.6x nfast, sets the 9 to 20 ns gap
-xs1w   y1      a1      vssa  vssa  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; source switch keeps s1 free of charge sharing
-xs1bp  s1b     s1      vddd  vddd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum load on s1
-xs1bn  s1b     s1      vssa  vssa  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum load on s1
+* ----------------------------------------------------------------------------
+* Timer bias
+* ----------------------------------------------------------------------------
+xmbp   nbias   pbias   vdda  vdda  sg13_lv_pmos w=1u    l=10u   ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; quarter unit, 25 nA
+xmbn   nbias   nbias   vssa  vssa  sg13_lv_nmos w=1u    l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xmbc   nbias   vssa    cap_cmim w=10u l=10u                                                                 ; 150 fF against the ramp-start kicks
 
-* starved delay, ph2 side
-xs2p   s2      a2      vddd  vddd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; fast reset edge
-xs2n   s2      nfast   y2    vssa  sg13_lv_nmos w=1.8u  l=0.5u  ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u  ; 2.6x nfast, sets the 9 to 20 ns gap
-xs2w   y2      a2      vssa  vssa  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; source switch keeps s2 free of charge sharing
-xs2bp  s2b     s2      vddd  vddd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum load on s2
-xs2bn  s2b     s2      vssa  vssa  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum load on s2
+* ----------------------------------------------------------------------------
+* Precharge timers, one a phase
+* ----------------------------------------------------------------------------
+* The ramp node is held at vddd while its phase is low, so it is ready long
+* before the phase starts, and it falls at the mirrored current once the
+* delayed phase rises. A long inverter is the threshold and a kit inverter
+* squares its edge. doneb1 falls about 1.1 us into ph1 at tt and rises a few
+* nanoseconds after ph1d falls, once the ramp node is pulled up again.
+xr1p   ramp1   ph1d    vddd  vddd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xr1s   ramp1   ph1d    sink1 vssa  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr1n   sink1   nbias   vssa  vssa  sg13_lv_nmos w=1u    l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; W/L of xmbn
+xr1c   ramp1   vssa    cap_cmim w=6u l=6u                                                                   ; 55 fF for about 1.1 us
+xt1p   tb1     ramp1   vddd  vddd  sg13_lv_pmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, little crowbar
+xt1n   tb1     ramp1   vssa  vssa  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, little crowbar
+xt1o   doneb1  tb1     vddd  vssa  sg13g2_inv_1
 
-* strobe
-xstb   strobe  ph1     pre   vddd  vssa  sg13g2_and2_1  ; first pre of ph1 only, so low at DC
+xr2p   ramp2   ph2d    vddd  vddd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xr2s   ramp2   ph2d    sink2 vssa  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr2n   sink2   nbias   vssa  vssa  sg13_lv_nmos w=1u    l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; W/L of xmbn
+xr2c   ramp2   vssa    cap_cmim w=6u l=6u                                                                   ; 55 fF for about 1.1 us
+xt2p   tb2     ramp2   vddd  vddd  sg13_lv_pmos w=0.3u  l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, little crowbar
+xt2n   tb2     ramp2   vssa  vssa  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, little crowbar
+xt2o   doneb2  tb2     vddd  vssa  sg13g2_inv_1
 
-* timer common
-* Both timers are precharged in every non-overlap gap and then discharged by an
-* always-on sink, so no current flows once a ramp has ended. The sinks are twice
-* as long as the nbias diode. The lower threshold of the longer device raises the
-* mirror ratio at cold, so the delays spread about 1.3x over the corners, not 2.9x.
-* The latches act on tci and tpi, not on the ramp nodes, because a latch on a
-* ramp capacitor flipped up to 20 % early in ngspice at long time steps.
-xgap   gap     ph1     ph2   vddd  vssa  sg13g2_nor2_1
-xgapb  gapb    gap     vddd  vssa  sg13g2_inv_1
+* ----------------------------------------------------------------------------
+* Precharge and run windows
+* ----------------------------------------------------------------------------
+* pre covers a delayed phase until its timer is done, run the rest. In the
+* gap both are low, because gapd rises long before run falls.
+xgap   gapd    ph1d    ph2d  vddd  vssa  sg13g2_nor2_1
+xrun   run     doneb1  doneb2 vddd vssa  sg13g2_nand2_1
+xrunb  runb    run     vddd  vssa  sg13g2_inv_1
+xpre   pre     run     gapd  vddd  vssa  sg13g2_nor2_1
+xpreb  preb    pre     vddd  vssa  sg13g2_inv_1
 
-* clk_ctl timer
-xcpre  tc      gapb    vddd  vddd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; recharges tc well inside a 9 ns gap
-xcsnk  tc      nbias   vssa  vssa  sg13_lv_nmos w=4u    l=4u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; W/L of xmbn, 16 um2 for matching
-xccap  tc      vssa    cap_cmim w=5.1u l=5.1u                                                               ; 40 fF for about 350 ns
-xctp   tci     tc      vddd  vddd  sg13_lv_pmos w=0.15u l=4u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, puts the trip near Vtn
-xctn   tci     tc      vssa  vssa  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; strong, puts the trip near Vtn
-xcip   tcb     tci     vddd  vddd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, limits crowbar on the slow tci
-xcin   tcb     tci     vssa  vssa  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, limits crowbar on the slow tci
-xcfb   tci     tcb     vddd  vddd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak latch, xctn must win at precharge
-xcout  clk_ctl a1      tcb   vddd  vssa  sg13g2_nor2_1  ; rises in ph1 only
+* The controller steps at the end of the ph1 precharge, long after the
+* comparator has fired on ph1d and with more than 4 us of ph1 left. int1's
+* late actions stop with ph1 itself, because doneb1 rises only nanoseconds
+* after ph2 has started.
+xctl   clk_ctl doneb1  vddd  vssa  sg13g2_inv_1
+xlate  late    ph1b    doneb1 vddd vssa  sg13g2_nor2_1
 
-* precharge timer
-xppre  tp      gapb    vddd  vddd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; recharges tp well inside a 9 ns gap
-xpsnk  tp      nbias   vssa  vssa  sg13_lv_nmos w=4u    l=4u    ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; W/L of xmbn, 16 um2 for matching
-xpcap  tp      vssa    cap_cmim w=9.8u l=9.8u                                                               ; 145 fF for about 1.2 us
-xptp   tpi     tp      vddd  vddd  sg13_lv_pmos w=0.15u l=4u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, puts the trip near Vtn
-xptn   tpi     tp      vssa  vssa  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; strong, puts the trip near Vtn
-xpip   tpb     tpi     vddd  vddd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, limits crowbar on the slow tpi
-xpin   tpb     tpi     vssa  vssa  sg13_lv_nmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, limits crowbar on the slow tpi
-xpfb   tpi     tpb     vddd  vddd  sg13_lv_pmos w=0.15u l=1u    ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak latch, xptn must win at precharge
-xpre   pre     tpb     vddd  vssa  sg13g2_buf_1  ; rises inside the gap, so each phase starts under pre
-
-* control drivers
-xbkb4  kb4     kbi4    vddd  vssa  sg13g2_buf_1  ; buf_1 for about 20 fF of switch logic
-xbkb3  kb3     kbi3    vddd  vssa  sg13g2_buf_1
-xbkb2  kb2     kbi2    vddd  vssa  sg13g2_buf_1
-xbkb1  kb1     kbi1    vddd  vssa  sg13g2_buf_1
-xbkb0  kb0     kbi0    vddd  vssa  sg13g2_buf_1
-xbgrd  guard   guardi  vddd  vssa  sg13g2_buf_1
-xbpol  pol     poli    vddd  vssa  sg13g2_buf_1
-xbchop chop    chopi   vddd  vssa  sg13g2_buf_1
-* active-low inputs, so that a controller still at zero reads as idle
-xbcrs  coarse  coarsebi vddd vssa  sg13g2_inv_1
-xbrst1 rst1    rst1bi  vddd  vssa  sg13g2_inv_1
-xbrst2 rst2    rst2bi  vddd  vssa  sg13g2_inv_1
-xbbyp  bypass  bypassbi vddd vssa  sg13g2_inv_1
+* ----------------------------------------------------------------------------
+* Control drivers
+* ----------------------------------------------------------------------------
+* The controller puts out every control inverted, so that its all-zero state
+* at the operating point reads as idle (coarse, rst1, rst2 and bypass high).
+xdkb4  kb4     kbi4    vddd  vssa  sg13g2_inv_1
+xdkb3  kb3     kbi3    vddd  vssa  sg13g2_inv_1
+xdkb2  kb2     kbi2    vddd  vssa  sg13g2_inv_1
+xdkb1  kb1     kbi1    vddd  vssa  sg13g2_inv_1
+xdkb0  kb0     kbi0    vddd  vssa  sg13g2_inv_1
+xdgrd  guard   guardi  vddd  vssa  sg13g2_inv_1
+xdpol  pol     poli    vddd  vssa  sg13g2_inv_1
+xdchp  chop    chopi   vddd  vssa  sg13g2_inv_1
+xdcrs  coarse  coarsei vddd  vssa  sg13g2_inv_1
+xdrs1  rst1    rst1i   vddd  vssa  sg13g2_inv_1
+xdrs2  rst2    rst2i   vddd  vssa  sg13g2_inv_1
+xdbyp  bypass  bypassi vddd  vssa  sg13g2_inv_1
 
 .ends clkgen

@@ -1,21 +1,19 @@
 * ----------------------------------------------------------------------------
 * comparator.spice  Passive feed-forward sum and StrongARM latch
 * ----------------------------------------------------------------------------
-.subckt comparator vdda vssa y1p y1n y2p y2n strobe bs
+.subckt comparator vdda vssa y1p y1n y2p y2n ph1 ph1b ph2 ph2b ph1db bs
 
 * ----------------------------------------------------------------------------
 * Sequencing
 * ----------------------------------------------------------------------------
-* Reset and tracking stop at the strobe edge, the bottom plates are shared
-* one gate delay later, and the latch fires after a second delay. Tracking
-* waits for the share to end, so y1p and y1n are never bridged.
-xg_sd1  share   strobe        vdda vssa sg13g2_dlygate4sd3_1
-xg_sd2  fire    share         vdda vssa sg13g2_dlygate4sd3_1
-xg_shb  shareb  share         vdda vssa sg13g2_inv_1
-xg_trk  track   strobe share  vdda vssa sg13g2_nor2_1
-xg_trb  trackb  track         vdda vssa sg13g2_inv_1
-xg_rst  rst     strobe        vdda vssa sg13g2_inv_1
-xg_frb  fireb   fire          vdda vssa sg13g2_inv_1
+* The bottom plates track y1 and y2 in ph2 and are shared in ph1, and the
+* latch fires on ph1d. The phases never overlap, so y1p and y1n are never
+* bridged. ph1d comes only two inverter delays into the share, so two long
+* inverters hold the latch off a little longer, while the share settles.
+xf1     fire    ph1db   vdda   vdda sg13_lv_pmos w=0.3u l=0.5u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf2     fire    ph1db   vssa   vssa sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xf3     fireb   fire    vdda   vdda sg13_lv_pmos w=0.3u l=0.5u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf4     fireb   fire    vssa   vssa sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ----------------------------------------------------------------------------
 * Passive sum, c = C1/C2 = 2
@@ -27,16 +25,16 @@ xc1pb   sp      b1p     cap_cmim w=4u l=4u
 xc1na   sn      b1n     cap_cmim w=4u l=4u
 xc1nb   sn      b1n     cap_cmim w=4u l=4u
 
-xs_t1   b1p     y1p     track  trackb vdda vssa tgate
-xs_t2   b1n     y1n     track  trackb vdda vssa tgate
-xs_t3   b2p     y2p     track  trackb vdda vssa tgate
-xs_t4   b2n     y2n     track  trackb vdda vssa tgate
-xs_s1   b1p     b1n     share  shareb vdda vssa tgate
-xs_s2   b2p     b2n     share  shareb vdda vssa tgate
+xs_t1   b1p     y1p     ph2    ph2b   vdda vssa tgate
+xs_t2   b1n     y1n     ph2    ph2b   vdda vssa tgate
+xs_t3   b2p     y2p     ph2    ph2b   vdda vssa tgate
+xs_t4   b2n     y2n     ph2    ph2b   vdda vssa tgate
+xs_s1   b1p     b1n     ph1    ph1b   vdda vssa tgate
+xs_s2   b2p     b2n     ph1    ph1b   vdda vssa tgate
 
-* top plates reset to ground, which suits the PMOS pair
-xr_p    sp      rst     vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr_n    sn      rst     vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* top plates reset to ground while tracking, which suits the PMOS pair
+xr_p    sp      ph2     vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xr_n    sn      ph2     vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch, PMOS input
@@ -61,9 +59,9 @@ xm10    xn      fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p a
 * ----------------------------------------------------------------------------
 * SR latch
 * ----------------------------------------------------------------------------
-* Cleared while strobe is low, so bs has one DC state and holds the decision
-* from the strobe rise until well after clk_ctl has taken it.
-xg_q    bs      lose    rst    bsb  vdda vssa sg13g2_nor3_1
+* Cleared while ph1 is low, so bs has one DC state and holds the decision
+* through ph1, where clk_ctl takes it.
+xg_q    bs      lose    ph1b   bsb  vdda vssa sg13g2_nor3_1
 * spare input grounded, so that win and lose see equal loads
 xg_qb   bsb     win     vssa   bs   vdda vssa sg13g2_nor3_1
 

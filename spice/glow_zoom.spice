@@ -2,7 +2,7 @@
 * glow_zoom.spice  Top level, wiring of the analog blocks
 * ----------------------------------------------------------------------------
 .subckt glow_zoom vdda vddd vssa clk clk_ctl bs
-+ kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsebi rst1bi rst2bi bypassbi
++ kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsei rst1i rst2i bypassi
 
 * ----------------------------------------------------------------------------
 * Bias and sensing
@@ -13,16 +13,19 @@ xcore   vdda vssa pbias ve1 ve5 ve5r bipolar_core
 * ----------------------------------------------------------------------------
 * Loop filter and quantiser
 * ----------------------------------------------------------------------------
-xint1   vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn pbias ph1 ph2 pre
+xint1   vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn pbias
++       ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
 +       kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
-xint2   vdda vddd vssa y1p y1n y2p y2n pbias ph1 ph2 rst2 bypass int2
-xcmp    vdda vssa y1p y1n y2p y2n strobe bs comparator
+xint2   vdda vddd vssa y1p y1n y2p y2n pbias
++       ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst2 bypass int2
+xcmp    vdda vssa y1p y1n y2p y2n ph1 ph1b ph2 ph2b ph1db bs comparator
 
 * ----------------------------------------------------------------------------
 * Clocks and switch drivers
 * ----------------------------------------------------------------------------
-xclk    vdda vddd vssa pbias clk ph1 ph2 pre strobe clk_ctl
-+       kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsebi rst1bi rst2bi bypassbi
+xclk    vdda vddd vssa pbias clk
++       ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late clk_ctl
++       kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsei rst1i rst2i bypassi
 +       kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass clkgen
 
 * ----------------------------------------------------------------------------
@@ -38,11 +41,22 @@ cw_y1p    y1p    vssa 20f
 cw_y1n    y1n    vssa 20f
 cw_y2p    y2p    vssa 10f
 cw_y2n    y2n    vssa 10f
+cw_ph1e   ph1e   vssa 10f
+cw_ph2e   ph2e   vssa 10f
 cw_ph1    ph1    vssa 30f
+cw_ph1b   ph1b   vssa 30f
 cw_ph2    ph2    vssa 30f
-cw_pre    pre    vssa 20f
-cw_strobe strobe vssa 10f
-cw_clkctl clk_ctl vssa 5f
+cw_ph2b   ph2b   vssa 30f
+cw_ph1d   ph1d   vssa 30f
+cw_ph1db  ph1db  vssa 30f
+cw_ph2d   ph2d   vssa 20f
+cw_ph2db  ph2db  vssa 20f
+cw_pre    pre    vssa 10f
+cw_preb   preb   vssa 10f
+cw_run    run    vssa 10f
+cw_runb   runb   vssa 10f
+cw_clkctl clk_ctl vssa 10f
+cw_late   late   vssa 10f
 cw_bs     bs     vssa 5f
 cw_kb4    kb4    vssa 20f
 cw_kb3    kb3    vssa 20f

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * int1.spice  First integrator, chopped telescopic OTA and array
 * ----------------------------------------------------------------------------
-.subckt int1 vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1 ph1 ph2 pre
+.subckt int1 vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1
++ ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
 + kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1
 
 * ----------------------------------------------------------------------------
@@ -150,73 +151,77 @@ xt4    topn  vcm    tvcm  tvcmb vdda vssa int1_tg w=1u
 * ----------------------------------------------------------------------------
 
 * reference decoupling, 2.4 pF each
-* Cs and the rail meet ve1 in the same edge through unequal switches. With
-* 0.6 pF ve1 still dipped about 30 mV at the edges from clkgen, and the
-* transient stalled in the npn13G2 instances; 2.4 pF holds the dip near 8 mV
-* and still settles within a few tenths of the 5 us phase.
+* Each phase start draws Cs V_BE from ve1 through the fast Cs switches and
+* returns k Cs dV_BE through the slower group switches some 50 ns later.
+* 2.4 pF holds the dip to about 12 mV, and ve1 is back within 10 uV in 3 us
+* to 4.3 us of the 4.9 us phase. 0.6 pF lets it dip 36 mV and settles no
+* sooner.
 xcd1   ve1   vssa   cap_cmim w=40u l=40u
 xcd2   ve5   vssa   cap_cmim w=40u l=40u
 
-* rails, precharged from ve5r before they join ve5, 1u for 31 units
-xrp1   railp ve1    pha    phab    vdda vssa int1_tg w=1u
-xrp2   railp ve5r   phbpre phbpreb vdda vssa int1_tg w=1u
-xrp3   railp ve5    phbrun phbrunb vdda vssa int1_tg w=1u
-xrn1   railn ve1    phb    phbb    vdda vssa int1_tg w=1u
-xrn2   railn ve5r   phapre phapreb vdda vssa int1_tg w=1u
-xrn3   railn ve5    pharun pharunb vdda vssa int1_tg w=1u
+* reference lines
+* linehi follows ve5r during pre and ve5 after it, so every rail that joins
+* it is charged from the replica first. pol exchanges the lines instead of the
+* phases: in step B each side samples what the other side sampled in step A.
+xlh1   linehi ve5r   pre   preb  vdda vssa int1_tg w=1u
+xlh2   linehi ve5    run   runb  vdda vssa int1_tg w=1u
+xl11   line1  ve1    polb  pol   vdda vssa int1_tg w=1u
+xl12   line1  linehi pol   polb  vdda vssa int1_tg w=1u
+xl51   line5  linehi polb  pol   vdda vssa int1_tg w=1u
+xl52   line5  ve1    pol   polb  vdda vssa int1_tg w=1u
+xq11   cline1 ve1    polb  pol   vdda vssa int1_tg
+xq12   cline1 pol    vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xq21   cline2 ve1    pol   polb  vdda vssa int1_tg
+xq22   cline2 polb   vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* park nodes, each side on the reference its k units take in ph1
-* A kb change in pre then moves no bottom plate, so it draws nothing from
-* ve1 and puts no charge on vcm, which would drift into ve1 for microseconds.
-xpp1   parkp ve1    polb   pol     vdda vssa int1_tg w=1u
-xpp2   parkp ve5    pol    polb    vdda vssa int1_tg w=1u
-xpn1   parkn ve5    polb   pol     vdda vssa int1_tg w=1u
-xpn2   parkn ve1    pol    polb    vdda vssa int1_tg w=1u
+* rails and Cs bottom plates on the delayed phases, 1u for 31 units
+xrp1   railp  line1  ph1d  ph1db vdda vssa int1_tg w=1u
+xrp2   railp  line5  ph2d  ph2db vdda vssa int1_tg w=1u
+xrn1   railn  line5  ph1d  ph1db vdda vssa int1_tg w=1u
+xrn2   railn  line1  ph2d  ph2db vdda vssa int1_tg w=1u
+xsp1   bsp    cline1 ph1d  ph1db vdda vssa int1_tg
+xsp2   bsp    cline2 ph2d  ph2db vdda vssa int1_tg
+xsn1   bsn    cline2 ph1d  ph1db vdda vssa int1_tg
+xsn2   bsn    cline1 ph2d  ph2db vdda vssa int1_tg
 
 * P side: Cs, k units in binary groups, guard on the opposite rail
 * A group's units share one bottom plate and one switch pair: on the rail
-* when selected, parked otherwise.
+* when selected, parked otherwise. A side parks on the line its rail takes in
+* ph1, so a kb change in ph1 moves no bottom plate.
 xcsp   topp  bsp    cap_cmim w=6u l=6u
-xsp1   bsp   ve1    pha   phab  vdda vssa int1_tg
-xsp2   bsp   phb    vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkp0   topp  bkp0   int1_unit
 xkp1   topp  bkp1   int1_k2
 xkp2   topp  bkp2   int1_k4
 xkp3   topp  bkp3   int1_k8
 xkp4   topp  bkp4   int1_k16
 xgp    topp  bgp    int1_unit l=3u
-xskp0  bkp0  railp  parkp kb0   kbb0   vdda vssa int1_sel
-xskp1  bkp1  railp  parkp kb1   kbb1   vdda vssa int1_sel
-xskp2  bkp2  railp  parkp kb2   kbb2   vdda vssa int1_sel
-xskp3  bkp3  railp  parkp kb3   kbb3   vdda vssa int1_sel
-xskp4  bkp4  railp  parkp kb4   kbb4   vdda vssa int1_sel
-xsgp   bgp   railn  parkn guard guardb vdda vssa int1_sel
+xskp0  bkp0  railp  line1 kb0   kbb0   vdda vssa int1_sel
+xskp1  bkp1  railp  line1 kb1   kbb1   vdda vssa int1_sel
+xskp2  bkp2  railp  line1 kb2   kbb2   vdda vssa int1_sel
+xskp3  bkp3  railp  line1 kb3   kbb3   vdda vssa int1_sel
+xskp4  bkp4  railp  line1 kb4   kbb4   vdda vssa int1_sel
+xsgp   bgp   railn  line5 guard guardb vdda vssa int1_sel
 
 * N side, mirror of P
 xcsn   topn  bsn    cap_cmim w=6u l=6u
-xsn1   bsn   ve1    phb   phbb  vdda vssa int1_tg
-xsn2   bsn   pha    vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xkn0   topn  bkn0   int1_unit
 xkn1   topn  bkn1   int1_k2
 xkn2   topn  bkn2   int1_k4
 xkn3   topn  bkn3   int1_k8
 xkn4   topn  bkn4   int1_k16
 xgn    topn  bgn    int1_unit l=3u
-xskn0  bkn0  railn  parkn kb0   kbb0   vdda vssa int1_sel
-xskn1  bkn1  railn  parkn kb1   kbb1   vdda vssa int1_sel
-xskn2  bkn2  railn  parkn kb2   kbb2   vdda vssa int1_sel
-xskn3  bkn3  railn  parkn kb3   kbb3   vdda vssa int1_sel
-xskn4  bkn4  railn  parkn kb4   kbb4   vdda vssa int1_sel
-xsgn   bgn   railp  parkp guard guardb vdda vssa int1_sel
+xskn0  bkn0  railn  line5 kb0   kbb0   vdda vssa int1_sel
+xskn1  bkn1  railn  line5 kb1   kbb1   vdda vssa int1_sel
+xskn2  bkn2  railn  line5 kb2   kbb2   vdda vssa int1_sel
+xskn3  bkn3  railn  line5 kb3   kbb3   vdda vssa int1_sel
+xskn4  bkn4  railn  line5 kb4   kbb4   vdda vssa int1_sel
+xsgn   bgn   railp  line1 guard guardb vdda vssa int1_sel
 
 * ----------------------------------------------------------------------------
 * Switch logic
 * ----------------------------------------------------------------------------
 
 * complements
-xi1    ph1b    ph1               vddd vssa int1_inv
-xi2    ph2b    ph2               vddd vssa int1_inv
-xi3    preb    pre               vddd vssa int1_inv
 xi4    polb    pol               vddd vssa int1_inv
 xi5    chopb   chop              vddd vssa int1_inv
 xi6    guardb  guard             vddd vssa int1_inv
@@ -226,29 +231,8 @@ xi9    kbb2    kb2               vddd vssa int1_inv
 xi10   kbb3    kb3               vddd vssa int1_inv
 xi11   kbb4    kb4               vddd vssa int1_inv
 
-* phases a and b, exchanged by pol
-xa1    pa1     ph1     polb      vddd vssa int1_nand
-xa2    pa2     ph2     pol       vddd vssa int1_nand
-xa3    pha     pa1     pa2       vddd vssa int1_nand
-xa4    phab    pha               vddd vssa int1_inv
-xb1    pb1     ph2     polb      vddd vssa int1_nand
-xb2    pb2     ph1     pol       vddd vssa int1_nand
-xb3    phb     pb1     pb2       vddd vssa int1_nand
-xb4    phbb    phb               vddd vssa int1_inv
-
-* ve5r during pre, ve5 after it
-xp1    phapreb pha     pre       vddd vssa int1_nand
-xp2    phapre  phapreb           vddd vssa int1_inv
-xp3    pharunb pha     preb      vddd vssa int1_nand
-xp4    pharun  pharunb           vddd vssa int1_inv
-xp5    phbpreb phb     pre       vddd vssa int1_nand
-xp6    phbpre  phbpreb           vddd vssa int1_inv
-xp7    phbrunb phb     preb      vddd vssa int1_nand
-xp8    phbrun  phbrunb           vddd vssa int1_inv
-
-* ph1 actions wait for the end of pre, while the controls are still settling
-xc1    lateb   ph1     preb      vddd vssa int1_nand
-xc2    late    lateb             vddd vssa int1_inv
+* ph1 actions wait for late, the end of the ph1 precharge, while the controls
+* are still settling
 xc3    rst1b   rst1              vddd vssa int1_inv
 xc4    crsb    coarse  rst1b     vddd vssa int1_nand
 xc5    crs     crsb              vddd vssa int1_inv
@@ -260,10 +244,11 @@ xc10   clr     clrb    idleb     vddd vssa int1_nand
 xc11   clrn    clr               vddd vssa int1_inv
 xc12   idle    idleb             vddd vssa int1_inv
 
-* top plates on vcm in ph1, except during the offset storage
-xc13   tvcmb   ph1     cdsb      vddd vssa int1_nand
+* top plates on vcm in ph1, except during the offset storage, set from the
+* early phases, two gate delays ahead of the bottom plates
+xc13   tvcmb   ph1e    cdsb      vddd vssa int1_nand
 xc14   tvcm    tvcmb             vddd vssa int1_inv
-xc15   tsumb   ph2     cds       vddd vssa int1_nor
+xc15   tsumb   ph2e    cds       vddd vssa int1_nor
 xc16   tsum    tsumb             vddd vssa int1_inv
 
 * Cl refresh, in ph2 and while idle for a DC path at power-up

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * int2.spice  Second integrator, single-stage OTA
 * ----------------------------------------------------------------------------
-.subckt int2 vdda vddd vssa y1p y1n y2p y2n ibias2 ph1 ph2 rst2 bypass
+.subckt int2 vdda vddd vssa y1p y1n y2p y2n ibias2
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst2 bypass
 
 * ----------------------------------------------------------------------------
 * Bias and common-mode reference
@@ -45,10 +46,6 @@ xcc2  o2n    cmfb   cap_cmim w=4u l=4u
 xcr1  crp    crbp   cap_cmim w=4u l=4u
 xcr2  crn    crbn   cap_cmim w=4u l=4u
 
-* phase complements
-xg_ph1b ph1b   ph1           vddd vssa sg13g2_inv_1
-xg_ph2b ph2b   ph2           vddd vssa sg13g2_inv_1
-
 * refresh from vcm and vbp in ph1, share with the sense caps in ph2
 xs_cr1 crp    vcm    ph1     ph1b     vddd vssa tgate
 xs_cr2 crn    vcm    ph1     ph1b     vddd vssa tgate
@@ -67,7 +64,7 @@ xs_pre cmfb   vbp    idle    idleb    vddd vssa tgate
 * ----------------------------------------------------------------------------
 * Sampling and integration
 * ----------------------------------------------------------------------------
-* a2 = Cs/Cint = 0.5
+* a2 = Cs/Cint = 0.5, bottom plates on the delayed phases
 xcs1  t2p    b2p    cap_cmim w=6u l=6u
 xcs2  t2n    b2n    cap_cmim w=6u l=6u
 xci1a g2p    o2n    cap_cmim w=6u l=6u
@@ -75,17 +72,18 @@ xci1b g2p    o2n    cap_cmim w=6u l=6u
 xci2a g2n    o2p    cap_cmim w=6u l=6u
 xci2b g2n    o2p    cap_cmim w=6u l=6u
 
-xs_b1  b2p    y1n    ph1     ph1b     vddd vssa tgate
-xs_b2  b2n    y1p    ph1     ph1b     vddd vssa tgate
-xs_b3  b2p    b2n    ph2     ph2b     vddd vssa tgate
+xs_b1  b2p    y1n    ph1d    ph1db    vddd vssa tgate
+xs_b2  b2n    y1p    ph1d    ph1db    vddd vssa tgate
+xs_b3  b2p    b2n    ph2d    ph2db    vddd vssa tgate
 xs_t1  t2p    vcm    ph1     ph1b     vddd vssa tgate
 xs_t2  t2n    vcm    ph1     ph1b     vddd vssa tgate
 xs_t3  t2p    g2p    ph2     ph2b     vddd vssa tgate
 xs_t4  t2n    g2n    ph2     ph2b     vddd vssa tgate
 
-* reset in ph1
-xg_rst  rstp   ph1    rst2   vddd vssa sg13g2_and2_1
-xg_rstb rstpb  rstp          vddd vssa sg13g2_inv_1
+* reset in ph1 of the first fine cycle, and throughout the bypass, so the
+* gates have a DC path in either phase
+xg_rstb rstpb  ph1    rst2   bypass vddd vssa sg13g2_a21oi_1
+xg_rst  rstp   rstpb         vddd vssa sg13g2_inv_1
 xs_r1  g2p    o2n    rstp    rstpb    vddd vssa tgate
 xs_r2  g2n    o2p    rstp    rstpb    vddd vssa tgate
 

@@ -31,7 +31,7 @@ def write_run(folder, n=14, x_word=29062, ve1=0.6045, ve5=0.6471, current=3e-6,
 
     columns = {
         "time": time,
-        "idd": np.full_like(time, current),
+        "qsup": post.CHARGE_SCALE * current * time,
         "y1d": y1d,
         "coarse": high((time < fine) | (time >= stop)),
         "rst1": high((time < start) | (time >= stop)),
@@ -46,7 +46,8 @@ def write_run(folder, n=14, x_word=29062, ve1=0.6045, ve5=0.6471, current=3e-6,
     np.savetxt(os.path.join(folder, "tran.txt"), table, header=" ".join(post.COLUMNS), comments="")
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(f"ve1_op_v = {ve1}\nve5_op_v = {ve5}\nvddd_v = {VDDD}\n{log_extra}")
-        handle.write("Total analysis time (seconds) = 123.5\n")
+        handle.write("Transient iterations = 251594\nTransient timepoints = 80120\n")
+        handle.write("Rejected timepoints = 15607\nTotal analysis time (seconds) = 123.5\n")
 
 
 def test_known_conversion(tmp_path):
@@ -60,6 +61,9 @@ def test_known_conversion(tmp_path):
     assert values["n_error"] == 0
     assert values["supply_current_ua"] == pytest.approx(3.0, rel=1e-3)
     assert values["cpu_s"] == pytest.approx(123.5)
+    assert values["newton_iterations"] == 251594
+    assert values["timepoints"] == 80120
+    assert values["rejected_timepoints"] == 15607
 
 
 def test_swing_takes_largest_magnitude_in_either_order(tmp_path):
@@ -74,11 +78,20 @@ def test_x_error_sign(tmp_path):
     assert post.figures(tmp_path)["x_error"] < -0.019
 
 
-def test_current_is_time_weighted(tmp_path):
+def test_current_from_charge():
     time = np.array([0.0, 1.0, 4.0])
-    value = np.array([1.0, 1.0, 4.0])
-    # 1 for the first unit, then a ramp from 1 to 4 over three units
-    assert post.mean_over(time, value, 0.0, 4.0) == pytest.approx((1.0 + 7.5) / 4.0)
+    charge = np.array([0.0, 1.0, 8.5])
+    # 1 for the first unit, then 7.5 over three units
+    assert post.mean_current(time, charge, 0.0, 4.0) == pytest.approx(8.5 / 4.0)
+    assert post.mean_current(time, charge, 1.0, 4.0) == pytest.approx(7.5 / 3.0)
+
+
+def test_missing_cost_line_fails(tmp_path):
+    write_run(tmp_path)
+    log = (tmp_path / "run.log").read_text().replace("Rejected timepoints", "Rejected points")
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
 
 
 def test_coarse_error_near_half_step():
