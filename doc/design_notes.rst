@@ -423,6 +423,53 @@ the second of these, the following were tried:
 
 The deck now limits the step to 50 ns and keeps the default abstol.
 
+7.10 Accuracy of the options
+----------------------------
+The deck runs the transient at reltol 1e-4 with the XSPICE trtol put back
+to 7 and steps of at most 50 ns. A reference run of the same deck at tt with
+reltol 1e-5 (and the same trtol and step limit) read the same result word:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - X (X_op 14.1900)
+     - int1 swing
+     - Supply current
+     - Newton iterations
+     - Time points
+   * - reltol 1e-4, as committed
+     - 14.1841
+     - 38.90 mV
+     - 3.170 uA
+     - 293,218
+     - 75,261
+   * - reltol 1e-5, reference
+     - 14.1841
+     - 38.70 mV
+     - 3.165 uA
+     - 465,993
+     - 138,925
+
+One count of either step's weighted sum moves X by 2/820/2, about 0.0012,
+so the two agree within that, against the 0.005 asked of an option set at
+tt. Both ran on a shared machine, so their
+CPU times (1,024 s and 1,896 s) are not compared. No reference has been run
+at a corner point yet, because the cold points still stop (section 7.9).
+
+7.11 Reference decoupling
+-------------------------
+ve1 and ve5 carry 2.4 pF each inside int1. At each phase start Cs draws
+Cs V_BE from ve1 through its two minimum switches within a few
+nanoseconds, while the rail returns k Cs dV_BE through the group switches
+over some 50 ns, so ve1 dips before the two charges cancel. In development
+runs of the conversion deck at tt, ve1 dipped 11 mV to 13 mV with 2.4 pF
+and 35 mV to 37 mV with 0.6 pF, and in both cases came back within 10 uV of
+its final value 3.0 us to 4.3 us into the 4.9 us phase. The smaller
+capacitor did not settle sooner, so the larger one is kept for the smaller
+dip. ve5 dipped 0.4 mV to 0.7 mV with 2.4 pF and about 1.1 mV with 0.6 pF,
+since ve5r carries the precharge.
+
 8. Attempts at x_typical
 ========================
 
@@ -430,5 +477,13 @@ Attempt 1. The tt run of section 7.5 reads X 0.036 high, or 0.25 %,
 outside the specification's +-0.02. A gain mismatch of that size between the
 V_BE path and the dV_BE path would explain it. The int1 sequence run at
 slow_cold fitted gains of 0.918 on the V_BE path and 0.913 on the dV_BE path
-per cycle, a 0.6 % mismatch, but no such fit was made at tt, so the cause is
-not confirmed. It is not fixed yet.
+per cycle, a 0.6 % mismatch, but no such fit was made at tt, so the cause was
+not confirmed in the first cut.
+
+Attempt 2. The second clock generator and the line-based polarity swap
+(section 5.4) read X = 14.1597 for X_op = 14.1900 at tt, 0.030 low, from the
+lost first fine cycle of section 7.7.
+
+Attempt 3. With late ending with ph1, the same deck read X = 14.1880
+(x_error -0.002), and the deck as committed, with steps of at most 50 ns,
+X = 14.1841 (x_error -0.006), inside the specification's +-0.02.

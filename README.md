@@ -23,7 +23,7 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
             (1x, 5x, 5x replica)          (Cs, k Cs, Cg,        (y2 + 2 y1,        │
                                            telescopic OTA)        StrongARM)         │
                                              ▲   ▲                                   │
-                 clk ──► clkgen ──ph1 ph2 pre strobe, switch drivers                 │
+                 clk ──► clkgen ──four phases, pre/run timers, control drivers       │
                             │ clk_ctl                                                │
                             ▼                                                        │
                        controller (rtl/controller.sv) ◄──────────────────────────────┘
@@ -33,53 +33,36 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 ## 2. Results
 
 The table below comes from one CI run of `signoff run signoff/glow_zoom.toml`
-on commit f39b1aa, on schematic netlists with estimated wire loads and no
-mismatch, over the corners tt (27 C, 1.2 V), slow_cold (ss, -40 C, 1.14 V)
-and fast_hot (ff, 85 C, 1.32 V). The verdict of that run was SIGNOFF OPEN:
-every row that failed is listed in `signoff/pending`.
+on commit @COMMIT@, on schematic netlists with estimated wire loads and no
+mismatch, over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives,
+-40 C, 1.14 V) and fast_hot (ff, bcs passives, 85 C, 1.32 V). Each
+conversion row is run at tt alone or at the four ends of temperature and
+supply at each corner, 13 points in all. The verdict of that run was
+@VERDICT@, and every row that failed is listed in `signoff/pending`.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| n_typical, conversion | 0 steps | not measured | tt | pending |
-| x_typical, conversion | +-0.02 | not measured | tt | pending |
-| n_corners, x_corners, int1_swing | 0 steps, +-0.05, 150 mV | not measured | 12 points | pending |
-| supply_current | 4.0 uA | not measured | tt | pending |
-| ota1_dc_gain | >= 60 dB | 63.2 dB | fast_hot | met |
-| ota1_phase_margin | >= 60 deg | 84.5 deg | fast_hot | met |
-| ota2_phase_margin | >= 60 deg | 73.0 deg | slow_cold | met |
-| ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | met |
-| ptat_startup | <= 500 us | 25.2 us | slow_cold | met |
-| temperature_error, model_agreement, resolution | | not built | | pending |
-| controller bench, reset, route, setup, hold | | not built | | pending |
+@TABLE@
 
-The whole-circuit conversion does not run to its end yet. In that CI run
-every one of the 13 conversion points stopped with 'timestep too small' in
-ngspice, between 5 us and 281 us into the 880 us transient, so no conversion
-figure, and no CPU time of a conversion, exists yet. The design notes
-(section 7.3) list what was tried. A development copy of the bench with
-reltol 1e-4 did run to the end at tt, in 2125 s of CPU, outside sign-off:
-n = 14 for X_op = 14.1907 (n_error 0), X = 14.2271 (x_error +0.036, outside
-the specification's +-0.02), int1 swing 49.9 mV and supply current 2.91 uA
-(design notes, section 7.5).
+The conversion's cost is counted by ngspice (rusage) and printed by the
+bench beside its CPU time. @COST@
 
-The static supply current at the operating point, with the controller idle,
-was taken from a development run with one supply per block at tt. It is
-given against the design budget, and it is not the specification's figure,
-which is the mean over a conversion.
+The supply current at tt is the mean of vdda plus vddd over one conversion,
+integrated as charge in the bench. The co-simulated controller draws no
+current and is not counted. Each block's share below was taken from a
+development run of the same deck with one supply per block, over eight fine
+cycles at tt, and is given against the design budget.
 
-| Block | vdda at tt, idle | Budget |
+| Block | Current at tt | Budget |
 |---|---|---|
 | ptat_gen | 0.32 uA | 0.35 uA |
-| bipolar_core and replica, 11 units | 1.10 uA | 1.10 uA |
-| int1 | 1.03 uA | 1.10 uA |
-| int2 | 0.36 uA | 0.40 uA |
-| comparator and clkgen | 0.06 uA | 0.25 uA |
-| Total | 2.87 uA | 3.20 uA |
+| bipolar_core and its replica, 11 units | 1.10 uA | 1.10 uA |
+| int1 (vdda 1.026, vddd 0.005) | 1.03 uA | 1.10 uA |
+| int2 (vdda 0.368, vddd 0.001) | 0.37 uA | 0.40 uA |
+| comparator, clkgen and control drivers (vdda 0.036, vddd 0.306) | 0.34 uA | 0.25 uA |
+| Total | 3.16 uA | 3.20 uA |
 
-The controller test (`make controller-test`, Icarus Verilog) runs the coarse
-step and both fine steps against a behavioural loop and passes all five
-cases, among them X = 14.19, 14.45 and 14.55, which read back as 14.1904,
-14.4487 and 14.5513.
+The clock generator's share is over its budget line, almost all of it on
+vddd, while the total stays within the design target and the
+specification's 4.0 uA.
 
 ## 3. Use
 
@@ -89,8 +72,8 @@ under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 Rows not met yet, and parts of the specification not built yet, are listed
 in `signoff/pending`, and CI prints that list.
 
-One conversion at the typical corner, printing n, X, X_op and the supply
-current:
+One conversion at 27 C and 1.2 V, printing n, X, X_op, the supply current
+and the cost counts (Newton iterations, time points, CPU seconds):
 
     make typical
 
