@@ -59,9 +59,10 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsei_d
 +    to_level
 .model to_level dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
-.options method=gear reltol=1e-4 xtrtol=7
+.options method=gear reltol=1e-4 xtrtol=7 cshunt=1e-17
 * XSPICE bridges force trtol to 1, which doubles the time points, so xtrtol
-* puts back the default of 7.
+* puts back the default of 7. 10 aF on every node carried the points at
+* -40 C through edges where the transient otherwise stopped.
 
 * ----------------------------------------------------------------------------
 * Supply charge

@@ -321,6 +321,15 @@ whole first charge went into vcm. late is now ph1 AND the ph1 timer's
 output, so it ends with ph1. The same run then read X = 14.1880, an
 x_error of -0.002.
 
+That figure still hid a second wipe of the same cycle, found in the timing
+review (design review, T1). late rises with clk_ctl in the next ph1, and the
+controller's rst1 fell only 13 ns later, so the clear held y1 and the
+summing nodes for 13 ns and lost the first cycle's charge again. In a fine
+step the controller now drops rst1 and rst2 on the falling clk_ctl edge, at
+the end of the ph1 in which it raised them. With both wipes removed the
+reviewer's copy of the deck read X = 14.220, 0.030 high, which is the error
+of section 7.12.
+
 7.8 Simulator options and cost
 ------------------------------
 The options were chosen on a 60 us window of the conversion deck at tt,
@@ -421,7 +430,12 @@ the second of these, the following were tried:
    * - steps of at most 50 ns
      - passes 60 us, with fewer Newton iterations than the failing run
 
-The deck now limits the step to 50 ns and keeps the default abstol.
+The deck limits the step to 50 ns. With that limit the four points at
+-40 C still stopped (at 82 us to 312 us) while those at 27 C and 85 C ran
+to the end. At tt, -40 C, 1.14 V (stop at 81.5 us) a shunt of 10 aF on every
+node (cshunt) and abstol 1e-11 each carried the run to its end, with 308,614
+and 302,964 Newton iterations. The deck now adds the 10 aF shunt and keeps
+the default abstol.
 
 7.10 Accuracy of the options
 ----------------------------

@@ -228,3 +228,98 @@ listed below.
      - serious (risk)
      - Not fixed yet.
      - temperature_error, pending.
+
+3. Review of the second timing
+==============================
+
+The second clock and switch timing (design notes, section 5.4) was given,
+with the specification and the plan, to a reviewer who had no part in it,
+before the conversion rows were judged on it. The reviewer worked cases
+through copies of the conversion deck at tt, slow_cold and fast_hot. The
+findings are listed below, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - clr = late AND rst1 was high for 13 ns at the clk_ctl after the first
+       fine cycle, until the controller dropped rst1, and wiped that cycle's
+       charge. With T1 and T2 removed X read 14.220 for X_op = 14.190 at tt.
+     - serious
+     - The controller drops rst1 and rst2 on the falling clk_ctl edge in a
+       fine step, at the end of ph1 (rtl/controller.sv).
+     - x_typical at tt; make controller-test.
+   * - T2
+     - late, taken from clk_ctl, fell only after ph2 had started, so the
+       clear and the offset storage held the summing nodes at vcm while the
+       bottom plates moved.
+     - serious
+     - late is ph1 AND the ph1 timer's output (design notes, section 7.7).
+     - x_typical at tt.
+   * - T3
+     - clk_ctl comes 1.06 us (tt), 2.2 us (slow_cold) and 0.54 us
+       (fast_hot) after ph1d, which leaves 2.8 us of ph1 at slow_cold, not
+       the 4 us of the plan.
+     - serious
+     - Not changed. A kb change in ph1 moves no bottom plate. Whether chop,
+       clear and offset storage settle in the 2.8 us left at slow_cold is
+       judged by the conversion there. A shorter timer would cut the
+       precharge, which is 83 % to 96 % complete 1 us into pre at
+       slow_cold.
+     - x_corners at slow_cold, pending.
+   * - T4
+     - The transient still stopped with 'timestep too small' at slow_cold
+       and tt, on clk edges and at the ph1 timer's end.
+     - serious
+     - Steps of at most 50 ns and 10 aF on every node (design notes,
+       section 7.9).
+     - The conversion rows at the 13 points.
+   * - T5
+     - run stayed high through the gap, so the rails met ve5 for up to
+       1.9 fC an edge before pre connected ve5r.
+     - minor
+     - run is (done1 AND ph1d) OR (done2 AND ph2d) and pre its complement,
+       so linehi sits on ve5r in every gap.
+     - x_typical at tt.
+   * - T6
+     - A rail transmission gate at 0.6 V to 0.74 V turns off at the very
+       start of its gate edge, and the top-plate NMOS at 0.42 V only part
+       way down, so the bottom plates let go 47 ps to 93 ps before the top
+       plates at the end of ph2.
+     - minor
+     - Not changed. The top-plate switches are now NMOS alone, for the
+       reason of design notes, section 7.12, which leaves the order as it
+       was.
+     - x_typical at tt; open for the corners.
+   * - T7
+     - The two timers draw 216 nA at tt, about 1 pC a crossing in the kit
+       inverter after the long one, so the clock generator takes 0.36 uA
+       against its 0.25 uA line.
+     - minor
+     - Not changed. supply_current at tt is 3.2 uA against 4.0 uA.
+     - supply_current at tt.
+   * - T8
+     - At slow_cold 30 % to 61 % of the share is outstanding when the latch
+       fires, because the share gates' NMOS never turns on at 0.7 V and
+       1.14 V.
+     - minor
+     - Not changed. No wrong decision was seen at inputs of 13 mV and more.
+     - n_corners at slow_cold, pending; the comparator offset in the model
+       bench, pending.
+   * - T9
+     - int2's bottom plates have no DC path with clk high, and the operating
+       point sets them by junction leakage (0.49 V to 0.76 V).
+     - minor
+     - Not changed. The first ph1 sets them from y1, and a tie to int2's vcm
+       would pull common-mode charge from that node every cycle.
+     - The conversion's operating point at every corner.
+
+The reviewer did not check the chopper's make-before-break, the end of a
+conversion, the pol change in mid-ph1, mismatch, or whole conversions at
+slow_cold and fast_hot.

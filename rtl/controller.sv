@@ -45,6 +45,9 @@ module controller (
   } state_t;
 
   state_t      state;
+  logic        clear1;
+  logic        clear2;
+  logic        cleared;
   logic [5:0]  cycle;
   logic [4:0]  code;
   logic [4:0]  probe;
@@ -90,8 +93,8 @@ module controller (
       pol    <= 1'b0;
       chop   <= 1'b0;
       coarse <= 1'b1;
-      rst1   <= 1'b1;
-      rst2   <= 1'b1;
+      clear1 <= 1'b1;
+      clear2 <= 1'b1;
       bypass <= 1'b1;
       done   <= 1'b0;
       n      <= '0;
@@ -107,7 +110,7 @@ module controller (
             probe <= FIRST_BIT;
             kb    <= FIRST_BIT;
             guard <= 1'b1;
-            rst1  <= 1'b0;
+            clear1 <= 1'b0;
             done  <= 1'b0;
           end
         end
@@ -123,8 +126,8 @@ module controller (
             guard  <= 1'b0;
             coarse <= 1'b0;
             bypass <= 1'b0;
-            rst1   <= 1'b1;
-            rst2   <= 1'b1;
+            clear1 <= 1'b1;
+            clear2 <= 1'b1;
           end else begin
             code   <= kept | (probe >> 1);
             probe  <= probe >> 1;
@@ -138,8 +141,8 @@ module controller (
             cycle <= cycle + 6'd1;
             kb    <= up ? code + 5'd1 : code - 5'd1;
             chop  <= ~chop;
-            rst1  <= 1'b0;
-            rst2  <= 1'b0;
+            clear1 <= 1'b0;
+            clear2 <= 1'b0;
             if (up)
               sum <= sum + weight;
 
@@ -151,8 +154,8 @@ module controller (
             kb    <= code - 5'd1;
             pol   <= 1'b1;
             chop  <= 1'b0;
-            rst1  <= 1'b1;
-            rst2  <= 1'b1;
+            clear1 <= 1'b1;
+            clear2 <= 1'b1;
           end else begin
             state  <= IDLE;
             kb     <= '0;
@@ -160,8 +163,8 @@ module controller (
             chop   <= 1'b0;
             coarse <= 1'b1;
             bypass <= 1'b1;
-            rst1   <= 1'b1;
-            rst2   <= 1'b1;
+            clear1 <= 1'b1;
+            clear2 <= 1'b1;
             done   <= 1'b1;
             n      <= code;
             x      <= result;
@@ -171,5 +174,22 @@ module controller (
       endcase
     end
   end
+
+  // --------------------------------------------------------------------------
+  // Integrator clears
+  // --------------------------------------------------------------------------
+  // In a fine step the clears end on the falling clk_ctl edge, at the end of
+  // ph1, not on the next rising edge. The analog clear is gated by late,
+  // which rises with clk_ctl, so a clear still high at that edge would wipe
+  // the first cycle's charge before the controller could drop it.
+  always_ff @(negedge clk_ctl or negedge rst_n) begin
+    if (!rst_n)
+      cleared <= 1'b0;
+    else
+      cleared <= clear1 && (state == STEP_A || state == STEP_B);
+  end
+
+  assign rst1 = clear1 && !cleared;
+  assign rst2 = clear2 && !cleared;
 
 endmodule

@@ -63,18 +63,18 @@ xt2o   doneb2  tb2     vddd  vssa  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Precharge and run windows
 * ----------------------------------------------------------------------------
-* pre covers a delayed phase until its timer is done, run the rest. In the
-* gap both are low, because gapd rises long before run falls.
-xgap   gapd    ph1d    ph2d  vddd  vssa  sg13g2_nor2_1
-xrun   run     doneb1  doneb2 vddd vssa  sg13g2_nand2_1
-xrunb  runb    run     vddd  vssa  sg13g2_inv_1
-xpre   pre     run     gapd  vddd  vssa  sg13g2_nor2_1
-xpreb  preb    pre     vddd  vssa  sg13g2_inv_1
+* run lasts from a timer's end to the fall of its delayed phase, and pre is
+* its complement, so linehi sits on ve5r through every gap and each rail
+* meets ve5r before ve5.
+xdone2 done2   doneb2  vddd  vssa  sg13g2_inv_1
+xrunb  runb    clk_ctl ph1d  done2 ph2d vddd vssa sg13g2_a22oi_1
+xrun   run     runb    vddd  vssa  sg13g2_inv_1
+xpre   pre     run     vddd  vssa  sg13g2_inv_1
+xpreb  preb    runb    vddd  vssa  sg13g2_inv_1
 
 * The controller steps at the end of the ph1 precharge, long after the
-* comparator has fired on ph1d and with more than 4 us of ph1 left. int1's
-* late actions stop with ph1 itself, because doneb1 rises only nanoseconds
-* after ph2 has started.
+* comparator has fired on ph1d. int1's late actions stop with ph1 itself,
+* because doneb1 rises only nanoseconds after ph2 has started.
 xctl   clk_ctl doneb1  vddd  vssa  sg13g2_inv_1
 xlate  late    ph1b    doneb1 vddd vssa  sg13g2_nor2_1
 

@@ -141,10 +141,12 @@ xr2    sumn  vcm    clr   clrn  vdda vssa int1_tg w=0.5u
 xr3    y1p   y1n    clr   clrn  vdda vssa int1_tg w=0.5u
 
 * top plates, 1u for the 33.5 units behind them
-xt1    topp  sump   tsum  tsumb vdda vssa int1_tg w=1u
-xt2    topn  sumn   tsum  tsumb vdda vssa int1_tg w=1u
-xt3    topp  vcm    tvcm  tvcmb vdda vssa int1_tg w=1u
-xt4    topn  vcm    tvcm  tvcmb vdda vssa int1_tg w=1u
+* NMOS alone, because a PMOS at vcm hardly conducts, and with one in each
+* switch the charge of Cs alone read 0.27 % above Cs times its step at tt.
+xt1    topp  tsum   sump  vssa  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt2    topn  tsum   sumn  vssa  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt3    topp  tvcm   vcm   vssa  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt4    topn  tvcm   vcm   vssa  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Sampling array
