@@ -180,11 +180,11 @@ timers, one per phase, each a ramp capacitor held high while its phase is
 low and discharged by a mirrored 25 nA sink, ending in a long inverter. The
 NOR outputs set int1's top plates through one gate pair there, and the
 delayed phases, four inverters after the NOR outputs, drive the bottom
-plates. int1's own phase decode went with it:
-the polarity swap exchanges the reference lines instead of the phases, and a
-side's unselected units park on its ph1 line. The whole circuit went from 551
-to 453 MOS devices and the time per Newton iteration from 6.4 ms to about
-3.3 ms. A 60 us window (tt, reltol 1e-4) still spends about 150 time points
+plates. int1's own phase decode went with it: the polarity swap exchanges
+the reference lines instead of the phases, and a side's unselected units
+park on its ph1 line. The whole circuit went from 551 MOS devices to 453,
+and to 447 with the later changes of sections 7.7 and 7.12, and the time
+per Newton iteration from 6.4 ms to about 3.3 ms. A 60 us window (tt, reltol 1e-4) still spends about 150 time points
 at each clock edge, in the cascade of the phase generator, and 65 to 105 at
 each timer crossing, about 550 accepted time points a cycle in all. Six
 inverters a side in place of four cost 5 % more Newton iterations.
@@ -233,6 +233,9 @@ point, which is the operating point of the same netlist.
 
 7.3 Transient stops at phase edges
 ----------------------------------
+Sections 7.3 to 7.5 describe the first cut, whose clock generator was
+replaced (section 5.4).
+
 The whole-circuit transient stopped with 'timestep too small' between 6 us
 and 101 us, always naming an npn13G2 instance of ptat_gen or bipolar_core
 (conversion deck at tt, 120 us windows). The following did not cure it:
@@ -437,11 +440,23 @@ node (cshunt) and abstol 1e-11 each carried the run to its end, with 308,614
 and 302,964 Newton iterations. The deck now adds the 10 aF shunt and keeps
 the default abstol.
 
+This is no cure. In the clean-clone CI run of the deck with the shunt and
+the review's fixes, seven of the twelve corner points stopped, among them
+slow_cold at 85 C and 1.14 V at 6.04 us, while the controller was still held
+in reset. That point is the quickest case to study: it stops in a minute
+with the shunt, and passes 15 us without it or with abstol 1e-11 added. At
+the stop the ph1 timer was crossing, doneb1 was half way down and clk_ctl
+was about to cross the bridge's threshold, as in the slow_cold stops above,
+where holding clk_ctl at the bridge's input let the run pass. The stop
+therefore looks tied to the bridge event at clk_ctl more than to the
+npn13G2 that ngspice names, but this is not proven.
+
 7.10 Accuracy of the options
 ----------------------------
 The deck runs the transient at reltol 1e-4 with the XSPICE trtol put back
-to 7 and steps of at most 50 ns. A reference run of the same deck at tt with
-reltol 1e-5 (and the same trtol and step limit) read the same result word:
+to 7, steps of at most 50 ns and a 10 aF shunt on every node. A reference
+run of the same deck at tt with reltol 1e-5 (and the same trtol, step limit
+and shunt) gave:
 
 .. list-table::
    :header-rows: 1
@@ -453,23 +468,26 @@ reltol 1e-5 (and the same trtol and step limit) read the same result word:
      - Newton iterations
      - Time points
    * - reltol 1e-4, as committed
-     - 14.1841
-     - 38.90 mV
-     - 3.170 uA
-     - 293,218
-     - 75,261
-   * - reltol 1e-5, reference
-     - 14.1841
-     - 38.70 mV
+     - 14.1782
+     - 47.78 mV
      - 3.165 uA
-     - 465,993
-     - 138,925
+     - 344,121
+     - 75,984
+   * - reltol 1e-5, reference
+     - 14.1792
+     - 40.28 mV
+     - 3.161 uA
+     - 461,954
+     - 137,321
 
-One count of either step's weighted sum moves X by 2/820/2, about 0.0012,
-so the two agree within that, against the 0.005 asked of an option set at
-tt. Both ran on a shared machine, so their
-CPU times (1,024 s and 1,896 s) are not compared. No reference has been run
-at a corner point yet, because the cold points still stop (section 7.9).
+X differs by 0.0010, within the 0.005 asked of an option set at tt. One
+count of either step's weighted sum moves X by about 0.0012. The swing
+follows the bitstream, which differs between the runs, and both stay far
+inside 150 mV. Both runs shared the machine with others, so their CPU times
+(1,401 s and 1,938 s) are not compared. An earlier pair without the node
+shunt, on the netlist before the timing review, read the same X word at
+both tolerances (14.1841). No reference has been run at a corner point,
+because the cold points still stop (section 7.9).
 
 7.11 Reference decoupling
 -------------------------
@@ -483,6 +501,43 @@ its final value 3.0 us to 4.3 us into the 4.9 us phase. The smaller
 capacitor did not settle sooner, so the larger one is kept for the smaller
 dip. ve5 dipped 0.4 mV to 0.7 mV with 2.4 pF and about 1.1 mV with 0.6 pF,
 since ve5r carries the precharge.
+
+7.12 Top-plate switches at vcm
+------------------------------
+With both wipes of section 7.7 removed, X still read about 0.030 high at
+tt, the error of the first cut (design review, R14). A sequence run of int1
+with the real clock generator, bias and core, with its summing nodes held
+at vcm and the charge into them integrated each ph2 (tt, reltol 1e-5),
+compared the charge of one cycle with C times the bottom plates' step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, second cycle
+     - Charge
+     - Error, transmission gates
+     - Error, NMOS alone
+   * - Cs alone
+     - 66 fC
+     - +0.18 fC (+0.27 %)
+     - -0.010 fC (-0.015 %)
+   * - k = 13 alone
+     - 61 fC
+     - not run
+     - +0.002 fC
+   * - Cs and k = 13, step A
+     - -5.4 fC
+     - -0.16 fC
+     - -0.009 fC
+   * - Cs and k = 15, step A
+     - +3.9 fC
+     - -0.16 fC
+     - -0.010 fC
+
+The error did not depend on k and changed sign with pol, so the polarity
+pair did not cancel it. Against about 4.7 fC a step of k it is worth 0.034
+in X. A PMOS at vcm (0.42 V) hardly conducts, so the top-plate switches are
+NMOS alone now, which brought the error under 0.01 fC.
 
 8. Attempts at x_typical
 ========================
@@ -499,5 +554,15 @@ Attempt 2. The second clock generator and the line-based polarity swap
 lost first fine cycle of section 7.7.
 
 Attempt 3. With late ending with ph1, the same deck read X = 14.1880
-(x_error -0.002), and the deck as committed, with steps of at most 50 ns,
-X = 14.1841 (x_error -0.006), inside the specification's +-0.02.
+(x_error -0.002), and with steps of at most 50 ns X = 14.1841 (x_error
+-0.006), inside the specification's +-0.02. The timing review then showed
+that the first fine cycle was still wiped once (design review, T1), and
+that without that wipe X read 0.030 high. The row was met by two errors
+that cancelled, so this attempt does not count as a fix.
+
+Attempt 4. With the controller's clears ending at the end of ph1, pre over
+the gaps and NMOS top-plate switches (section 7.12), the deck as committed
+read X = 14.1782 for X_op = 14.1900 at tt, an x_error of -0.012, inside the
+specification's +-0.02. The remaining error is not traced yet. The same
+deck read -0.005 at fast_hot, 85 C, 1.32 V, where it had read -0.045 with
+transmission gates on the top plates.

@@ -175,18 +175,22 @@ listed below.
      - serious
      - Second clock generator with kit-gate phases, two timers that end in
        a plain inverter, and no phase decode in int1 (design notes,
-       section 5.4). 551 MOS devices became 453. Steps are limited to
-       50 ns against the stops at the controller's step (section 7.9).
+       section 5.4). 551 MOS devices became 447. Steps are limited to
+       50 ns and every node carries 10 aF (section 7.9). tt and five corner
+       points run to the end in 280,000 to 344,000 Newton iterations and CI
+       takes 21 minutes, but seven corner points still stop.
      - The conversion bench prints newton_iterations, timepoints,
        rejected_timepoints and cpu_s at every point, and a goal bounds
-       newton_iterations at 300,000.
+       newton_iterations at 300,000, pending. The stops are pending under
+       the corner rows.
    * - R14
      - X read 0.036 high at tt.
      - serious
-     - The second cut's sampling switches replace the first cut's. Its first
-       conversion read 0.030 low, from a first fine cycle lost to the clear
-       of the summing nodes, and late now ends with ph1 (design notes,
-       section 7.7).
+     - The cause was the PMOS half of each top-plate switch at vcm, which
+       made the V_BE path 0.27 % strong in a sequence run, worth about 0.03
+       in X. The top-plate switches are NMOS alone (design notes, section
+       7.12). The second cut's first conversions had also lost the first
+       fine cycle to the clear of the summing nodes (section 7.7, T1, T2).
      - x_typical at tt.
    * - R15
      - supply_current counted vdda alone and followed the time grid.

@@ -33,23 +33,52 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 ## 2. Results
 
 The table below comes from one CI run of `signoff run signoff/glow_zoom.toml`
-on commit @COMMIT@, on schematic netlists with estimated wire loads and no
+on commit 9b4048b, on schematic netlists with estimated wire loads and no
 mismatch, over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives,
 -40 C, 1.14 V) and fast_hot (ff, bcs passives, 85 C, 1.32 V). Each
 conversion row is run at tt alone or at the four ends of temperature and
 supply at each corner, 13 points in all. The verdict of that run was
-@VERDICT@, and every row that failed is listed in `signoff/pending`.
+SIGNOFF OPEN (exit 0), and every row that failed is listed in `signoff/pending`.
 
-@TABLE@
+| Row | Limit | Result | At | Status |
+|---|---|---|---|---|
+| n_typical | 0 steps | 0 (n = 14 for X_op = 14.190) | tt | met |
+| x_typical | +-0.02 | -0.0117 (X = 14.1782) | tt | met |
+| supply_current | 4.0 uA | 3.165 uA | tt | met |
+| n_corners | 0 steps | 0 at the 5 points that ran to the end | 12 points | pending, 7 points stop |
+| x_corners | +-0.05 | -0.0111 to -0.0008 at those 5 points | 12 points | pending, 7 points stop |
+| int1_swing | 150 mV | 31.5 mV to 49.6 mV at those 5 points | 12 points | pending, 7 points stop |
+| ota1_dc_gain | >= 60 dB | 63.2 dB | fast_hot | met |
+| ota1_phase_margin | >= 60 deg | 84.4 deg | fast_hot | met |
+| ota2_phase_margin | >= 60 deg | 73.0 deg | slow_cold | met |
+| ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | met |
+| ptat_startup | <= 500 us | 25.2 us | slow_cold | met |
+| temperature_error, model_agreement | | not built | | pending |
+| resolution (stretch) | 0.15 C rms | not built | tt | printed only |
+| controller bench, reset, route, setup, hold | | not built | | pending |
+
+Seven of the twelve corner points stopped with 'timestep too small' in
+ngspice before the end of the conversion: all four at slow_cold, tt at
+-40 C and 1.32 V and at 85 C and 1.32 V, and fast_hot at -40 C and 1.14 V.
+The design notes (section 7.9) give what was tried. X at tt was checked
+against a reltol 1e-5 reference run of the same deck, which read 0.0010
+higher (design notes, section 7.10).
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. @COST@
+bench beside its CPU time. At tt one conversion took 344,121 Newton
+iterations over 75,984 time points and 1,248 CPU s in that run. The points
+that ran to the end took 279,633 to 344,121 iterations, so the goal of
+300,000 is not met everywhere.
+The whole CI run, with the 13 conversion points side by side, took 21
+minutes on an 8-core machine.
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
 integrated as charge in the bench. The co-simulated controller draws no
 current and is not counted. Each block's share below was taken from a
 development run of the same deck with one supply per block, over eight fine
-cycles at tt, and is given against the design budget.
+cycles at tt, on the netlist as it stood before the fixes of the timing
+review (design review, section 3). Its total, 3.16 uA, agrees with the CI
+figure. The shares are given against the design budget.
 
 | Block | Current at tt | Budget |
 |---|---|---|
