@@ -86,14 +86,6 @@ def test_current_from_charge():
     assert post.mean_current(time, charge, 1.0, 4.0) == pytest.approx(7.5 / 3.0)
 
 
-def test_missing_cost_line_fails(tmp_path):
-    write_run(tmp_path)
-    log = (tmp_path / "run.log").read_text().replace("Rejected timepoints", "Rejected points")
-    (tmp_path / "run.log").write_text(log)
-    with pytest.raises(post.MeasurementError):
-        post.figures(tmp_path)
-
-
 def test_coarse_error_near_half_step():
     assert post.coarse_error(14, 14.19) == 0
     assert post.coarse_error(13, 14.19) == -1
@@ -113,9 +105,11 @@ def test_missing_files_fail(tmp_path):
         post.figures(tmp_path)
 
 
-def test_missing_operating_point_fails(tmp_path):
+@pytest.mark.parametrize("line, renamed", [("ve5_op_v", "ve5_other"),
+                                           ("Rejected timepoints", "Rejected points")])
+def test_missing_log_line_fails(tmp_path, line, renamed):
     write_run(tmp_path)
-    log = (tmp_path / "run.log").read_text().replace("ve5_op_v", "ve5_other")
+    log = (tmp_path / "run.log").read_text().replace(line, renamed)
     (tmp_path / "run.log").write_text(log)
     with pytest.raises(post.MeasurementError):
         post.figures(tmp_path)
