@@ -536,8 +536,25 @@ compared the charge of one cycle with C times the bottom plates' step:
 
 The error did not depend on k and changed sign with pol, so the polarity
 pair did not cancel it. Against about 4.7 fC a step of k it is worth 0.034
-in X. A PMOS at vcm (0.42 V) hardly conducts, so the top-plate switches are
-NMOS alone now, which brought the error under 0.01 fC.
+in X, and 0.036 with the real OTA in place of the held summing nodes. A
+PMOS at vcm (0.42 V) hardly conducts, but its gate switched one int1 gate
+ahead of the NMOS turn-off. At the end of ph1 that edge lifted both top
+plates by about 22 mV while they were still tied to vcm, which rose 16 mV,
+and the two Cs bottom plates followed unequally (21 mV and 14 mV), since one
+is held at ve1 through two minimum transmission gates and the other at
+ground through a driven NMOS. The k units sit near 0.6 V on both sides, so
+their share was common mode. Four more inverters on the bottom-plate phases
+only brought the Cs error from -0.182 fC to -0.143 fC. With NMOS top-plate
+switches the error fell under 0.01 fC, on the first netlist of the second
+cut and on the one with ph1e and ph2e alike.
+
+A ten-cycle run of the same bench with the fix (k = 13 and 15, step A)
+gave X = 14.1833 from the charges against X_op = 14.1899. The charge
+transfer accounts for +0.0025 of that and the front end for -0.0091: at the
+end of ph2 ve1 sat 20 uV above and ve5 19.5 uV below their ph1 values, which
+through the parked units is worth about -0.008 in X, and it was still
+moving after ten cycles. This is a candidate for the -0.012 left at tt
+(section 8, attempt 4), not yet confirmed in a whole conversion.
 
 8. Attempts at x_typical
 ========================
