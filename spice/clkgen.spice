@@ -12,9 +12,10 @@
 * Each side is a NOR and four inverters. The NOR output (ph1e, ph2e) sets the
 * top plates of int1 through one gate pair there, the phase two inverters
 * later (ph1, ph2) drives the other early switches, and the delayed phase
-* (ph1d, ph2d) two inverters after that drives every bottom plate, so each
-* bottom plate lets go after its top plate. A side starts only once the
-* other's delayed phase has fallen.
+* (ph1d, ph2d) two inverters after that drives every bottom plate. A rail
+* gate at 0.6 V to 0.74 V turns off at the very start of its edge, so at the
+* end of ph2 the bottom plates still let go tens of picoseconds before the
+* top plates. A side starts only once the other's delayed phase has fallen.
 xclkb  clkb    clk     vddd  vssa  sg13g2_inv_1
 
 xnor1  ph1e    clk     ph2d  vddd  vssa  sg13g2_nor2_1
