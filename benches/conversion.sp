@@ -59,10 +59,14 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsei_d
 +    to_level
 .model to_level dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
-.options method=gear reltol=1e-4 xtrtol=7 cshunt=1e-17
+.options method=gear reltol=1e-4 xtrtol=7 cshunt=1e-17 chgtol=1e-15
 * XSPICE bridges force trtol to 1, which doubles the time points, so xtrtol
-* puts back the default of 7. 10 aF on every node carried the points at
-* -40 C through edges where the transient otherwise stopped.
+* puts back the default of 7.
+* chgtol is lowered from 1e-14 so that gate nodes of a few femtofarads limit
+* the step. With the default the step across a timer's trip was some
+* nanoseconds, the Newton iterates of the gate chain left the rails by tens
+* of volts until a PSP evaluation overflowed, and every retry started from
+* that NaN solution until 'timestep too small'.
 
 * ----------------------------------------------------------------------------
 * Supply charge
@@ -92,9 +96,8 @@ let vddd_v = v(vddd)
 print ve1_op_v ve5_op_v vddd_v
 
 save qsup xtop.y1p xtop.y1n xtop.coarse xtop.rst1 done n4 n3 n2 n1 n0 x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
-* Steps of up to 50 ns, because a long step across the clk_ctl edge, where
-* the controller's bridges switch, ended in 'timestep too small' (naming an
-* npn13G2 that was static) at tt and slow_cold.
+* Steps of up to 50 ns, because with 200 ns the stops at the timer trips
+* came back at -40 C even with chgtol lowered.
 option reltol=1e-4
 tran 1u 880u 0 50n
 

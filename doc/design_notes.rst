@@ -82,7 +82,7 @@ is grounded on the other side, so both StrongARM outputs see equal loads.
 3.3 Decision bias
 -----------------
 A sweep of y1 alone (comparator dev bench, no mismatch) decides correctly
-for |y1| of 2 mV and more at tt, slow_cold and fast_hot, and leans towards
+for a y1 of 2 mV and more in magnitude at tt, slow_cold and fast_hot, and leans towards
 bs = 1 below that: the common-mode rise of both StrongARM outputs reaches the
 SR latch before regeneration has split them. About 1.5 mV at y1 is 0.09 of a
 coarse step at -40 C, within the 0.3 step that the coarse step allows, and
@@ -556,6 +556,72 @@ through the parked units is worth about -0.008 in X, and it was still
 moving after ten cycles. This is a candidate for the -0.012 left at tt
 (section 8, attempt 4), not yet confirmed in a whole conversion.
 
+7.13 Cause of the stops
+-----------------------
+The stops of section 7.9 were traced with a build of the same ngspice 45
+source that prints each Newton iterate, each limited junction and each
+non-finite entry of the right-hand side (a development tool, used for no
+result). It was run on the slow_cold deck at 85 C and 1.14 V that stopped at
+6.04 us, and it stopped at the same point. The last step before the stop was
+4.9 ns, set by the truncation error of the ph1 timer's ramp, and in that
+step the long inverter's output crossed the kit inverter's threshold, so
+doneb1, clk_ctl, late, runb, run and pre all had to switch within the step.
+Over a step of some nanoseconds these gate nodes of a few femtofarads act as
+algebraic nodes, and the Newton iterates of the chain swung to -9 V and to
++147 V on the inner node of the a22oi cell, because the kit's compiled PSP
+model limits no terminal voltage. A few iterations later a PSP evaluation
+returned a non-finite current on vddd, the whole solution became NaN, and
+each retry at a smaller step started from that NaN solution, so the step was
+cut twelve times to 6e-20 s. With `set ngdebug` the stock binary reports the
+NaN on every node at that stop. The npn13G2 that ngspice names is only the
+last device that reported non-convergence, and the stops moved with any
+change because any change moved the step that met the trip.
+
+The charge tolerance chgtol (1e-14 C by default) bounds the truncation error
+of every node whose charge is below it, which is every gate node. At
+1e-15 C the step shrinks while tb1 and tb2 rise and the chain switches over
+steps of tens of picoseconds. Copying tb1 and tb2 onto 1 pF through a
+bench-only source, so that only the timer outputs limit the step, was
+cheaper but not enough. The option sets below were compared on the first
+200 us of the 12 corner points (decks of the committed netlists with the
+schematic int1, each with a `stop` at 200 us and the same tran line).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added to reltol 1e-4, trtol 7
+     - Points stopped before 200 us
+     - Newton iterations per point to 200 us
+   * - 10 aF shunt, abstol 1e-11
+     - 7 of 12
+     - 63,345 to 71,865 where it ran through
+   * - abstol 1e-11, no shunt
+     - 4 of 12
+     - 63,029 to 84,699
+   * - 10 aF shunt, tb1 and tb2 copied onto 1 pF
+     - 1 of 12 (slow_cold, 85 C, 1.14 V, at the ph1 trip)
+     - 65,186 to 76,285
+   * - 10 aF shunt, eight timer and control nodes copied onto 1 pF
+     - 0 of the 5 that finished
+     - 82,787 to 89,817
+   * - 10 aF shunt, chgtol 1e-15
+     - 0 of 12
+     - 84,640 to 91,878
+   * - 10 aF shunt, chgtol 1e-15, steps up to 100 ns
+     - 1 of 4
+     - 89,367 to 94,787
+   * - 10 aF shunt, chgtol 1e-15, steps up to 200 ns
+     - 2 of 2
+     - not compared
+
+The deck now runs with the 10 aF shunt, chgtol 1e-15 and steps of at most
+50 ns. This costs about a quarter more Newton iterations than the committed
+options, so the goal of 300,000 a conversion moves further away. A run of
+the 13 points with these options on the extracted int1 (14 runs side by
+side on 8 cores) met the bench's limit of 60 minutes after about 30 CPU
+minutes at each point, with no stop, so glow_zoom.toml keeps the schematic
+int1 and the bench's limit is now 150 minutes.
+
 8. Attempts at x_typical
 ========================
 
@@ -583,3 +649,642 @@ read X = 14.1782 for X_op = 14.1900 at tt, an x_error of -0.012, inside the
 specification's +-0.02. The remaining error is not traced yet. The same
 deck read -0.005 at fast_hot, 85 C, 1.32 V, where it had read -0.045 with
 transmission gates on the top plates.
+
+9. Front end over temperature and mismatch
+==========================================
+
+9.1 Start-up leak at fast_hot
+-----------------------------
+With no mismatch and an ideal ADC, A, B and c2 fitted at tt and alpha
+trimmed at 30 C, the front end (ptat_gen and bipolar_core) left 0.55 C at
+fast_hot (design review, R21). Operating points at reltol 1e-6 with one
+corner shift at a time showed that ff MOS alone raised ve1 at 85 C from
+519.14 mV to 520.67 mV, and left it within 0.01 mV at -40 C. At ff and 85 C
+the start-up pull-down xss, with its gate at sd (10 mV) and its source on
+ground, drew 4.8 nA out of pbias, because the lv NMOS threshold there is
+near 0.1 V. pbias is the loop amplifier's high-impedance output, and the
+loop has about 29 dB of gain (ptat_loop), so va settled 2.9 mV below vb and
+the PTAT current rose by 5 %. A longer pull-down (0.15/10 um and
+0.15/20 um) still leaked 2.1 nA and 1.2 nA, and two 0.15/10 um devices in
+series left 0.25 C at fast_hot.
+
+The source of xss now sits on va instead of ground. Once the loop runs, its
+V_GS is -V_BE and it leaks under 1 fA. At power-up sd is high and va is low,
+so it still pulls pbias down, and its current flows into the 1x diode node,
+which helps the loop start. An operating point at tt gives 0.32 uA in
+ptat_gen and 1.10 uA in the core and replica, as before the change.
+
+The table below compares the front end alone before and after the change,
+from development runs with the same method (26 temperatures, ideal ADC,
+constants fitted to each netlist at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Front end
+     - tt
+     - slow_cold
+     - fast_hot
+     - ff MOS alone
+     - ve1 shift at 85 C, ff MOS alone
+   * - source of xss on ground
+     - 0.031 C
+     - 0.186 C
+     - 0.546 C
+     - 0.458 C
+     - +1.52 mV
+   * - source of xss on va
+     - 0.011 C
+     - 0.230 C
+     - 0.173 C
+     - 0.009 C
+     - -0.02 mV
+
+The start-up and loop benches after the change (`signoff sim
+signoff/glow_zoom.toml ptat_loop ptat_startup --corner tt,slow_cold,fast_hot
+--out build/model`) gave the figures below. Start-up is slower than before (19.2 us, 25.2 us and
+12.9 us in development runs of the old netlist), because the pull-down's
+source rises with va, and stays far inside 500 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ptat_loop phase margin
+     - ptat_startup settle time
+   * - tt
+     - 64.7 deg
+     - 25.1 us
+   * - slow_cold
+     - 59.3 deg
+     - 32.0 us
+   * - fast_hot
+     - 70.0 deg
+     - 17.7 us
+
+9.2 Model bench
+---------------
+The model bench (model/model_bench.py, a command bench on ptat_gen,
+bipolar_core and comparator) runs once for each corner and mismatch sample.
+It solves the front end with `dc temp` from -40 C to 85 C in 5 C steps at
+reltol 1e-6 and forms X = V_BE/dV_BE from ve1 and ve5, as the conversion
+deck defines X_op. A second deck runs the comparator alone with the phase
+sequence of clkgen (track in ph2, share in ph1, fire on ph1d) and y1 and y2
+from 1 MOhm sources at 0.67 V and 0.60 V, and finds the y1 where bs flips by
+bisection at -40 C, 30 C and 85 C. The loop model (model/loop_model.py) then
+converts X at every temperature with that offset in the coarse and fine
+steps, alpha is trimmed so that 30 C reads exactly 30 C, and T = A mu - B is
+corrected by c2 (A mu - B)^2 with the constants of model/trim_constants.toml.
+Those constants come from the nominal tt die by `make model-constants`.
+
+The bench prints error_c, the worst over temperature, and with it the
+figures below, whose spreads over the 20 samples `signoff sim` prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - front_end_error_c
+     - the same trim with an ideal ADC (front end and its mismatch alone)
+   * - pretrim_error_c
+     - worst error with the nominal alpha, before the trim
+   * - comparator_offset_mv
+     - comparator offset referred to y1 at 30 C
+   * - comparator_offset_steps
+     - worst comparator offset in coarse steps, a1 dV_BE a step
+   * - dvbe_source_offset_mv
+     - V_T ln(I5/5 I1) of the 1:5 core sources at 30 C
+   * - comparator_runs
+     - 2 where the first comparator run stopped and its search was rerun
+
+int1's offset and the mismatch of its capacitor array are not in the bench.
+
+9.3 Results
+-----------
+The table below gives the worst of the 20 fixed-seed samples at each corner
+from `signoff sim signoff/glow_zoom.toml model --corner C --out build/model`
+(C = tt, slow_cold, fast_hot), and the nominal die from the same command
+with `--samples 0`. All figures come from the model with schematic front-end
+and comparator netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - error_c, nominal die
+     - 0.039 C
+     - 0.221 C
+     - 0.180 C
+   * - error_c, worst sample
+     - 4.31 C (sample 16)
+     - 1.91 C (sample 3)
+     - 11.36 C (sample 16)
+   * - samples over 1.0 C
+     - 4
+     - 1
+     - 6
+   * - front_end_error_c, worst sample
+     - 0.86 C
+     - 0.96 C
+     - 0.84 C
+   * - pretrim_error_c, range
+     - 0.56 C to 23.4 C
+     - 0.26 C to 22.7 C
+     - 0.27 C to 22.7 C
+   * - comparator_offset_mv, range
+     - -14.4 to 19.2
+     - -11.2 to 9.2
+     - -24.5 to 31.9
+   * - comparator_offset_steps, worst
+     - 0.85
+     - 0.69
+     - 1.46
+   * - dvbe_source_offset_mv, range
+     - -0.37 to 0.38
+     - -0.40 to 0.40
+     - -0.34 to 0.36
+
+The specification's limit of 1.0 C is missed at every corner. Every sample
+over 1.0 C has a comparator offset of more than half a coarse step, against
+the 0.3 step allowed by the design review (C2). The coarse step then returns
+n one step off where X lies near a half step, and the fine step cannot reach
+X. The comparator offset at y1 has a spread of 8.3 mV rms at tt and 13.6 mV
+at fast_hot, where its netlist expects about 1.5 mV from the input pair.
+Which of its devices carry the rest was not examined, and the comparator is
+not changed here.
+
+The front end with its mismatch and an ideal ADC stays under 1.0 C, with
+little margin. In development runs at fast_hot with one group's mismatch at
+a time (the others held at nominal by mm_ok = 0, with the samples' own
+seeds) the worst was
+0.30 C for the core's PMOS sources (dvbe_source_offset 0.12 mV rms), 0.70 C
+for the core's npn13G2 pair and 0.38 C for ptat_gen, against 0.84 C for all
+of them. The npn13G2 mismatch is the kit's 10 % of emitter area for each
+device, and it spreads X at 30 C from 12.2 to 15.6, which the alpha trim
+removes only in part. Four npn13G2 units for each core branch (separate
+instances) brought the fast_hot worst of the front end from 0.83 C to
+0.65 C in the same kind of run, over another draw.
+
+9.4 Attempts at temperature_error
+---------------------------------
+Attempt 1. The model bench as committed, on the front end with the start-up
+fix of section 9.1, read 4.31 C at tt, 1.91 C at slow_cold and 11.36 C at
+fast_hot (section 9.3), against the specification's 1.0 C. The misses
+follow from the comparator offset. A comparator whose offset stays under
+0.3 step (about 5 mV at y1 at -40 C) is needed before the next attempt, and
+more npn13G2 units in the core would widen the front end's margin.
+
+10. First integrator layout
+===========================
+
+int1 is drawn by layout/int1.py from the kit's PCells and written to
+build/gds/int1.gds by `make layout`. Devices stand in rows, and every row
+sits above its own Metal3 channel with one track for each net of the row.
+Each pin drops a Metal2 stub to its track. A net that reaches more than one
+channel, and every port, climbs a Metal2 spine on the left edge, where the
+ports are labelled. From the bottom up the rows are the capacitor array,
+the Cint1, Cl and CMFB capacitors, the NMOS and PMOS switches, the OTA's
+NMOS and PMOS, the switch-decode NMOS and PMOS (n-well on vddd), and on top
+the rhigh chains, the bias capacitors and the two 40 um reference
+decoupling capacitors. Substrate and n-well taps are placed every 12 um.
+
+The sampling array is 8 rows by 9 columns of 6 um by 6 um cap_cmim units
+inside a ring of dummy units. The binary groups fill quads that are
+symmetric about the centre both by point and by mirror, with the P side on
+one diagonal and the N side on the other, and the groups of different weight
+are interleaved across the quads. Every group of either side therefore has
+its centroid at the array's centre. Cs, the unit group and the half-size
+guard units pair up along the centre column, and one corner quad holds
+dummies. The dummies have both plates on vssa. The input pair and the NMOS
+cascodes are each drawn as two halves of w = 2 um placed ABBA, and the rhigh
+resistors as series segments of 2 x 62.5 um and 4 x 72.5 um. LVS merges the
+halves and the segments, so spice/int1.spice needed no change.
+
+.. figure:: int1_layout.png
+
+   int1 as drawn, array at the bottom and spines on the left, rendered from
+   build/gds/int1.gds by `make layout-png`.
+
+10.1 Results
+------------
+
+The figures below come from `signoff run signoff/int1.toml` (SIGNOFF PASS,
+DRC, LVS, extraction, the ota1_dc_gain row and the planted fault) and from
+`signoff sim signoff/int1.toml ota1_ac` at each corner, with and without
+`--schematic`. The extracted netlist is Magic's, with wiring capacitance
+and no wiring resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - int1.area_um2 (261.5 um by 473.9 um)
+     - 123,924 um2
+   * - int1.wiring_fF
+     - 7,862 fF
+   * - DRC, kit deck, density and antenna rules not run
+     - 0 errors
+   * - LVS
+     - 307 devices and 36 ports match
+   * - Planted fault gp_via_missing (Via2 of the gp spine left out)
+     - caught by LVS
+
+The summing, top-plate and output nets carry the wiring below, summed over
+the extracted netlist's capacitors of each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - P side
+     - N side
+   * - topp, topn
+     - 143 fF
+     - 126 fF
+   * - sump, sumn
+     - 83 fF
+     - 62 fF
+   * - gp, gn
+     - 44 fF
+     - 28 fF
+   * - y1p, y1n
+     - 110 fF
+     - 75 fF
+
+The ota1_ac bench gives the figures below on the extracted int1 and on the
+schematic. Only the DC gain is a row of signoff/int1.toml. The phase margin
+and the swing rows are judged in glow_zoom.toml, which does not load the
+extracted int1 yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain, extracted
+     - DC gain, schematic
+     - Loop crossover, extracted
+     - Loop crossover, schematic
+     - Phase margin, extracted
+   * - tt
+     - 68.07 dB
+     - 67.78 dB
+     - 102.9 kHz
+     - 140.1 kHz
+     - 86.0 deg
+   * - slow_cold
+     - 70.35 dB
+     - 70.11 dB
+     - 71.8 kHz
+     - 96.6 kHz
+     - 86.6 deg
+   * - fast_hot
+     - 62.62 dB
+     - 61.94 dB
+     - 139.4 kHz
+     - 192.7 kHz
+     - 85.6 deg
+
+The wiring lowers the loop crossover to about 0.74 of the schematic's. At
+slow_cold the time constant is then 2.2 us, so 4.9 us of ph2 is 2.2 time
+constants against the 3 of the plan's settling budget. The conversion and
+swing rows with the extracted int1 were not run.
+
+10.2 Failures met
+-----------------
+
+DRC found 136 Metal1 areas under 0.09 um2 (M1.d). The 0.29 um square via
+pads on the 0.3 um sources and drains of the switches and gates were too
+small. The pads are now 0.33 um tall.
+
+DRC found 13 Metal2 areas under 0.144 um2 (M2.d). A port whose net has a
+track in one channel only got a spine of a single via pad. Every spine is
+now at least 0.6 um long.
+
+The ota1_dc_gain row failed with 'ptat_gen, bipolar_core, int2, comparator
+has no layout yet; met on the schematic', because the first configuration
+listed the bench's other cells as cells without a layout. They are now
+loaded as schematics through [spice] include, so that the row judges the
+extracted int1 alone, as glow_zoom.toml does once int1 has its layout key.
+The first such run stopped with 'unknown subckt sg13g2_and2_1' until the
+kit's standard-cell netlist, which int2 and comparator use, was included
+too.
+
+The first routing took the tracks and spines in alphabetical order. It gave
+433 fF on topp and 257 fF on y1p, and the loop crossover fell from 140.1 kHz
+to 57.8 kHz at tt and from 96.6 kHz to 41.8 kHz at slow_cold. A copy of the
+slow_cold deck with every wiring capacitor removed read 96.4 kHz, so the
+drop came from the wiring alone. The changes below were made in turn, each
+checked with `signoff extract` and the ota1_ac bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - topp
+     - y1p
+     - Crossover, tt
+     - Crossover, slow_cold
+   * - First routing
+     - 433 fF
+     - 257 fF
+     - 57.8 kHz
+     - 41.8 kHz
+   * - Free track beside each summing, top-plate and output net
+     - 253 fF
+     - 230 fF
+     - not run
+     - not run
+   * - Those nets on the tracks and spines nearest the devices
+     - 179 fF
+     - 124 fF
+     - 73.5 kHz
+     - 52.6 kHz
+   * - Array at the bottom, decoupling capacitors moved to the top row
+     - 149 fF
+     - 111 fF
+     - 80.8 kHz
+     - 57.5 kHz
+   * - P-side nets kept apart from N-side nets
+     - 143 fF
+     - 110 fF
+     - 102.9 kHz
+     - 71.8 kHz
+
+The rest comes mostly from the array, where every row has its own topp and
+topn tracks and the spines run the array's full height. Top plates joined in
+TopMetal1 over a denser array would remove most of it, and that is left for
+the next cut.
+
+11. Crossed corners
+===================
+
+The locked corners pair slow MOS with slow passives when cold and fast MOS
+with fast passives when hot. The crossings below stay inside the
+specification's supply and temperature ranges, with vddd equal to vdd, and
+where a crossing names no passives they follow the MOS corner. Each block's
+shortest bench was run once at each crossing by `make crossed`, outside CI,
+from the configurations crossed/crossed.toml and crossed/locked_corners.toml.
+No conversion, mismatch sample or extracted netlist was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - res, cap, hbt
+     - Temperature
+     - vdd
+   * - ss_bcs_cold_low
+     - ss
+     - bcs
+     - -40 C
+     - 1.14 V
+   * - ss_bcs_cold_high
+     - ss
+     - bcs
+     - -40 C
+     - 1.32 V
+   * - ff_wcs_hot_low
+     - ff
+     - wcs
+     - 85 C
+     - 1.14 V
+   * - ff_bcs_hot_low
+     - ff
+     - bcs
+     - 85 C
+     - 1.14 V
+   * - ss_wcs_hot_low
+     - ss
+     - wcs
+     - 85 C
+     - 1.14 V
+   * - ff_bcs_cold_high
+     - ff
+     - bcs
+     - -40 C
+     - 1.32 V
+
+11.1 Comparator and clock benches
+---------------------------------
+Two short decks were added for the blocks that had no bench of their own.
+Both run clkgen from a 100 kHz clock with 1 ns edges through 1 kOhm, with
+the blocks of the top level on its phases, so the phases carry their real
+loads. The controller's outputs are held at zero (idle).
+comparator_decision feeds y1 through 1 MOhm from a source that swaps
+between +2 mV and -2 mV early in each ph2, holds y2 flat, and judges the
+decisions at 15 us and 25 us, each taken after the opposite one. bs is read
+at the rise of clk_ctl, and the decision time runs from the fall of ph1db,
+which fires the latch, until the latch outputs have split by half the
+supply and bs no longer changes. clkgen_timing measures two cycles of the
+whole top level and keeps the worse one.
+
+The limits of these rows come from the timing plan of the architecture
+(section 3), as set out in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason
+   * - comparator_sign
+     - 0 wrong decisions
+     - a decision of either sign at 2 mV on y1
+   * - comparator_decision_time
+     - at most 200 ns
+     - clk_ctl takes bs at least 200 ns after the strobe
+   * - clkgen_ph1_timer, clkgen_ph2_timer
+     - at least 0.5 us
+     - the precharge pulse of about 0.5 us
+   * - clkgen_gap_ph2_ph1, clkgen_gap_ph1_ph2
+     - at least 0 ns, at half of vddd
+     - the 5 ns to 30 ns of the plan belonged to the starved stage, which
+       the gate-delay phases replaced (section 5.4)
+   * - clkgen_ph1_left
+     - at least 4 us
+     - kb changes at clk_ctl while ph1 has at least 4 us left
+
+11.2 Results
+------------
+The table below gives every figure of the run of `make crossed` (folders
+build/crossed/crossings and build/crossed/locked), on the schematics of
+commit 01396e8 with ptat_gen's start-up pull-down returned to va, as in
+the working tree at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_bcs_cold_low
+     - ss_bcs_cold_high
+     - ff_wcs_hot_low
+     - ff_bcs_hot_low
+     - ss_wcs_hot_low
+     - ff_bcs_cold_high
+   * - ota1_dc_gain
+     - >= 60 dB
+     - 69.60
+     - 70.08
+     - 64.31
+     - 61.42
+     - 64.16
+     - 69.84
+   * - ota1_phase_margin
+     - >= 60 deg
+     - 85.60
+     - 85.18
+     - 85.24
+     - 84.61
+     - 87.38
+     - 84.50
+   * - ota2_phase_margin
+     - >= 60 deg
+     - 73.88
+     - 73.64
+     - 76.17
+     - 75.66
+     - 74.59
+     - 73.29
+   * - ptat_loop_phase_margin
+     - >= 45 deg
+     - 68.33
+     - 67.75
+     - 61.54
+     - 70.67
+     - 63.39
+     - 66.27
+   * - ptat_startup
+     - <= 500 us
+     - 22.30
+     - 19.89
+     - 24.41
+     - 19.15
+     - 26.15
+     - 22.15
+   * - comparator_sign
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_decision_time
+     - <= 200 ns
+     - 2.17
+     - 1.45
+     - 1.44
+     - 1.45
+     - 2.26
+     - 1.12
+   * - clkgen_ph1_timer
+     - >= 0.5 us
+     - 1.112
+     - 1.195
+     - 0.964
+     - 0.514
+     - 1.042
+     - 1.076
+   * - clkgen_ph2_timer
+     - >= 0.5 us
+     - 1.111
+     - 1.193
+     - 0.969
+     - 0.516
+     - 1.049
+     - 1.074
+   * - clkgen_gap_ph2_ph1
+     - >= 0 ns
+     - 0.185
+     - 0.130
+     - 0.118
+     - 0.118
+     - 0.192
+     - 0.087
+   * - clkgen_gap_ph1_ph2
+     - >= 0 ns
+     - 0.200
+     - 0.140
+     - 0.127
+     - 0.127
+     - 0.207
+     - 0.093
+   * - clkgen_ph1_left
+     - >= 4 us
+     - 3.884 (missed)
+     - 3.801 (missed)
+     - 4.032
+     - 4.484
+     - 3.951 (missed)
+     - 3.921 (missed)
+
+The same run gave the two new benches at the locked corners as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - comparator_sign
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_decision_time
+     - <= 200 ns
+     - 1.62
+     - 2.16
+     - 1.18
+   * - clkgen_ph1_timer
+     - >= 0.5 us
+     - 1.060
+     - 2.169
+     - 0.562
+   * - clkgen_ph2_timer
+     - >= 0.5 us
+     - 1.062
+     - 2.165
+     - 0.563
+   * - clkgen_gap_ph2_ph1
+     - >= 0 ns
+     - 0.135
+     - 0.185
+     - 0.094
+   * - clkgen_gap_ph1_ph2
+     - >= 0 ns
+     - 0.146
+     - 0.200
+     - 0.100
+   * - clkgen_ph1_left
+     - >= 4 us
+     - 3.936 (missed)
+     - 2.818 (missed)
+     - 4.437
+
+Every row of the specification's benches holds at every crossing, the
+closest being the OTA1 gain of 61.42 dB at ff_bcs_hot_low, the fast hot
+corner at the low supply. An earlier run of the same four benches on the
+committed ptat_gen (build/crossed/first) also met them, with the PTAT loop
+at 59.9 deg at ff_wcs_hot_low as its lowest margin.
+
+clkgen_ph1_left fails at tt, at slow_cold and at four of the six crossings,
+down to 2.818 us at slow_cold (design review, T3). The ph1 timer discharges
+55 fF from vddd with a mirrored 25 nA PTAT sink and lasts about 1.06 us at
+tt, so with a 5 us ph1 the plan's 4 us is missed at typical already. It
+grows where the sink current falls (cold, slow MOS, wcs passives) and with
+vddd, from which the ramp starts. The fast hot crossing ff_bcs_hot_low
+brings both timers down to 0.514 us, above the plan's 0.5 us but under the
+0.6 us floor of section 5.3. The comparator decided correctly at 2 mV of
+either sign everywhere, within 2.3 ns. A development copy of the deck with
++-0.2 mV on y1 read bs = 1 for both signs at tt and at slow_cold, the lean
+of section 3.3, which shows that the bench counts a wrong decision.

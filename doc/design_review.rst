@@ -217,21 +217,27 @@ listed below.
    * - R19
      - The comparator leans to bs = 1 below 2 mV.
      - minor
-     - To be watched with the comparator's offset in the mismatch run.
-     - temperature_error with the comparator in the model bench, pending.
+     - Watched with the comparator's offset in the mismatch run. The
+       mismatch offset there is far larger (up to 1.46 coarse steps at
+       fast_hot) and is not fixed yet (design notes, section 9).
+     - temperature_error and its comparator_offset_steps in the model bench,
+       pending.
    * - R20
      - At reltol 1e-3 an operating point was 0.43 mV off and moved X_op by
        0.25.
      - serious
-     - The conversion deck takes X_op from an .op at reltol 1e-6. The model
-       bench's front end at reltol 1e-5 comes with that bench.
-     - x_typical and x_corners; the model bench, pending.
+     - The conversion deck takes X_op from an .op at reltol 1e-6, and the
+       model bench sweeps the front end over temperature at reltol 1e-6.
+     - x_typical and x_corners; temperature_error.
    * - R21
      - The front end alone leaves 0.55 C of the 1.0 C budget at fast_hot,
        from a V_BE shift with ff MOS when hot.
      - serious (risk)
-     - Not fixed yet.
-     - temperature_error, pending.
+     - The start-up pull-down leaked 4.8 nA out of pbias at ff and 85 C. Its
+       source now sits on va, and the nominal front end leaves 0.17 C at
+       fast_hot after the trim (design notes, section 9.1).
+     - temperature_error at fast_hot (front_end_error_c), pending for the
+       comparator.
 
 3. Review of the second timing
 ==============================

@@ -58,6 +58,10 @@ xsu1 su    va    vdda vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=
 xsu2 sd    va    su   vdda sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * mirrors the 50 nA tail bias, far above the pull-up
 xsd  sd    nbias vssa vssa sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xss  pbias sd    vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* Its source sits on va, so that it is held at V_GS = -V_BE once the loop
+* runs. From ground, with V_th near 0.1 V at ff and 85 C, it leaked 4.8 nA
+* out of pbias, which moved the loop 2.9 mV and V_BE 1.5 mV. 0.3/2 for a
+* strong pull at power-up.
+xss  pbias sd    va   vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 .ends ptat_gen

@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py  Known answers of the model bench's figures
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import fit_trim  # noqa: E402
+import loop_model as model  # noqa: E402
+import model_bench as bench  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model_garbled")
+K_OVER_Q = 1.380649e-23 / 1.602176634e-19
+CONSTANTS = {"alpha": 10.97, "a": 686.0, "b": 272.15, "c2": 1.4e-6}
+
+
+# ----------------------------------------------------------------------------
+# Synthetic die
+# ----------------------------------------------------------------------------
+def ideal_die(offset=0.0, source_error=0.0):
+    """V_BE falling 2 mV/K from 0.6 V at 27 C, dV_BE = kT/q ln 5 plus offset."""
+    temps = bench.TEMPS
+    kelvin = temps + 273.15
+    ve1 = 0.6 - 2e-3 * (temps - 27) + 1e-7 * (temps - 27) ** 2
+    dv = K_OVER_Q * kelvin * np.log(5) + offset
+    i1 = 1e-7 * kelvin / 300.15
+    return {"temp": temps, "ve1": ve1, "ve5": ve1 + dv, "i1": i1, "i5": 5 * i1 * (1 + source_error)}
+
+
+def write_front_end(folder, table):
+    rows = np.column_stack([table[name] for name in ["temp", "ve1", "ve5", "i1", "i5"]])
+    np.savetxt(os.path.join(folder, "front_end.txt"), rows, header=" ".join(bench.FRONT_END_COLUMNS),
+               comments="")
+
+
+def flip_log(flips_mv=(1.0, 0.5, 0.0), ends=((0.0, 1.2),) * 3):
+    lines = []
+    for t, flip, (low, high) in zip(bench.COMPARATOR_TEMPS, flips_mv, ends):
+        lines += [f"comparator_end_v = {t} {low}", f"comparator_end_v = {t} {high}",
+                  f"comparator_flip_mv = {t} {flip}"]
+    return "\n".join(lines) + "\n"
+
+
+def fitted_constants(table):
+    x_op, _ = bench.front_end_ratio(table)
+    alpha, a, b, c2 = model.fit_constants(table["temp"], x_op)
+    return {"alpha": alpha, "a": a, "b": b, "c2": c2}
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def test_front_end_table_round_trip(tmp_path):
+    table = ideal_die()
+    write_front_end(tmp_path, table)
+    read = bench.read_front_end(os.path.join(tmp_path, "front_end.txt"))
+    assert read["ve5"] == pytest.approx(table["ve5"], abs=1e-12)
+    assert read["temp"][0] == -40 and read["temp"][-1] == 85
+
+
+def test_front_end_table_garbled():
+    with pytest.raises(bench.MeasurementError):
+        bench.read_front_end(os.path.join(CASES, "front_end.txt"))
+
+
+def test_front_end_table_missing(tmp_path):
+    with pytest.raises(OSError):
+        bench.read_front_end(os.path.join(tmp_path, "front_end.txt"))
+
+
+def test_front_end_table_short(tmp_path):
+    table = {name: values[:-1] for name, values in ideal_die().items()}
+    write_front_end(tmp_path, table)
+    with pytest.raises(bench.MeasurementError):
+        bench.read_front_end(os.path.join(tmp_path, "front_end.txt"))
+
+
+def test_flip_points_known():
+    temps, flips = bench.read_flip(flip_log((2.5, -1.0, -3.0)))
+    assert list(temps) == [-40, 30, 85]
+    assert flips == pytest.approx([2.5e-3, -1.0e-3, -3.0e-3])
+
+
+def test_flip_log_garbled():
+    with open(os.path.join(CASES, "comparator.log")) as handle:
+        text = handle.read()
+    with pytest.raises(bench.MeasurementError):
+        bench.read_flip(text)
+
+
+def test_flip_outside_search_fails():
+    stuck = ((0.0, 1.2), (1.2, 1.2), (0.0, 1.2))
+    with pytest.raises(bench.MeasurementError):
+        bench.read_flip(flip_log(ends=stuck))
+
+
+def test_constants_garbled(tmp_path):
+    path = os.path.join(tmp_path, "trim_constants.toml")
+    with open(path, "w") as handle:
+        handle.write('generator = "model/fit_trim.py"\nalpha = 10.9\na = 686.0\nb = "x"\nc2 = 0.0\n')
+    with pytest.raises(bench.MeasurementError):
+        bench.load_constants(path)
+    with open(path, "w") as handle:
+        handle.write('alpha = 10.9\na = 686.0\nb = 272.0\nc2 = 0.0\n')
+    with pytest.raises(bench.MeasurementError):
+        bench.load_constants(path)
+
+
+def test_committed_constants_load():
+    constants = bench.load_constants()
+    assert 5 < constants["alpha"] < 40 and constants["a"] > 0
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def test_ratio_is_x_op():
+    table = ideal_die()
+    x, dv = bench.front_end_ratio(table)
+    assert x[0] == pytest.approx(table["ve1"][0] / (table["ve5"][0] - table["ve1"][0]), rel=1e-12)
+    assert dv[-1] == pytest.approx(K_OVER_Q * 358.15 * np.log(5), rel=1e-9)
+
+
+def test_ratio_refuses_a_dead_core():
+    table = ideal_die()
+    table["ve5"] = table["ve1"] + 1e-3
+    with pytest.raises(bench.MeasurementError):
+        bench.front_end_ratio(table)
+
+
+def test_source_offset_known_and_signed():
+    # 1 % more in the 5x sources at 30 C is V_T ln 1.01
+    up = bench.source_offset(ideal_die(source_error=0.01))
+    down = bench.source_offset(ideal_die(source_error=-0.01))
+    assert up == pytest.approx(K_OVER_Q * 303.15 * np.log(1.01), rel=1e-6)
+    assert down == pytest.approx(K_OVER_Q * 303.15 * np.log(0.99), rel=1e-6)
+
+
+def test_comparator_offset_interpolated_with_sign():
+    temps, flips = bench.read_flip(flip_log((4.0, 2.0, 0.0)))
+    vcmp = bench.comparator_offset(np.array([-40.0, -5.0, 30.0, 85.0]), (temps, flips))
+    assert vcmp == pytest.approx([-4e-3, -3e-3, -2e-3, 0.0])
+
+
+def test_worst_in_both_orders():
+    assert bench.worst([0.2, -0.5]) == 0.5
+    assert bench.worst([-0.5, 0.2]) == 0.5
+
+
+def test_nominal_die_meets_after_trim():
+    table = ideal_die()
+    values, rows = bench.figures(table, bench.read_flip(flip_log((0.0, 0.0, 0.0))), fitted_constants(table))
+    assert values["error_c"] < 0.1
+    assert values["front_end_error_c"] < 0.01
+    assert values["comparator_offset_steps"] == 0
+    assert rows.shape == (bench.TEMPS.size, 5)
+
+
+def test_dvbe_offset_survives_the_trim():
+    # a constant 0.3 mV on dV_BE leaves about 0.3 C at -40 C after the trim
+    table = ideal_die()
+    constants = fitted_constants(table)
+    flat = bench.read_flip(flip_log((0.0, 0.0, 0.0)))
+    offset = bench.figures(ideal_die(offset=0.3e-3), flat, constants)[0]
+    negative = bench.figures(ideal_die(offset=-0.3e-3), flat, constants)[0]
+    for values in (offset, negative):
+        assert 0.2 < values["front_end_error_c"] < 0.45
+        assert values["pretrim_error_c"] > values["front_end_error_c"]
+
+
+def test_worst_offset_in_steps_over_temperature():
+    table = ideal_die()
+    constants = fitted_constants(table)
+    # 5 mV at -40 C, where dV_BE is 33.4 mV, is 0.30 step
+    for flips in ((-5.0, 0.0, 0.0), (0.0, 0.0, -5.0)):
+        values = bench.figures(table, bench.read_flip(flip_log(flips)), constants)[0]
+        dv = K_OVER_Q * (273.15 + (-40 if flips[0] else 85)) * np.log(5)
+        assert values["comparator_offset_steps"] == pytest.approx(5e-3 / (0.5 * dv), rel=1e-6)
+
+
+def test_fit_from_run_folder(tmp_path):
+    write_front_end(tmp_path, ideal_die())
+    with open(os.path.join(tmp_path, "comparator.log"), "w") as handle:
+        handle.write(flip_log((0.0, 0.0, 0.0)))
+    constants, residue = fit_trim.fit(tmp_path)
+    assert residue < 0.1
+    path = os.path.join(tmp_path, "trim_constants.toml")
+    fit_trim.write(path, constants, residue, "test")
+    assert bench.load_constants(path) == pytest.approx(constants)
+
+
+# ----------------------------------------------------------------------------
+# Comparator search
+# ----------------------------------------------------------------------------
+def fake_simulate(results):
+    """Stands in for ngspice: each call takes the next result, text or error."""
+    calls = []
+
+    def simulate(folder, name, deck):
+        calls.append(deck)
+        for suffix in (".sp", ".log"):
+            open(os.path.join(folder, name + suffix), "w").close()
+        result = results[len(calls) - 1]
+        if isinstance(result, Exception):
+            raise result
+        return result
+    return simulate, calls
+
+
+def test_search_runs_again_after_a_stop(tmp_path, monkeypatch):
+    simulate, calls = fake_simulate([bench.MeasurementError("stopped"), flip_log((3.0, 2.0, 1.0))])
+    monkeypatch.setattr(bench, "simulate", simulate)
+    (temps, flips), runs = bench.comparator_search(str(tmp_path), "h", "n")
+    assert runs == 2
+    assert flips == pytest.approx([3e-3, 2e-3, 1e-3])
+    assert "0 50n" in calls[0] and "0 20n" in calls[1]
+    assert os.path.exists(os.path.join(tmp_path, "comparator_failed_50n.log"))
+
+
+def test_search_fails_when_every_run_stops(tmp_path, monkeypatch):
+    simulate, _ = fake_simulate([bench.MeasurementError("stopped"), flip_log(ends=((1.2, 1.2),) * 3)])
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(bench.MeasurementError):
+        bench.comparator_search(str(tmp_path), "h", "n")
+
+
+def fake_ngspice(text, code=0):
+    def run(command, cwd, env, stdout, stderr):
+        stdout.write(text)
+        return type("Result", (), {"returncode": code})()
+    return run
+
+
+@pytest.mark.parametrize("text, code", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 5.0e-06\n", 0),
+    ("tran simulation(s) aborted\n", 0),
+    ("Error: measure  bs_end  find(AT) : out of interval\n", 0),
+    ("comparator_flip_mv = 30 1.0\n", 1),
+])
+def test_a_stopped_simulation_fails(tmp_path, monkeypatch, text, code):
+    monkeypatch.setattr(bench.subprocess, "run", fake_ngspice(text, code))
+    with pytest.raises(bench.MeasurementError):
+        bench.simulate(str(tmp_path), "comparator", "* deck\n")
+
+
+def test_a_clean_simulation_returns_its_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.subprocess, "run", fake_ngspice("comparator_flip_mv = 30 1.0\n"))
+    assert "flip" in bench.simulate(str(tmp_path), "comparator", "* deck\n")

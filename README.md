@@ -110,9 +110,26 @@ The tests, the same command that CI runs:
 
     make check
 
-`make check` builds the controller's co-simulation library, runs the tests of
-the Python measurement code and of the controller, then `signoff run` on
-`signoff/glow_zoom.toml`, and prints `signoff/pending`.
+`make check` builds the controller's co-simulation library and the int1
+layout, runs the tests of the Python measurement code and of the controller,
+then `signoff run` on `signoff/glow_zoom.toml` and on `signoff/int1.toml`, and
+prints `signoff/pending`. `.ci/run` prints the time that took.
+
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws int1 into build/gds/int1.gds with the kit's PCells |
+| `make layout-png` | renders doc/int1_layout.png from that GDS |
+| `make signoff-int1` | DRC, LVS, extraction and the ota1_dc_gain row of the drawn int1 |
+| `make model-constants` | fits A, B and the second-order term to the nominal tt die and writes model/trim_constants.toml |
+| `make crossed` | each block's shortest bench at the crossed corners (design notes, section 11) |
+
+`signoff/int1.toml` simulates the extracted int1 with the blocks around it in
+ota1_ac (bias, reference and next stage) included as schematics through its
+`[spice]` section, because only int1 is drawn. `signoff/glow_zoom.toml` does
+not name int1's layout yet, so its benches still simulate the schematic int1
+(see `signoff/pending`).
 
 ## 4. Files
 
@@ -123,7 +140,9 @@ The table below lists where each part lives.
 | spice/ | one hand-written subcircuit per block; glow_zoom.spice wires them |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks of the specification's rows and the conversion's measurement script |
-| model/ | behavioural loop model used to choose a1, a2 and c |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the Python code and of the controller |
-| doc/ | design review and design notes |
+| model/ | loop model, the model bench of the temperature error and its fitted constants |
+| layout/ | the int1 layout script, its PNG renderer and the planted layout fault |
+| crossed/ | configurations of the crossed corners, outside CI |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the Python code and of the controller, and the planted circuit faults |
+| doc/ | design review, design notes and the int1 layout plot |
