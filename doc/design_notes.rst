@@ -838,6 +838,60 @@ follow from the comparator offset. A comparator whose offset stays under
 0.3 step (about 5 mV at y1 at -40 C) is needed before the next attempt, and
 more npn13G2 units in the core would widen the front end's margin.
 
+Attempt 2, in a development copy of the project and not yet in the product
+netlist. Runs of the model bench's comparator deck at tt and 30 C over ten
+seeds, with one group's mismatch at a time, gave an offset spread at y1 of
+2.6 mV for the input pair, 3.4 mV for xm3 and xm4, 3.5 mV for xm5 and xm6,
+1.7 mV for the resets xm9 and xm10 and 1.2 mV for the SR latch, and 0.6 mV
+or less for every other group. The latch devices were at minimum length
+with 0.07 um2 to 0.13 um2 of gate, where the kit's length spread adds to
+the threshold spread, and their mismatch reached the input through little
+gain, because the full tail switch put the pair, whose gates sit near
+ground, in strong inversion. In the copy the tail is a starved 0.3/4 um
+device, which keeps the pair in weak inversion, the pair is 16/2 um, xm3
+and xm4 are 8/0.5 um, xm5 and xm6 are 4/1 um, and the summing units are
+71 fF (6.9 um square), because the pair's gate capacitance scales its
+offset at y1 by (C1 + C2 + Cgate)/C1. The same runs read 8.5 mV before and
+1.6 mV after. A full tail with the new sizes read 8.9 mV, and xm3 and xm4
+of 1/4 um read 18.9 mV. The device count is unchanged. The model bench's
+comparator search also needed a third step limit of 10 ns, because fast_hot
+sample 3 stopped at 50 ns and 20 ns near its flip point.
+
+After a new fit of the constants, the model bench in the copy gave the
+worst samples below, within the specification's 1.0 C at every corner on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Worst of 20 samples
+     - tt
+     - slow_cold
+     - fast_hot
+   * - error_c
+     - 0.845 C
+     - 0.946 C
+     - 0.831 C
+   * - comparator_offset_steps
+     - 0.183
+     - 0.193
+     - 0.255
+   * - front_end_error_c
+     - 0.878 C
+     - 0.941 C
+     - 0.826 C
+
+The comparator decision bench made no wrong decision at 2 mV of either sign
+and decided within 45.9 ns, 43.8 ns and 49.4 ns at tt, slow_cold and
+fast_hot (it took 1.2 ns to 2.2 ns before), and ota1_ac and ota2_ac met
+their rows with the heavier summing load. The comparator drew 39 nA from
+vdda in one development run with ideal phases, against 8.5 nA before. No
+whole conversion has been run with this comparator, so it is not in the
+product netlist yet: its load on y1 and y2, its slower decision against the
+share timing (design review, T8) and its current in the whole circuit must
+be shown in a conversion first. The front end then sets the error, with
+0.946 C at slow_cold, so the margin is thin.
+
 10. First integrator layout
 ===========================
 
