@@ -622,6 +622,27 @@ side on 8 cores) met the bench's limit of 60 minutes after about 30 CPU
 minutes at each point, with no stop, so glow_zoom.toml keeps the schematic
 int1 and the bench's limit is now 150 minutes.
 
+7.14 Conversions at every point
+-------------------------------
+In the CI run of commit dac5f97, with the options of section 7.13, 12 of the
+13 points ran to the end and one stopped: tt at -40 C and 1.14 V, with
+'timestep too small' at 856.5 us, in the last fine step. A CI run of the
+same netlists on commit 6dfe911, stopped by hand, had stopped at the same
+time point. Its cause was not traced, and it is listed under the corner
+rows. The 12 points took 373,248 to 401,841 Newton iterations and 1,398 to
+1,491 CPU s each, with eight running side by side on 8 cores, and the whole
+CI run took 49 minutes.
+
+At tt, -40 C and 1.32 V the conversion read n = 22 for X_op = 21.449, so the
+coarse step put X 0.051 of a step above its threshold of 21.5. The fine step
+absorbed it (x_error +0.0013), but n_corners counts it as an error, because
+the bench accepts either neighbour only within 0.05 of a half step. The
+comparator's lean towards bs = 1 below 2 mV at y1 (section 3.3), about 0.09
+of a coarse step at -40 C, is enough to explain it, and it was not
+confirmed. The resized comparator of section 9.4 is the next candidate.
+The other corner points read x_error -0.0133 to +0.0459, the two slow_cold
+points at -40 C closest to the specification's 0.05 (+0.039 and +0.046).
+
 8. Attempts at x_typical
 ========================
 

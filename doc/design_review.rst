@@ -175,14 +175,17 @@ listed below.
      - serious
      - Second clock generator with kit-gate phases, two timers that end in
        a plain inverter, and no phase decode in int1 (design notes,
-       section 5.4). 551 MOS devices became 447. Steps are limited to
-       50 ns and every node carries 10 aF (section 7.9). tt and five corner
-       points run to the end in 280,000 to 344,000 Newton iterations and CI
-       takes 21 minutes, but seven corner points still stop.
+       section 5.4). 551 MOS devices became 447. The stops that were left
+       came from a NaN solution after a failed Newton step across the timer
+       trips, and a charge tolerance of 1e-15 C cures them, with steps of at
+       most 50 ns and 10 aF on every node (sections 7.9 and 7.13). In CI, 12
+       of the 13 points run to the end, at 373,000 to 402,000 Newton
+       iterations and 1,400 to 1,500 CPU s a point, and one stops at
+       856.5 us (section 7.14).
      - The conversion bench prints newton_iterations, timepoints,
        rejected_timepoints and cpu_s at every point, and a goal bounds
-       newton_iterations at 300,000, pending. The stops are pending under
-       the corner rows.
+       newton_iterations at 300,000, pending, as is the one stop under the
+       corner rows.
    * - R14
      - X read 0.036 high at tt.
      - serious
@@ -203,7 +206,10 @@ listed below.
      - Loose options could meet x_typical by numerical error alone.
      - serious (verification)
      - Every option set in use is run against a reltol 1e-5 reference.
-     - Reference runs in the design notes (section 7.10), outside CI.
+     - Reference run at tt in the design notes (section 7.10), outside CI,
+       for the options before chgtol was lowered. The references of the
+       present options, at tt and at the slowest corner point, have not
+       been run (pending).
    * - R17
      - 2 x 2.4 pF on ve1 and ve5 was sized against the simulator.
      - minor

@@ -32,45 +32,55 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 
 ## 2. Results
 
-The table below comes from one CI run of `signoff run signoff/glow_zoom.toml`
-on commit 9b4048b, on schematic netlists with estimated wire loads and no
+The table below comes from one clean-clone run of `.ci/run` on commit
+dac5f97, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
+exit 0) and on `signoff/int1.toml` (SIGNOFF PASS). In glow_zoom.toml every
+block is simulated from its schematic with estimated wire loads and no
 mismatch, over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives,
 -40 C, 1.14 V) and fast_hot (ff, bcs passives, 85 C, 1.32 V). Each
 conversion row is run at tt alone or at the four ends of temperature and
-supply at each corner, 13 points in all. The verdict of that run was
-SIGNOFF OPEN (exit 0), and every row that failed is listed in `signoff/pending`.
+supply at each corner, 13 points in all. temperature_error comes from the
+model bench, which runs the front end and the comparator on transistors with
+20 fixed-seed mismatch samples a corner through the loop model. The int1
+row of int1.toml is on its extracted layout. Every row that failed is listed
+in `signoff/pending`.
 
-| Row | Limit | Result | At | Status |
-|---|---|---|---|---|
-| n_typical | 0 steps | 0 (n = 14 for X_op = 14.190) | tt | met |
-| x_typical | +-0.02 | -0.0117 (X = 14.1782) | tt | met |
-| supply_current | 4.0 uA | 3.165 uA | tt | met |
-| n_corners | 0 steps | 0 at the 5 points that ran to the end | 12 points | pending, 7 points stop |
-| x_corners | +-0.05 | -0.0111 to -0.0008 at those 5 points | 12 points | pending, 7 points stop |
-| int1_swing | 150 mV | 31.5 mV to 49.6 mV at those 5 points | 12 points | pending, 7 points stop |
-| ota1_dc_gain | >= 60 dB | 63.2 dB | fast_hot | met |
-| ota1_phase_margin | >= 60 deg | 84.4 deg | fast_hot | met |
-| ota2_phase_margin | >= 60 deg | 73.0 deg | slow_cold | met |
-| ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | met |
-| ptat_startup | <= 500 us | 25.2 us | slow_cold | met |
-| temperature_error, model_agreement | | not built | | pending |
-| resolution (stretch) | 0.15 C rms | not built | tt | printed only |
-| controller bench, reset, route, setup, hold | | not built | | pending |
+| Row | Limit | Result | At | From | Status |
+|---|---|---|---|---|---|
+| n_typical | 0 steps | 0 (n = 14 for X_op = 14.189) | tt | schematic | met |
+| x_typical | +-0.02 | -0.0108 (X = 14.1782) | tt | schematic | met |
+| supply_current | 4.0 uA | 3.158 uA | tt | schematic | met |
+| n_corners | 0 steps | 0 at 10 points, 1 at tt -40 C 1.32 V | 12 points | schematic | pending |
+| x_corners | +-0.05 | -0.0133 to +0.0459 at 11 points | 12 points | schematic | pending, one point stops |
+| int1_swing | 150 mV | 31.4 mV to 61.7 mV at 11 points | 12 points | schematic | pending, one point stops |
+| ota1_dc_gain | >= 60 dB | 61.9 dB | fast_hot | schematic | met |
+| ota1_dc_gain, int1.toml | >= 60 dB | 62.6 dB | fast_hot | extracted | met |
+| ota1_phase_margin | >= 60 deg | 84.5 deg | fast_hot | schematic | met |
+| ota2_phase_margin | >= 60 deg | 73.0 deg | slow_cold | schematic | met |
+| ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | schematic | met |
+| ptat_startup | <= 500 us | 32.0 us | slow_cold | schematic | met |
+| temperature_error | 1.0 C | 11.36 C (fast_hot, sample 16) | 3 corners x 20 | model | pending |
+| model_agreement | +-0.02 | not built | tt | | pending |
+| resolution (stretch) | 0.15 C rms | not built | tt | | printed only |
+| controller bench, reset, route, setup, hold | | not built | | | pending |
 
-Seven of the twelve corner points stopped with 'timestep too small' in
-ngspice before the end of the conversion: all four at slow_cold, tt at
--40 C and 1.32 V and at 85 C and 1.32 V, and fast_hot at -40 C and 1.14 V.
-The design notes (section 7.9) give what was tried. X at tt was checked
-against a reltol 1e-5 reference run of the same deck, which read 0.0010
-higher (design notes, section 7.10).
+The point at tt, -40 C and 1.14 V stopped with 'timestep too small' at
+856.5 us of 880 us, and the one at tt, -40 C and 1.32 V read n = 22 for
+X_op = 21.449, 0.051 of a step past the coarse threshold, which the fine
+step absorbed (design notes, section 7.14). The stops at seven points in
+earlier runs came from a NaN solution after a failed Newton step at the
+timer trips, and the deck's lower charge tolerance cured them (section
+7.13). The temperature error is set by the comparator's mismatch offset, up
+to 1.46 coarse steps (section 9). The drawn int1 is clean in DRC and LVS,
+covers 123,924 um2 and adds 7,862 fF of wiring. The conversion benches still
+simulate its schematic.
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. At tt one conversion took 344,121 Newton
-iterations over 75,984 time points and 1,248 CPU s in that run. The points
-that ran to the end took 279,633 to 344,121 iterations, so the goal of
-300,000 is not met everywhere.
-The whole CI run, with the 13 conversion points side by side, took 21
-minutes on an 8-core machine.
+bench beside its CPU time. The 12 points that ran to the end took 373,248
+to 401,841 Newton iterations and 1,398 to 1,491 CPU s each, so the goal of
+300,000 is missed, and at tt 385,400 iterations over 113,616 time points.
+The whole CI run took 49 minutes on an 8-core machine, against the 30 aimed
+at, and a two-core machine would need more than its 120 minutes.
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
 integrated as charge in the bench. The co-simulated controller draws no
