@@ -49,7 +49,10 @@ cctl   clk_ctl 0 5f
 
 .control
 save clk_ctl xtop.ph1e xtop.ph2e xtop.ph1d xtop.ph2d xtop.xclk.done2 vddd
-tran 10n 34u 0 50n
+* Steps of at most 2 ns throughout, because a step that spans a timer's trip
+* can end in 'timestep too small'. The conversion deck limits the step only
+* around the trips.
+tran 10n 34u 0 2n
 
 let half = v(vddd)[0]/2
 

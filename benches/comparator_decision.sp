@@ -123,7 +123,10 @@ cw_bypass bypass  0 10f
 
 .control
 save bs clk_ctl ph1db xcmp.win xcmp.lose vdda vddd
-tran 10n 29u 0 50n
+* Steps of at most 2 ns throughout, because a step that spans a timer's trip
+* can end in 'timestep too small'. The conversion deck limits the step only
+* around the trips.
+tran 10n 29u 0 2n
 
 let half  = v(vddd)[0]/2
 let halfa = v(vdda)[0]/2

@@ -59,14 +59,35 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsei_d
 +    to_level
 .model to_level dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
+* ----------------------------------------------------------------------------
+* Step limit at the timer trips
+* ----------------------------------------------------------------------------
+* A step that spans a timer's trip makes the whole gate chain behind it
+* switch inside one Newton solve. The kit's PSP model limits no terminal
+* voltage, so the iterates can leave the rails until an evaluation overflows,
+* and ngspice retries from that NaN solution until 'timestep too small'.
+* Each corner of this bench-only source is a breakpoint, so the steps stay
+* at 5 ns or less from 60 ns before each trip, and at 2.5 ns or less from
+* 20 ns before it until 15 ns after it. tripd is the delay from a clk edge
+* to the first ph1 trip, measured in the control section. The later trips
+* of both timers fall within a few nanoseconds of it, and the post script
+* checks each one.
+.param tripd = 1u
+vtrip  trip 0 pwl(0 0
++ {tripd-60n} 1 {tripd-55n} 0 {tripd-50n} 1 {tripd-45n} 0 {tripd-40n} 1
++ {tripd-35n} 0 {tripd-30n} 1 {tripd-25n} 0 {tripd-20n} 1 {tripd-17.5n} 0
++ {tripd-15n} 1 {tripd-12.5n} 0 {tripd-10n} 1 {tripd-7.5n} 0 {tripd-5n} 1
++ {tripd-2.5n} 0 {tripd+0n} 1 {tripd+2.5n} 0 {tripd+5n} 1 {tripd+7.5n} 0
++ {tripd+10n} 1 {tripd+12.5n} 0 {tripd+15n} 1
++ 5u 0) r=0
+rtrip  trip 0 1k
+
 .options method=gear reltol=1e-4 xtrtol=7 cshunt=1e-17 chgtol=1e-15
 * XSPICE bridges force trtol to 1, which doubles the time points, so xtrtol
 * puts back the default of 7.
-* chgtol is lowered from 1e-14 so that gate nodes of a few femtofarads limit
-* the step. With the default the step across a timer's trip was some
-* nanoseconds, the Newton iterates of the gate chain left the rails by tens
-* of volts until a PSP evaluation overflowed, and every retry started from
-* that NaN solution until 'timestep too small'.
+* chgtol is lowered from 1e-14 so that nodes of a few femtofarads limit the
+* step. With the default a step could span the comparator's decision, which
+* takes some 45 ns after the strobe, and end in 'timestep too small'.
 
 * ----------------------------------------------------------------------------
 * Supply charge
@@ -86,6 +107,16 @@ rq     qsup 0 1e12
 .nodeset v(xtop.ph2e)={vddd} v(xtop.ph2)={vddd} v(xtop.ph2b)=0 v(xtop.ph2d)={vddd} v(xtop.ph2db)=0
 
 .control
+* delay of the ph1 timer from the clk edge at 5 us, at steps of 2 ns
+save xtop.xclk.doneb1
+tran 1u 7.8u 0 2n
+meas tran trip_at when v(xtop.xclk.doneb1)=0.5 fall=1
+let trip_delay_s = trip_at - 5u
+print trip_delay_s
+rusage all
+alterparam tripd = $&trip_delay_s
+reset
+
 * X_op from an operating point at reltol 1e-6, because 1e-4 leaves the V_BE
 * nodes tenths of a millivolt off
 option reltol=1e-6
@@ -95,18 +126,20 @@ let ve5_op_v = v(xtop.ve5)
 let vddd_v = v(vddd)
 print ve1_op_v ve5_op_v vddd_v
 
-save qsup xtop.y1p xtop.y1n xtop.coarse xtop.rst1 done n4 n3 n2 n1 n0 x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
+save qsup xtop.y1p xtop.y1n xtop.coarse xtop.rst1 xtop.xclk.doneb1 xtop.xclk.doneb2 done n4 n3 n2 n1 n0 x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 * Steps of up to 50 ns, because with 200 ns the stops at the timer trips
-* came back at -40 C even with chgtol lowered.
+* came back at -40 C before the step limit around them.
 option reltol=1e-4
 tran 1u 880u 0 50n
 
 let y1d = v(xtop.y1p) - v(xtop.y1n)
 let coarse = v(xtop.coarse)
 let rst1 = v(xtop.rst1)
+let doneb1 = v(xtop.xclk.doneb1)
+let doneb2 = v(xtop.xclk.doneb2)
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt qsup y1d coarse rst1 done n4 n3 n2 n1 n0 x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
+wrdata tran.txt qsup y1d coarse rst1 doneb1 doneb2 done n4 n3 n2 n1 n0 x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
 rusage all
 .endc
 .end

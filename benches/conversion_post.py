@@ -13,7 +13,12 @@ CYCLES = 85
 PERIOD = 10e-6
 N_BITS = [f"n{i}" for i in range(4, -1, -1)]
 X_BITS = [f"x{i}" for i in range(15, -1, -1)]
-COLUMNS = ["time", "qsup", "y1d", "coarse", "rst1", "done"] + N_BITS + X_BITS
+COLUMNS = ["time", "qsup", "y1d", "coarse", "rst1", "doneb1", "doneb2", "done"] + N_BITS + X_BITS
+
+# The deck limits the step most tightly from 20 ns before to 15 ns after the
+# delay it measured for the first ph1 trip. The trips of the conversion come
+# up to 2 % earlier than that one, so those outside are counted.
+TRIP_WINDOW = (-20e-9, 15e-9)
 
 # the deck's supply-charge integrator, volts per coulomb
 CHARGE_SCALE = 1 / 1e-9
@@ -44,14 +49,18 @@ def read_value(text, name):
 
 
 def read_rusage(text, label):
-    """Last value of an ngspice 'rusage all' line."""
+    """Sum of an ngspice 'rusage all' line over the deck's analyses.
+
+    The deck prints rusage once after each transient, and ngspice restarts
+    its counts when the circuit is reset between them.
+    """
     found = re.findall(rf"^{re.escape(label)} = (\S+)\s*$", text, flags=re.M)
     if not found:
         raise MeasurementError(f"no '{label}' line")
     try:
-        return float(found[-1])
+        return sum(float(value) for value in found)
     except ValueError as error:
-        raise MeasurementError(f"{label}: {found[-1]!r} is not a number") from error
+        raise MeasurementError(f"{label}: {found} is not a list of numbers") from error
 
 
 def read_table(path):
@@ -79,6 +88,20 @@ def edges(time, logic, rising):
     change = np.diff(logic.astype(int))
     index = np.nonzero(change == (1 if rising else -1))[0] + 1
     return time[index]
+
+
+def falls(time, trace, level):
+    """Times where trace falls through level, interpolated."""
+    above = trace > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = trace[index], trace[index + 1]
+    return time[index] + (before - level) / (before - after) * (time[index + 1] - time[index])
+
+
+def trip_offsets(table, trip, level):
+    """Each timer trip against the delay the deck placed its step limit on."""
+    times = np.concatenate([falls(table["time"], table[name], level) for name in ("doneb1", "doneb2")])
+    return np.mod(times, PERIOD / 2) - trip
 
 
 def word(table, bits, index, threshold):
@@ -111,6 +134,11 @@ def figures(folder):
         raise MeasurementError(f"operating point ve1 = {ve1}, ve5 = {ve5} is not a biased core")
     x_op = ve1 / (ve5 - ve1)
 
+    # the step limit around the timer trips is placed from this delay
+    trip = read_value(log, "trip_delay_s")
+    if not 0 < trip < PERIOD / 2:
+        raise MeasurementError(f"timer trip {trip} s after the clk edge is outside the phase")
+
     table = read_table(os.path.join(folder, "tran.txt"))
     time = table["time"]
     threshold = vddd / 2
@@ -135,6 +163,11 @@ def figures(folder):
         raise MeasurementError("coarse never falls after the start")
     fine = (time >= fine_from[0]) & (time <= stop)
 
+    offsets = trip_offsets(table, trip, threshold)
+    if offsets.size == 0:
+        raise MeasurementError("no timer trip in the run")
+    outside = (offsets < TRIP_WINDOW[0]) | (offsets > TRIP_WINDOW[1])
+
     last = len(time) - 1
     n = word(table, N_BITS, last, threshold)
     x = word(table, X_BITS, last, threshold) / 2048
@@ -146,6 +179,10 @@ def figures(folder):
         "n_error": coarse_error(n, x_op),
         "x_error": x - x_op,
         "int1_swing_mv": 1e3 * np.max(np.abs(table["y1d"][fine])),
+        "timer_trip_us": 1e6 * trip,
+        "trip_offset_min_ns": 1e9 * offsets.min(),
+        "trip_offset_max_ns": 1e9 * offsets.max(),
+        "trips_outside_window": int(np.count_nonzero(outside)),
         "supply_current_ua": 1e6 * mean_current(time, table["qsup"] / CHARGE_SCALE, start, stop),
         "cpu_s": read_rusage(log, "Total analysis time (seconds)"),
     }

@@ -643,6 +643,238 @@ confirmed. The resized comparator of section 9.4 is the next candidate.
 The other corner points read x_error -0.0133 to +0.0459, the two slow_cold
 points at -40 C closest to the specification's 0.05 (+0.039 and +0.046).
 
+7.15 Steps at the timer trips
+-----------------------------
+Every stop seen after section 7.13 fell at a timer trip. The stop of section
+7.14 at tt, -40 C and 1.14 V came 50 ns before the ph1 timer's trip at
+856.56 us. With the comparator of section 9.4 in the netlist and the options
+of section 7.13, a development run of the 13 points stopped at three more,
+each 50 ns to 60 ns before a trip: tt at 85 C and 1.14 V at 30.73 us,
+slow_cold at -40 C and 1.32 V at 337.13 us, and slow_cold at 85 C and 1.32 V
+at 720.99 us.
+
+The first of these stopped again at the same point with a `stop` at 31 us.
+At the last accepted point the ph2 timer's long inverter output tb2 stood at
+0.154 V and had grown 1.6 times in each of the last three steps of 50 ns,
+while doneb2 and the gates behind it had not moved. tb2 holds about 0.5 fC
+there, below the charge tolerance of 1 fC, so its rise did not shorten the
+step, and the next step of 50 ns spanned the whole trip. The lower charge
+tolerance made such steps rarer but did not prevent them, and where one met
+a trip depended on the whole step grid, as in section 7.9.
+
+1 fF on every node (cshunt 1e-15) was tried as a bound on the Newton
+updates of the stacked gates' inner nodes. Three of 26 runs (the 13 points
+with chgtol 1e-15 and with 1e-14) stopped at trips within their first five
+CPU minutes, at 45.74 us, 47.16 us and 131.58 us, so it was dropped.
+
+The deck now limits the step around the trips themselves. A first transient
+of 7.8 us, at steps of at most 2 ns, measures the delay from the clk edge at
+5 us to the first ph1 trip, which was 0.567 us at fast_hot, 85 C, 1.32 V
+and 2.207 us at slow_cold, -40 C, 1.14 V. A bench-only source whose corners
+repeat every 5 us from that delay sets a breakpoint every 5 ns from 60 ns
+before each trip and every 2.5 ns from 20 ns before it to 15 ns after it.
+The circuit is then reset and the conversion run. The post script finds
+every trip of both timers and prints how far each fell from the measured
+delay (trip_offset_min_ns, trip_offset_max_ns) and how many fell outside the
+tightest part of the limit (trips_outside_window).
+
+The trips of a conversion come earlier than the first one, by a median of
+0.5 % of the delay at fast_hot, 85 C, 1.2 % at tt and 1.9 % at slow_cold,
+-40 C. In the development run of section 7.17, at most 2 of the 175 trips
+of a point fell outside the tightest part at 27 C and 85 C, but 163 to 170
+did at -40 C, where most fell in the part with steps of 5 ns and 2 or 3
+fell 60 ns to 111 ns early, outside the limit altogether. All 13 points ran
+to the end. The delay should be taken from a trip inside the conversion,
+and the limit placed from it, before the stops can be called cured.
+
+With the trips resolved, the default charge tolerance of 1e-14 C was tried
+again, because the tolerance of 1e-15 C costs most at the clock edges
+(section 7.16). In a development run of the 13 points, slow_cold at -40 C
+and 1.32 V stopped at 335.03 us, 32 ns after a fall of clk, where the
+comparator of section 9.4 resolves over some 45 ns. Its latch nodes are not
+followed at the default tolerance, so a step can span the decision. The
+other runs had used about half of their CPU time without a stop when they
+were ended by hand, and at tt that set took 309,850 Newton iterations to
+the end. The deck keeps chgtol at 1e-15 C.
+
+7.16 Cost of a conversion
+-------------------------
+The Newton iterations of a conversion were counted by phase of the clock
+period with a development build of ngspice 45 that logs every Newton solve
+(the same build as in section 7.13, used for no result). The table below
+covers two periods, 36 us to 56 us, of the tt deck with the comparator of
+section 9.4 and the options of section 7.13, before the step limit of
+section 7.15, at both charge tolerances. Times are from the clk edge that
+starts the period, and "rejected" counts the iterations of steps that the
+truncation-error test refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the period
+     - Iterations, chgtol 1e-15
+     - Rejected, chgtol 1e-15
+     - Iterations, chgtol 1e-14
+     - Rejected, chgtol 1e-14
+   * - rise of clk, first 20 ns
+     - 2,470
+     - 759
+     - 1,573
+     - 534
+   * - ph2 timer trip, 1.0 us to 1.2 us
+     - 1,216
+     - 545
+     - 934
+     - 462
+   * - fall of clk, first 20 ns
+     - 2,385
+     - 827
+     - 1,469
+     - 488
+   * - comparator, 20 ns to 200 ns after the fall
+     - 835
+     - 292
+     - 399
+     - 147
+   * - ph1 timer trip, 6.0 us to 6.2 us
+     - 1,752
+     - 657
+     - 1,494
+     - 666
+   * - rest of the period, steps of 50 ns
+     - 1,097
+     - 33
+     - 1,010
+     - 0
+   * - two periods in all
+     - 9,755
+     - 3,113
+     - 6,879
+     - 2,297
+
+Half of the iterations fall within 20 ns of the clk edges, where eleven kit
+gates switch one after another and each edge takes some 35 solves, and a
+third of all iterations are spent in refused steps. A profile of one
+conversion run put three quarters of the CPU time in the evaluation of the
+447 PSP transistors, so the time follows the device count times the
+iterations.
+
+Trapezoidal integration was tried on the first 200 us of five points (tt,
+the deck as above). It took 82,693 iterations at tt against 93,796 with
+gear, and 82,400 against 95,956 at slow_cold, -40 C, 1.14 V, but slow_cold
+at 85 C and 1.14 V stopped at 55.06 us, 6 ns after a clk edge, so gear is
+kept.
+
+7.17 Conversions with the resized comparator
+--------------------------------------------
+The comparator of section 9.4 is in the netlist, and the deck has the step
+limit of section 7.15 with chgtol 1e-15. A development run of the 13 points
+with the committed netlists and deck (15 runs side by side on 8 cores) ran
+every point to the end and read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - X_op
+     - n_error
+     - x_error
+     - int1 swing
+     - Newton iterations
+   * - tt, 27 C, 1.2 V
+     - 14.189
+     - 0
+     - -0.0098
+     - 55.7 mV
+     - 433,596
+   * - tt, -40 C, 1.14 V
+     - 21.451
+     - 0
+     - +0.0076
+     - 41.6 mV
+     - 449,688
+   * - tt, -40 C, 1.32 V
+     - 21.449
+     - 1
+     - +0.0096
+     - 37.6 mV
+     - 444,923
+   * - tt, 85 C, 1.14 V
+     - 10.100
+     - 0
+     - -0.0093
+     - 60.4 mV
+     - 427,453
+   * - tt, 85 C, 1.32 V
+     - 10.102
+     - 0
+     - -0.0109
+     - 60.4 mV
+     - 428,540
+   * - slow_cold, -40 C, 1.14 V
+     - 21.500
+     - 0
+     - +0.0546
+     - 32.7 mV
+     - 454,079
+   * - slow_cold, -40 C, 1.32 V
+     - 21.498
+     - 0
+     - +0.0655
+     - 34.2 mV
+     - 457,455
+   * - slow_cold, 85 C, 1.14 V
+     - 10.158
+     - 0
+     - -0.0107
+     - 69.3 mV
+     - 426,205
+   * - slow_cold, 85 C, 1.32 V
+     - 10.161
+     - 0
+     - -0.0118
+     - 62.1 mV
+     - 428,906
+   * - fast_hot, -40 C, 1.14 V
+     - 21.483
+     - 0
+     - -0.0055
+     - 54.0 mV
+     - 454,687
+   * - fast_hot, -40 C, 1.32 V
+     - 21.481
+     - 0
+     - -0.0060
+     - 57.5 mV
+     - 453,698
+   * - fast_hot, 85 C, 1.14 V
+     - 10.095
+     - 0
+     - -0.0047
+     - 57.1 mV
+     - 434,529
+   * - fast_hot, 85 C, 1.32 V
+     - 10.098
+     - 0
+     - -0.0052
+     - 58.5 mV
+     - 436,636
+
+The supply current at tt is 3.186 uA, 28 nA above the CI run of section
+7.14, which fits the comparator's larger tail current. The Newton
+iterations include about 10,300 of the trip-delay run.
+
+The coarse decision at tt, -40 C, 1.32 V is unchanged (n = 22 for
+X_op = 21.449), so the comparator's offset does not explain it, and its
+cause is open. The two slow_cold points at -40 C now read x_error +0.055
+and +0.066, outside the specification's +-0.05, against +0.039 and +0.046
+with the comparator before. This is the first recorded attempt at
+x_corners. The summing units of the resized comparator are 71 fF against
+32 fF, and they are shared onto y1 and y2 every cycle, so int1 and int2 see
+the larger load where their OTAs are slowest. This is the likely cause and
+it was not confirmed. A sequence run at slow_cold, -40 C of the charge that
+one cycle moves with each comparator is the next step.
+
 8. Attempts at x_typical
 ========================
 
@@ -906,12 +1138,15 @@ The comparator decision bench made no wrong decision at 2 mV of either sign
 and decided within 45.9 ns, 43.8 ns and 49.4 ns at tt, slow_cold and
 fast_hot (it took 1.2 ns to 2.2 ns before), and ota1_ac and ota2_ac met
 their rows with the heavier summing load. The comparator drew 39 nA from
-vdda in one development run with ideal phases, against 8.5 nA before. No
-whole conversion has been run with this comparator, so it is not in the
-product netlist yet: its load on y1 and y2, its slower decision against the
-share timing (design review, T8) and its current in the whole circuit must
-be shown in a conversion first. The front end then sets the error, with
-0.946 C at slow_cold, so the margin is thin.
+vdda in one development run with ideal phases, against 8.5 nA before. The
+front end then sets the error, with 0.946 C at slow_cold, so the margin is
+thin.
+
+The comparator is now in the netlist, with the constants refitted by
+`make model-constants` (alpha 12.825, A 668.41, B 290.46, c2 2.32e-4). The
+whole conversion with it is in section 7.17: it met every corner row but
+x_corners at the two slow_cold points at -40 C and the coarse decision at
+tt, -40 C, 1.32 V, which it did not change.
 
 10. First integrator layout
 ===========================
@@ -1363,3 +1598,37 @@ brings both timers down to 0.514 us, above the plan's 0.5 us but under the
 either sign everywhere, within 2.3 ns. A development copy of the deck with
 +-0.2 mV on y1 read bs = 1 for both signs at tt and at slow_cold, the lean
 of section 3.3, which shows that the bench counts a wrong decision.
+
+`make crossed` was run again with the comparator of section 9.4, and with
+the comparator and clock benches at steps of at most 2 ns, because the
+first attempt with that comparator stopped at the first ph1 trip at
+ss_bcs_cold_high and ff_wcs_hot_low (section 7.15). Every row gave the same
+verdict as above. With the larger summing units the ota1 phase margins
+read 85.4 deg to 87.8 deg and the ota2 phase margins 77.4 deg to 80.5 deg,
+and the clock rows moved by less than 1 ns. The comparator decided correctly
+everywhere, and its decision times, the worse of the two signs, are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - comparator_decision_time
+   * - ss_bcs_cold_low
+     - 43.60 ns
+   * - ss_bcs_cold_high
+     - 34.74 ns
+   * - ff_wcs_hot_low
+     - 54.35 ns
+   * - ff_bcs_hot_low
+     - 55.05 ns
+   * - ss_wcs_hot_low
+     - 60.72 ns
+   * - ff_bcs_cold_high
+     - 33.15 ns
+   * - tt
+     - 44.67 ns
+   * - slow_cold
+     - 43.60 ns
+   * - fast_hot
+     - 48.82 ns

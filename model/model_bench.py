@@ -35,9 +35,10 @@ SEARCH_STEPS = 14
 
 # A trial near the flip point now and then stops with 'timestep too small'
 # at a phase edge, and a failed measure would then steer the search. The
-# whole search is run again with another step limit, and only a clean run
-# counts.
-COMPARATOR_STEPS = ["50n", "20n"]
+# whole search is run again with a shorter step limit, and only a clean run
+# counts. The starved latch resolves over tens of ns near its flip point, and
+# one fast_hot sample needed 10 ns.
+COMPARATOR_STEPS = ["50n", "20n", "10n"]
 
 FRONT_END_COLUMNS = ["temp-sweep", "v(ve1)", "v(ve5)", "i1", "i5"]
 

@@ -18,12 +18,14 @@ xf4     fireb   fire    vssa   vssa sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.051p 
 * ----------------------------------------------------------------------------
 * Passive sum, c = C1/C2 = 2
 * ----------------------------------------------------------------------------
-xc2p    sp      b2p     cap_cmim w=4u l=4u
-xc2n    sn      b2n     cap_cmim w=4u l=4u
-xc1pa   sp      b1p     cap_cmim w=4u l=4u
-xc1pb   sp      b1p     cap_cmim w=4u l=4u
-xc1na   sn      b1n     cap_cmim w=4u l=4u
-xc1nb   sn      b1n     cap_cmim w=4u l=4u
+* The pair's offset reaches y1 scaled by (C1 + C2 + Cgate)/C1, so the units
+* grow with the pair's gate (71 fF each).
+xc2p    sp      b2p     cap_cmim w=6.9u l=6.9u
+xc2n    sn      b2n     cap_cmim w=6.9u l=6.9u
+xc1pa   sp      b1p     cap_cmim w=6.9u l=6.9u
+xc1pb   sp      b1p     cap_cmim w=6.9u l=6.9u
+xc1na   sn      b1n     cap_cmim w=6.9u l=6.9u
+xc1nb   sn      b1n     cap_cmim w=6.9u l=6.9u
 
 xs_t1   b1p     y1p     ph2    ph2b   vdda vssa tgate
 xs_t2   b1n     y1n     ph2    ph2b   vdda vssa tgate
@@ -41,14 +43,24 @@ xr_n    sn      ph2     vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p a
 * ----------------------------------------------------------------------------
 * Sharing moves sp by -(C1 y1 + C2 y2)/Csum, so the side whose gate is sp
 * wins when y2 + c y1 is positive.
-xmt     tail    fireb   vdda   vdda sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 4 um2 pair, offset about 1.5 mV
-xm1     xp      sp      tail   vdda sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2     xn      sn      tail   vdda sg13_lv_pmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm3     win     lose    xp     vdda sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4     lose    win     xn     vdda sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm5     win     lose    vssa   vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm6     lose    win     vssa   vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* The gates sit near ground, so a full tail puts the pair in strong
+* inversion with little gain ahead of the latch, and the latch devices then
+* set the offset. A starved tail keeps the pair in weak inversion.
+xmt     tail    fireb   vdda   vdda sg13_lv_pmos w=0.3u l=4u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* 32 um2 pair, about 0.55 mV rms between its gates
+xm1     xp      sp      tail   vdda sg13_lv_pmos w=16u  l=2u    ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm2     xn      sn      tail   vdda sg13_lv_pmos w=16u  l=2u    ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* Wide and short, so that xp and xn stay low and the pair stays saturated
+* while win and lose rise. Long devices here raised the offset tenfold.
+xm3     win     lose    xp     vdda sg13_lv_pmos w=8u   l=0.5u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4     lose    win     xn     vdda sg13_lv_pmos w=8u   l=0.5u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* 4 um2, and off the minimum length, whose length spread shifts the threshold
+xm5     win     lose    vssa   vssa sg13_lv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm6     lose    win     vssa   vssa sg13_lv_nmos w=4u   l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset while fire is low
 xm7     win     fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -16,7 +16,7 @@ VDDD = 1.2
 
 
 def write_run(folder, n=14, x_word=29062, ve1=0.6045, ve5=0.6471, current=3e-6,
-              swing=(0.025, -0.031), start=20e-6, log_extra=""):
+              swing=(0.025, -0.031), start=20e-6, trip=1.05e-6, trip_shift=0.0, log_extra=""):
     """One synthetic conversion: rst1 falls at start, done rises 850 us later."""
     time = np.linspace(0, start + 900e-6, 9201)
     stop = start + 850e-6
@@ -37,6 +37,13 @@ def write_run(folder, n=14, x_word=29062, ve1=0.6045, ve5=0.6471, current=3e-6,
         "rst1": high((time < start) | (time >= stop)),
         "done": high(time >= stop),
     }
+    # timer outputs fall at the trip, each in its own phase; the grid of 0.1 us
+    # puts the interpolated fall exactly on a trip at 1.05 us
+    phase_time = np.mod(time, 5e-6)
+    first_phase = np.mod(time, 10e-6) >= 5e-6
+    tripped = phase_time >= trip + trip_shift
+    columns["doneb1"] = high(~(first_phase & tripped))
+    columns["doneb2"] = high(~(~first_phase & tripped))
     for i, bit in enumerate(post.N_BITS):
         columns[bit] = high((time >= stop) & bool((n >> (4 - i)) & 1))
     for i, bit in enumerate(post.X_BITS):
@@ -45,6 +52,9 @@ def write_run(folder, n=14, x_word=29062, ve1=0.6045, ve5=0.6471, current=3e-6,
     table = np.column_stack([columns[name] for name in post.COLUMNS])
     np.savetxt(os.path.join(folder, "tran.txt"), table, header=" ".join(post.COLUMNS), comments="")
     with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(f"trip_delay_s = {trip}\n")
+        handle.write("Transient iterations = 10635\nTransient timepoints = 4736\n")
+        handle.write("Rejected timepoints = 1027\nTotal analysis time (seconds) = 6.5\n")
         handle.write(f"ve1_op_v = {ve1}\nve5_op_v = {ve5}\nvddd_v = {VDDD}\n{log_extra}")
         handle.write("Transient iterations = 251594\nTransient timepoints = 80120\n")
         handle.write("Rejected timepoints = 15607\nTotal analysis time (seconds) = 123.5\n")
@@ -60,10 +70,22 @@ def test_known_conversion(tmp_path):
     assert values["x_error"] == pytest.approx(29062 / 2048 - x_op, abs=1e-9)
     assert values["n_error"] == 0
     assert values["supply_current_ua"] == pytest.approx(3.0, rel=1e-3)
-    assert values["cpu_s"] == pytest.approx(123.5)
-    assert values["newton_iterations"] == 251594
-    assert values["timepoints"] == 80120
-    assert values["rejected_timepoints"] == 15607
+    assert values["timer_trip_us"] == pytest.approx(1.05)
+    assert values["trip_offset_min_ns"] == pytest.approx(0.0, abs=1e-3)
+    assert values["trip_offset_max_ns"] == pytest.approx(0.0, abs=1e-3)
+    assert values["trips_outside_window"] == 0
+    # the trip run and the conversion, added
+    assert values["cpu_s"] == pytest.approx(130.0)
+    assert values["newton_iterations"] == 262229
+    assert values["timepoints"] == 84856
+    assert values["rejected_timepoints"] == 16634
+
+
+@pytest.mark.parametrize("trip", [0.0, -1e-6, 5.2e-6])
+def test_trip_outside_phase_fails(tmp_path, trip):
+    write_run(tmp_path, trip=trip)
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
 
 
 def test_swing_takes_largest_magnitude_in_either_order(tmp_path):
@@ -71,6 +93,30 @@ def test_swing_takes_largest_magnitude_in_either_order(tmp_path):
     assert post.figures(tmp_path)["int1_swing_mv"] == pytest.approx(31.0)
     write_run(tmp_path, swing=(0.031, -0.025))
     assert post.figures(tmp_path)["int1_swing_mv"] == pytest.approx(31.0)
+
+
+def test_trip_offsets_of_both_timers():
+    time = np.array([0.0, 1.0e-6, 1.1e-6, 6.0e-6, 6.2e-6, 7e-6])
+    doneb1 = np.array([1.2, 1.2, 1.2, 1.2, 0.0, 0.0])
+    doneb2 = np.array([1.2, 1.2, 0.0, 0.0, 0.0, 0.0])
+    offsets = post.trip_offsets({"time": time, "doneb1": doneb1, "doneb2": doneb2}, 1.0e-6, 0.6)
+    # ph2 timer at 1.05 us, ph1 timer at 5 us + 1.1 us
+    assert sorted(1e9 * offsets) == pytest.approx([50.0, 100.0])
+
+
+@pytest.mark.parametrize("shift", [-0.1e-6, 0.1e-6])
+def test_trips_away_from_step_limit_are_counted(tmp_path, shift):
+    write_run(tmp_path, trip_shift=shift)
+    values = post.figures(tmp_path)
+    # every trip of the 920 us table, one a phase
+    assert values["trips_outside_window"] == 184
+    assert values["trip_offset_min_ns"] == pytest.approx(1e9 * shift, abs=1e-3)
+
+
+def test_run_without_trips_fails(tmp_path):
+    write_run(tmp_path, trip_shift=6e-6)
+    with pytest.raises(post.MeasurementError):
+        post.figures(tmp_path)
 
 
 def test_x_error_sign(tmp_path):
@@ -106,6 +152,7 @@ def test_missing_files_fail(tmp_path):
 
 
 @pytest.mark.parametrize("line, renamed", [("ve5_op_v", "ve5_other"),
+                                           ("trip_delay_s", "trip_other"),
                                            ("Rejected timepoints", "Rejected points")])
 def test_missing_log_line_fails(tmp_path, line, renamed):
     write_run(tmp_path)

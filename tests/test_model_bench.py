@@ -221,7 +221,8 @@ def test_search_runs_again_after_a_stop(tmp_path, monkeypatch):
 
 
 def test_search_fails_when_every_run_stops(tmp_path, monkeypatch):
-    simulate, _ = fake_simulate([bench.MeasurementError("stopped"), flip_log(ends=((1.2, 1.2),) * 3)])
+    simulate, _ = fake_simulate([bench.MeasurementError("stopped"), flip_log(ends=((1.2, 1.2),) * 3),
+                                 bench.MeasurementError("stopped")])
     monkeypatch.setattr(bench, "simulate", simulate)
     with pytest.raises(bench.MeasurementError):
         bench.comparator_search(str(tmp_path), "h", "n")
