@@ -682,8 +682,9 @@ The trips of a conversion come earlier than the first one, by a median of
 0.5 % of the delay at fast_hot, 85 C, 1.2 % at tt and 1.9 % at slow_cold,
 -40 C. In the development run of section 7.17, at most 2 of the 175 trips
 of a point fell outside the tightest part at 27 C and 85 C, but 163 to 170
-did at -40 C, where most fell in the part with steps of 5 ns and 2 or 3
-fell 60 ns to 111 ns early, outside the limit altogether. All 13 points ran
+did at -40 C, where most fell in the part with steps of 5 ns, and one or
+two at each point fell 66 ns to 111 ns early, outside the limit
+altogether. All 13 points ran
 to the end. The delay should be taken from a trip inside the conversion,
 and the limit placed from it, before the stops can be called cured.
 
@@ -770,7 +771,8 @@ kept.
 The comparator of section 9.4 is in the netlist, and the deck has the step
 limit of section 7.15 with chgtol 1e-15. A development run of the 13 points
 with the committed netlists and deck (15 runs side by side on 8 cores) ran
-every point to the end and read:
+every point to the end, and the CI run of commit 0e7e436 read the same
+figures to the last digit:
 
 .. list-table::
    :header-rows: 1
@@ -874,6 +876,18 @@ x_corners. The summing units of the resized comparator are 71 fF against
 the larger load where their OTAs are slowest. This is the likely cause and
 it was not confirmed. A sequence run at slow_cold, -40 C of the charge that
 one cycle moves with each comparator is the next step.
+
+7.18 References of the present deck
+-----------------------------------
+The deck of section 7.17 was run at tt and at slow_cold, -40 C, 1.14 V with
+the transient at reltol 1e-5 (trtol 7, and everything else as committed),
+outside CI. Both read the same X word as the committed deck: X = 14.1792 at
+tt and X = 21.5547 at slow_cold, -40 C, 1.14 V, so the difference is below
+one count of the result (about 0.0005), inside the 0.005 and 0.01 asked of
+an option set (design review, R16). The x_corners miss at slow_cold is
+therefore not an error of the solution. The references took 756,108 and
+775,633 Newton iterations over 244,037 and 248,161 time points, against
+433,596 and 454,079 for the committed deck.
 
 8. Attempts at x_typical
 ========================

@@ -70,8 +70,8 @@ The findings are listed in the order they were raised.
      - serious
      - Unit sources of 40 um2 in moderate inversion, common-centroid in
        layout.
-     - temperature_error with 20 fixed-seed samples, pending until the
-       model bench exists.
+     - temperature_error with 20 fixed-seed samples (dvbe_source_offset in
+       the model bench).
    * - R7
      - All array units on the summing node made beta 0.05 to 0.10, and the
        OTA did not settle at slow_cold.
@@ -130,8 +130,9 @@ The findings are listed in the order they were raised.
      - The comparator offset must stay under 0.3 step, about 5 mV at y1 at
        -40 C. The model bench must take the comparator's offset from its
        own simulation at each corner and sample.
-     - tests/test_loop_model.py for the mechanism; temperature_error with
-       the comparator in the model bench, pending.
+     - tests/test_loop_model.py for the mechanism; temperature_error and
+       comparator_offset_steps in the model bench, with the resized
+       comparator (design notes, section 9.4).
    * - C3
      - The conversion bench preset the CMFB nodes by .ic, so a first
        conversion after power-up was never run.
@@ -176,16 +177,19 @@ listed below.
      - Second clock generator with kit-gate phases, two timers that end in
        a plain inverter, and no phase decode in int1 (design notes,
        section 5.4). 551 MOS devices became 447. The stops that were left
-       came from a NaN solution after a failed Newton step across the timer
-       trips, and a charge tolerance of 1e-15 C cures them, with steps of at
-       most 50 ns and 10 aF on every node (sections 7.9 and 7.13). In CI, 12
-       of the 13 points run to the end, at 373,000 to 402,000 Newton
-       iterations and 1,400 to 1,500 CPU s a point, and one stops at
-       856.5 us (section 7.14).
+       came from a NaN solution after a failed Newton step that spanned a
+       timer trip (sections 7.9 and 7.13). A charge tolerance of 1e-15 C
+       made them rarer, and the deck now also measures the trip delay and
+       limits the step around every trip with a bench-only source of
+       breakpoints (section 7.15). All 13 points then ran to the end, at
+       426,000 to 457,000 Newton iterations a point (section 7.17). The
+       trips of a conversion come up to 2 % earlier than the measured one,
+       so at -40 C most of them fall outside the tightest part of the
+       limit, and the limit is not yet shown to cure the stops.
      - The conversion bench prints newton_iterations, timepoints,
-       rejected_timepoints and cpu_s at every point, and a goal bounds
-       newton_iterations at 300,000, pending, as is the one stop under the
-       corner rows.
+       rejected_timepoints and cpu_s at every point, and the trip offsets
+       against its step limit. A goal bounds newton_iterations at 300,000,
+       pending.
    * - R14
      - X read 0.036 high at tt.
      - serious
@@ -206,10 +210,10 @@ listed below.
      - Loose options could meet x_typical by numerical error alone.
      - serious (verification)
      - Every option set in use is run against a reltol 1e-5 reference.
-     - Reference run at tt in the design notes (section 7.10), outside CI,
-       for the options before chgtol was lowered. The references of the
-       present options, at tt and at the slowest corner point, have not
-       been run (pending).
+     - Reference runs outside CI in the design notes: at tt for the options
+       before chgtol was lowered (section 7.10), and at tt and at slow_cold,
+       -40 C, 1.14 V for the present deck, each reading the same X word as
+       the deck (section 7.18).
    * - R17
      - 2 x 2.4 pF on ve1 and ve5 was sized against the simulator.
      - minor
@@ -223,11 +227,13 @@ listed below.
    * - R19
      - The comparator leans to bs = 1 below 2 mV.
      - minor
-     - Watched with the comparator's offset in the mismatch run. The
-       mismatch offset there is far larger (up to 1.46 coarse steps at
-       fast_hot) and is not fixed yet (design notes, section 9).
-     - temperature_error and its comparator_offset_steps in the model bench,
-       pending.
+     - The comparator was resized with a starved tail and a larger latch
+       (design notes, section 9.4), and its mismatch offset fell from up to
+       1.46 to 0.26 coarse steps. The coarse decision at tt, -40 C, 1.32 V
+       that the lean was thought to cause did not change with it (section
+       7.17), so its cause is open.
+     - temperature_error and its comparator_offset_steps in the model bench;
+       n_corners, pending.
    * - R20
      - At reltol 1e-3 an operating point was 0.43 mV off and moved X_op by
        0.25.
@@ -242,8 +248,7 @@ listed below.
      - The start-up pull-down leaked 4.8 nA out of pbias at ff and 85 C. Its
        source now sits on va, and the nominal front end leaves 0.17 C at
        fast_hot after the trim (design notes, section 9.1).
-     - temperature_error at fast_hot (front_end_error_c), pending for the
-       comparator.
+     - temperature_error at fast_hot (front_end_error_c).
 
 3. Review of the second timing
 ==============================

@@ -33,7 +33,7 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 ## 2. Results
 
 The table below comes from one clean-clone run of `.ci/run` on commit
-dac5f97, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
+0e7e436, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
 exit 0) and on `signoff/int1.toml` (SIGNOFF PASS). In glow_zoom.toml every
 block is simulated from its schematic with estimated wire loads and no
 mismatch, over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives,
@@ -48,47 +48,54 @@ in `signoff/pending`.
 | Row | Limit | Result | At | From | Status |
 |---|---|---|---|---|---|
 | n_typical | 0 steps | 0 (n = 14 for X_op = 14.189) | tt | schematic | met |
-| x_typical | +-0.02 | -0.0108 (X = 14.1782) | tt | schematic | met |
-| supply_current | 4.0 uA | 3.158 uA | tt | schematic | met |
-| n_corners | 0 steps | 0 at 10 points, 1 at tt -40 C 1.32 V | 12 points | schematic | pending |
-| x_corners | +-0.05 | -0.0133 to +0.0459 at 11 points | 12 points | schematic | pending, one point stops |
-| int1_swing | 150 mV | 31.4 mV to 61.7 mV at 11 points | 12 points | schematic | pending, one point stops |
+| x_typical | +-0.02 | -0.0098 (X = 14.1792, X_op = 14.1890) | tt | schematic | met |
+| supply_current | 4.0 uA | 3.186 uA | tt | schematic | met |
+| n_corners | 0 steps | 0 at 11 points, 1 at tt -40 C 1.32 V | 12 points | schematic | pending |
+| x_corners | +-0.05 | -0.0118 to +0.0096 at 10 points, +0.0546 and +0.0655 at slow_cold -40 C | 12 points | schematic | pending |
+| int1_swing | 150 mV | 32.7 mV to 69.3 mV | 12 points | schematic | met |
 | ota1_dc_gain | >= 60 dB | 61.9 dB | fast_hot | schematic | met |
 | ota1_dc_gain, int1.toml | >= 60 dB | 62.6 dB | fast_hot | extracted | met |
-| ota1_phase_margin | >= 60 deg | 84.5 deg | fast_hot | schematic | met |
-| ota2_phase_margin | >= 60 deg | 73.0 deg | slow_cold | schematic | met |
+| ota1_phase_margin | >= 60 deg | 85.4 deg | fast_hot | schematic | met |
+| ota2_phase_margin | >= 60 deg | 77.5 deg | slow_cold | schematic | met |
 | ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | schematic | met |
 | ptat_startup | <= 500 us | 32.0 us | slow_cold | schematic | met |
-| temperature_error | 1.0 C | 11.36 C (fast_hot, sample 16) | 3 corners x 20 | model | pending |
+| temperature_error | 1.0 C | 0.946 C (slow_cold, sample 10) | 3 corners x 20 | model | met |
 | model_agreement | +-0.02 | not built | tt | | pending |
 | resolution (stretch) | 0.15 C rms | not built | tt | | printed only |
 | controller bench, reset, route, setup, hold | | not built | | | pending |
 
-The point at tt, -40 C and 1.14 V stopped with 'timestep too small' at
-856.5 us of 880 us, and the one at tt, -40 C and 1.32 V read n = 22 for
-X_op = 21.449, 0.051 of a step past the coarse threshold, which the fine
-step absorbed (design notes, section 7.14). The stops at seven points in
-earlier runs came from a NaN solution after a failed Newton step at the
-timer trips, and the deck's lower charge tolerance cured them (section
-7.13). The temperature error is set by the comparator's mismatch offset, up
-to 1.46 coarse steps (section 9). The drawn int1 is clean in DRC and LVS,
-covers 123,924 um2 and adds 7,862 fF of wiring. The conversion benches still
-simulate its schematic.
+All 13 conversion points ran to the end. The point at tt, -40 C and 1.32 V
+read n = 22 for X_op = 21.449, 0.051 of a step past the coarse threshold,
+which the fine step absorbed, and the two slow_cold points at -40 C read X
+0.055 and 0.066 high, outside the specification's 0.05 (design notes,
+section 7.17). The resized comparator (section 9.4) brought its mismatch
+offset under 0.26 coarse steps, and with it the temperature error within
+the specification at every corner. It also loads int1 and int2 more, which
+is the likely cause of the slow_cold miss. The stops of earlier runs came
+from a failed Newton step that spanned a timer trip, and the deck now
+limits the step around every trip from a measured trip delay (section
+7.15). The drawn int1 is clean in DRC and LVS, covers 123,924 um2 and adds
+7,862 fF of wiring. The conversion benches still simulate its schematic.
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. The 12 points that ran to the end took 373,248
-to 401,841 Newton iterations and 1,398 to 1,491 CPU s each, so the goal of
-300,000 is missed, and at tt 385,400 iterations over 113,616 time points.
-The whole CI run took 49 minutes on an 8-core machine, against the 30 aimed
-at, and a two-core machine would need more than its 120 minutes.
+bench beside its CPU time. The 13 points took 426,205 to 457,455 Newton
+iterations and 1,349 to 1,681 CPU s each, the trip-delay run included, so
+the goal of 300,000 is missed. Half of the iterations fall within 20 ns of
+the clock edges, and three quarters of the CPU time go into the 447 PSP
+transistors (section 7.16). The whole CI run took 51 minutes on an 8-core
+machine, against the 30 minutes aimed at, and a two-core machine would need
+more than its 120 minutes. Runs of the same deck at reltol 1e-5, at tt and
+at slow_cold, -40 C, 1.14 V, read the same X as CI (section 7.18).
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
 integrated as charge in the bench. The co-simulated controller draws no
 current and is not counted. Each block's share below was taken from a
 development run of the same deck with one supply per block, over eight fine
 cycles at tt, on the netlist as it stood before the fixes of the timing
-review (design review, section 3). Its total, 3.16 uA, agrees with the CI
-figure. The shares are given against the design budget.
+review (design review, section 3), with the comparator before the resize.
+Its total, 3.16 uA, agreed with the CI figure then. The resized comparator
+draws about 30 nA more, which the CI figure of 3.186 uA shows. The shares
+are given against the design budget.
 
 | Block | Current at tt | Budget |
 |---|---|---|
