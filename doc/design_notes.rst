@@ -684,11 +684,12 @@ The trips of a conversion come earlier than the first one, by a median of
 of a point fell outside the tightest part at 27 C and 85 C, but 163 to 170
 did at -40 C, where most fell in the part with steps of 5 ns, and one or
 two at each point fell 66 ns to 111 ns early, outside the limit
-altogether. All 13 points ran
-to the end. The delay should be taken from a trip inside the conversion,
-and the limit placed from it, before the stops can be called cured.
+altogether. All 13 points ran to the end. The delay should be taken from a
+trip inside the conversion, and the limit placed from it, before the stops
+can be called cured.
 
-With the trips resolved, the default charge tolerance of 1e-14 C was tried
+With the step limited around the trips, the default charge tolerance of
+1e-14 C was tried
 again, because the tolerance of 1e-15 C costs most at the clock edges
 (section 7.16). In a development run of the 13 points, slow_cold at -40 C
 and 1.32 V stopped at 335.03 us, 32 ns after a fall of clk, where the
