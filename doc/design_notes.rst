@@ -874,9 +874,16 @@ and +0.066, outside the specification's +-0.05, against +0.039 and +0.046
 with the comparator before. This is the first recorded attempt at
 x_corners. The summing units of the resized comparator are 71 fF against
 32 fF, and they are shared onto y1 and y2 every cycle, so int1 and int2 see
-the larger load where their OTAs are slowest. This is the likely cause and
-it was not confirmed. A sequence run at slow_cold, -40 C of the charge that
-one cycle moves with each comparator is the next step.
+the larger load where their OTAs are slowest. Two development runs of the
+committed deck at slow_cold, -40 C, 1.32 V showed this. With the resized
+comparator on summing units of 32 fF, X read +0.0484 from X_op, and with
+the comparator before the resize +0.0459, the figure of the CI run of
+section 7.14. The larger units therefore add about +0.017, and the
++0.046 that remains without them is already close to the limit, so the
+next attempt must find what sets that error at the slow cold corner (int1
+and int2 settling, or the front end's drift within a phase, section 7.12)
+before the summing units are made smaller again, since their size holds the
+comparator's offset down (section 9.4).
 
 7.18 References of the present deck
 -----------------------------------
