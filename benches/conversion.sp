@@ -69,9 +69,9 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsei_d
 * Each corner of this bench-only source is a breakpoint, so the steps stay
 * at 5 ns or less from 60 ns before each trip, and at 2.5 ns or less from
 * 20 ns before it until 15 ns after it. tripd is the delay from a clk edge
-* to the first ph1 trip, measured in the control section. The later trips
-* of both timers fall within a few nanoseconds of it, and the post script
-* checks each one.
+* to the first ph1 trip, measured in the control section. The trips of the
+* conversion come up to 2 % earlier, so at -40 C most of them fall in the
+* 5 ns part or before it, and the post script counts those outside.
 .param tripd = 1u
 vtrip  trip 0 pwl(0 0
 + {tripd-60n} 1 {tripd-55n} 0 {tripd-50n} 1 {tripd-45n} 0 {tripd-40n} 1
