@@ -9,15 +9,15 @@
 * Supplies and stimulus
 * ----------------------------------------------------------------------------
 * clk is high at the operating point (ph2), where the comparator's summing
-* nodes are held, and falls at 5 us. Reset is held across the first clk_ctl
-* edge near 6 us, so the controller sits idle with int1 and int2 preset, and
-* start is taken at the clk_ctl edge near 16 us. No node gets an .ic: the
+* nodes are held, and falls at 1 us. Reset is held across the first clk_ctl
+* edge near 2 us, so the controller sits idle with int1 and int2 preset, and
+* start is taken at the clk_ctl edge near 12 us. No node gets an .ic: the
 * common-mode loops start from the operating point, as after power-up.
 vdda   vdda 0 {vdd}
 vddd   vddd 0 {vddd}
-vclk   clk_src   0 pulse({vddd} 0 5u 1n 1n 4.999u 10u)
-vrst   rst_src   0 pwl(0 0 12u 0 12.02u {vddd})
-vstart start_src 0 pwl(0 0 15u 0 15.02u {vddd} 25u {vddd} 25.02u 0)
+vclk   clk_src   0 pulse({vddd} 0 1u 1n 1n 4.999u 10u)
+vrst   rst_src   0 pwl(0 0 8u 0 8.02u {vddd})
+vstart start_src 0 pwl(0 0 11u 0 11.02u {vddd} 21u {vddd} 21.02u 0)
 
 rclk   clk_src   clk     1k
 rrst   rst_src   rst_n   10k
@@ -68,17 +68,20 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsei_d
 * and ngspice retries from that NaN solution until 'timestep too small'.
 * Each corner of this bench-only source is a breakpoint, so the steps stay
 * at 5 ns or less from 60 ns before each trip, and at 2.5 ns or less from
-* 20 ns before it until 15 ns after it. tripd is the delay from a clk edge
-* to the first ph1 trip, measured in the control section. The trips of the
-* conversion come up to 2 % earlier, so at -40 C most of them fall in the
-* 5 ns part or before it, and the post script counts those outside.
+* 20 ns before it until 15 ns after it. tripd is the delay from the first
+* clk edge (edge) to the first ph1 trip, measured in the control section.
+* The trips of the conversion come up to 2 % earlier, so at -40 C most of
+* them fall in the 5 ns part or before it, and the post script counts those
+* outside.
 .param tripd = 1u
+.param edge  = 1u
 vtrip  trip 0 pwl(0 0
-+ {tripd-60n} 1 {tripd-55n} 0 {tripd-50n} 1 {tripd-45n} 0 {tripd-40n} 1
-+ {tripd-35n} 0 {tripd-30n} 1 {tripd-25n} 0 {tripd-20n} 1 {tripd-17.5n} 0
-+ {tripd-15n} 1 {tripd-12.5n} 0 {tripd-10n} 1 {tripd-7.5n} 0 {tripd-5n} 1
-+ {tripd-2.5n} 0 {tripd+0n} 1 {tripd+2.5n} 0 {tripd+5n} 1 {tripd+7.5n} 0
-+ {tripd+10n} 1 {tripd+12.5n} 0 {tripd+15n} 1
++ {edge+tripd-60n} 1 {edge+tripd-55n} 0 {edge+tripd-50n} 1 {edge+tripd-45n} 0
++ {edge+tripd-40n} 1 {edge+tripd-35n} 0 {edge+tripd-30n} 1 {edge+tripd-25n} 0
++ {edge+tripd-20n} 1 {edge+tripd-17.5n} 0 {edge+tripd-15n} 1 {edge+tripd-12.5n} 0
++ {edge+tripd-10n} 1 {edge+tripd-7.5n} 0 {edge+tripd-5n} 1 {edge+tripd-2.5n} 0
++ {edge+tripd+0n} 1 {edge+tripd+2.5n} 0 {edge+tripd+5n} 1 {edge+tripd+7.5n} 0
++ {edge+tripd+10n} 1 {edge+tripd+12.5n} 0 {edge+tripd+15n} 1
 + 5u 0) r=0
 rtrip  trip 0 1k
 
@@ -107,11 +110,11 @@ rq     qsup 0 1e12
 .nodeset v(xtop.ph2e)={vddd} v(xtop.ph2)={vddd} v(xtop.ph2b)=0 v(xtop.ph2d)={vddd} v(xtop.ph2db)=0
 
 .control
-* delay of the ph1 timer from the clk edge at 5 us, at steps of 2 ns
+* delay of the ph1 timer from the clk edge at 1 us, at steps of 2 ns
 save xtop.xclk.doneb1
-tran 1u 7.8u 0 2n
+tran 1u 3.8u 0 2n
 meas tran trip_at when v(xtop.xclk.doneb1)=0.5 fall=1
-let trip_delay_s = trip_at - 5u
+let trip_delay_s = trip_at - 1u
 print trip_delay_s
 rusage all
 alterparam tripd = $&trip_delay_s
@@ -130,7 +133,7 @@ save qsup xtop.y1p xtop.y1n xtop.coarse xtop.rst1 xtop.xclk.doneb1 xtop.xclk.don
 * Steps of up to 50 ns, because with 200 ns the stops at the timer trips
 * came back at -40 C before the step limit around them.
 option reltol=1e-4
-tran 1u 880u 0 50n
+tran 1u 876u 0 50n
 
 let y1d = v(xtop.y1p) - v(xtop.y1n)
 let coarse = v(xtop.coarse)

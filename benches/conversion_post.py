@@ -11,6 +11,7 @@ import numpy as np
 
 CYCLES = 85
 PERIOD = 10e-6
+CLK_EDGE = 1e-6
 N_BITS = [f"n{i}" for i in range(4, -1, -1)]
 X_BITS = [f"x{i}" for i in range(15, -1, -1)]
 COLUMNS = ["time", "qsup", "y1d", "coarse", "rst1", "doneb1", "doneb2", "done"] + N_BITS + X_BITS
@@ -101,7 +102,7 @@ def falls(time, trace, level):
 def trip_offsets(table, trip, level):
     """Each timer trip against the delay the deck placed its step limit on."""
     times = np.concatenate([falls(table["time"], table[name], level) for name in ("doneb1", "doneb2")])
-    return np.mod(times, PERIOD / 2) - trip
+    return np.mod(times - CLK_EDGE, PERIOD / 2) - trip
 
 
 def word(table, bits, index, threshold):

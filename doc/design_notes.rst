@@ -897,6 +897,27 @@ therefore not an error of the solution. The references took 756,108 and
 775,633 Newton iterations over 244,037 and 248,161 time points, against
 433,596 and 454,079 for the committed deck.
 
+7.19 Timer trips during a conversion
+------------------------------------
+The first 120 us of the conversion deck of section 7.17 were run at
+slow_cold, -40 C, 1.14 V with pbias, the timer bias nbias and both timer
+outputs saved (a development copy with an early stop). The first ph1 trip
+came 2,206.5 ns after its clk edge, the delay that the deck places its step
+limit on. The later trips of both timers settled to 2,166 ns within three
+periods, came back to 2,201 ns when the controller left the coarse steps,
+and then drifted down again. pbias moved by about 1 mV over the same time
+and nbias by 0.8 mV, which in weak inversion is the 2 % change of the timer
+current. The trips therefore follow the switching activity on the bias
+line, and no single trip of the first 7.8 us predicts them all. They fell
+5 ns to 40 ns before the measured delay, inside the part of the limit with
+steps of 5 ns.
+
+The operating point holds still until the first fall of clk, so the deck
+now puts that edge at 1 us in place of 5 us and shortens the trip-delay run
+to 3.8 us. The run at tt took 6,186 Newton iterations against about 10,300
+before (development run of the deck with an early stop at 70 us, where the
+conversion started at 12.07 us and left the coarse steps at 62.06 us).
+
 8. Attempts at x_typical
 ========================
 

@@ -37,10 +37,11 @@ def write_run(folder, n=14, x_word=29062, ve1=0.6045, ve5=0.6471, current=3e-6,
         "rst1": high((time < start) | (time >= stop)),
         "done": high(time >= stop),
     }
-    # timer outputs fall at the trip, each in its own phase; the grid of 0.1 us
-    # puts the interpolated fall exactly on a trip at 1.05 us
-    phase_time = np.mod(time, 5e-6)
-    first_phase = np.mod(time, 10e-6) >= 5e-6
+    # timer outputs fall at the trip, each in its own phase after the first
+    # clk edge; the grid of 0.1 us puts the interpolated fall exactly on a
+    # trip at 1.05 us
+    phase_time = np.mod(time - post.CLK_EDGE, 5e-6)
+    first_phase = np.mod(time - post.CLK_EDGE, 10e-6) >= 5e-6
     tripped = phase_time >= trip + trip_shift
     columns["doneb1"] = high(~(first_phase & tripped))
     columns["doneb2"] = high(~(~first_phase & tripped))
@@ -96,11 +97,11 @@ def test_swing_takes_largest_magnitude_in_either_order(tmp_path):
 
 
 def test_trip_offsets_of_both_timers():
-    time = np.array([0.0, 1.0e-6, 1.1e-6, 6.0e-6, 6.2e-6, 7e-6])
+    time = post.CLK_EDGE + np.array([0.0, 1.0e-6, 1.1e-6, 6.0e-6, 6.2e-6, 7e-6])
     doneb1 = np.array([1.2, 1.2, 1.2, 1.2, 0.0, 0.0])
     doneb2 = np.array([1.2, 1.2, 0.0, 0.0, 0.0, 0.0])
     offsets = post.trip_offsets({"time": time, "doneb1": doneb1, "doneb2": doneb2}, 1.0e-6, 0.6)
-    # ph2 timer at 1.05 us, ph1 timer at 5 us + 1.1 us
+    # ph2 timer 1.05 us and ph1 timer 6.1 us after the first clk edge
     assert sorted(1e9 * offsets) == pytest.approx([50.0, 100.0])
 
 
