@@ -46,7 +46,9 @@ vrst1    rst1    0  0
 vrst2    rst2    0  0
 vbypass  bypass  0  0
 
-xint1 vdda vddd 0 ve1 ve5 ve5r y1p y1n sump sumn pbias
+* int1 alone on vdda1, for its own current
+vint1 vdda vdda1 0
+xint1 vdda1 vddd 0 ve1 ve5 ve5r y1p y1n sump sumn pbias
 + ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
 + kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
 
@@ -68,6 +70,10 @@ lcm  xint1.cmfb   xint1.vbn   1e15
 lsp  sump         xint1.vcm   1e15
 lsn  sumn         xint1.vcm   1e15
 
+* Cl floats in fine steps, and took its charge at the last refresh from vcm.
+llp  xint1.lsp    xint1.vcm   1e15
+lln  xint1.lsn    xint1.vcm   1e15
+
 * int2 as in ota2_ac: Cint2 bridged, its CMFB node where its loop settles
 lg2p xint2.g2p    xint2.o2n   1e15
 lg2n xint2.g2n    xint2.o2p   1e15
@@ -88,6 +94,8 @@ iyn   0    y1n  dc 0 ac 0
 
 .control
 op
+let int1_supply_ua = 1e6*i(vint1)
+echo "int1_supply_ua = $&int1_supply_ua"
 
 * forward gain from the gates to y1
 ac dec 20 0.001 1e8
@@ -111,7 +119,9 @@ let loop_deg = 180/pi*ph(loop)
 meas ac f_cross when loop_db=0 cross=last
 meas ac phase_cross find loop_deg at=f_cross
 let phase_margin_deg = 180+phase_cross
+let f_cross_khz = f_cross/1e3
 echo "dc_gain_db = $&ac1.gain_low"
 echo "phase_margin_deg = $&phase_margin_deg"
+echo "f_cross_khz = $&f_cross_khz"
 .endc
 .end

@@ -112,8 +112,8 @@ def nor(y, a, b):
 
 
 # OTA and bias, NMOS; the pair and the cascodes are halved and placed ABBA
-pair = [("n", 2, 15, "d1p", "gp", "tail"), ("n", 2, 15, "d1n", "gn", "tail")]
-cascode = [("n", 2, 15, "outp", "vbcn", "d1p"), ("n", 2, 15, "outn", "vbcn", "d1n")]
+pair = [("n", 4, 15, "d1p", "gp", "tail"), ("n", 4, 15, "d1n", "gn", "tail")]
+cascode = [("n", 4, 15, "outp", "vbcn", "d1p"), ("n", 4, 15, "outn", "vbcn", "d1n")]
 tail = [("n", 1, 2, "tail", "cmfb", "vssa")] * 6
 nmos_ota += tail[:3] + [pair[0], pair[1], pair[1], pair[0]]
 nmos_ota += [cascode[0], cascode[1], cascode[1], cascode[0]] + tail[3:]
@@ -210,7 +210,9 @@ nand("tvcmb", "ph1e", "cdsb")
 inv("tvcm", "tvcmb")
 nor("tsumb", "ph2e", "cds")
 inv("tsum", "tsumb")
-nor("rfb", "ph2", "idle")
+nor("rfpb", "ph2", "idle")
+inv("rfp", "rfpb")
+nand("rfb", "rfp", "coarse")
 inv("rf", "rfb")
 
 # bias resistors, bias capacitors and reference decoupling

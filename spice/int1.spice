@@ -33,10 +33,10 @@ xcb2   vcmo  vssa   cap_cmim w=6u l=6u
 * ----------------------------------------------------------------------------
 
 * input pair and nmos cascodes, long because nmos gm/gds sets the gain
-xm1p   d1p   gp     tail vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm1n   d1n   gn     tail vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2p   outp  vbcn   d1p  vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2n   outn  vbcn   d1n  vssa sg13_lv_nmos w=4u   l=15u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1p   d1p   gp     tail vssa sg13_lv_nmos w=8u   l=15u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm1n   d1n   gn     tail vssa sg13_lv_nmos w=8u   l=15u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2p   outp  vbcn   d1p  vssa sg13_lv_nmos w=8u   l=15u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2n   outn  vbcn   d1n  vssa sg13_lv_nmos w=8u   l=15u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * pmos cascodes, short for headroom
 xm3p   outp  vbcp   d3p  vdda sg13_lv_pmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -253,9 +253,12 @@ xc14   tvcm    tvcmb             vddd vssa int1_inv
 xc15   tsumb   ph2e    cds       vddd vssa int1_nor
 xc16   tsum    tsumb             vddd vssa int1_inv
 
-* Cl refresh, in ph2 and while idle for a DC path at power-up
-xc17   rfb     ph2     idle      vddd vssa int1_nor
-xc18   rf      rfb               vddd vssa int1_inv
+* Cl refresh, in coarse ph2 and while idle for a DC path at power-up
+* Fine steps leave Cl floating, so that its 216 fF does not load y1 in ph2.
+xc17   rfpb    ph2     idle      vddd vssa int1_nor
+xc18   rfp     rfpb              vddd vssa int1_inv
+xc19   rfb     rfp     coarse    vddd vssa int1_nand
+xc20   rf      rfb               vddd vssa int1_inv
 
 .ends int1
 
