@@ -140,6 +140,107 @@ Cs and the rail reached ve1 through unequal switches and ve1 dipped 0.25 V,
 which stopped the transient in the npn at tt. 0.6 pF of cap_cmim on ve1 and
 on ve5 inside int1 holds the dip to about 30 mV.
 
+4.6 Charge of each cycle against its operating point
+----------------------------------------------------
+The sequence bench (benches/int1_sequence.sp) drives the whole analog path
+from a fixed control sequence through 1 kOhm, starts from idle, and runs four
+fine cycles of step A and four of step B at k = n - 1, n - 1, n + 1, n + 1.
+It reads the differential charge on Cint1 across each ph2 in steps of
+2 Cs dV_BE and compares it with X_op - k from an operating point at reltol
+1e-6. Three readings late in ph2 give the transfer's time constant and the
+charge still to come at its end. Each step's last three cycles are solved
+for a gain part, a memory part from the cycle before and an offset part,
+and only the offset moves X. The first cycle of step A comes straight from
+idle, without the coarse step, and ve1 is still 3 mV to 4 mV low at its
+sample at slow_cold, so it is printed and not judged.
+
+The table below lists the bench at slow_cold, -40 C, 1.32 V and a 10 us
+period, on commit 6372a46 and on the repair of section 4.7 (commit 0fdd275).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 6372a46
+     - Repair
+   * - Transfer time constant, cycles 3 to 8
+     - 1.71 us to 1.94 us
+     - 1.08 us to 1.59 us
+   * - Charge still to come at the end of ph2
+     - 0.060 to 0.086 step
+     - 0.007 to 0.025 step
+   * - Error of cycles 6 to 8
+     - -0.054 to +0.101 step
+     - -0.010 to +0.043 step
+   * - Offset part, step B
+     - +0.062 step
+     - +0.030 step
+   * - Error of the first cycle of step B
+     - +0.349 step
+     - +0.389 step
+   * - ve1 at the end of that ph1
+     - +0.747 mV
+     - +0.713 mV
+   * - linehi at the end of ph2, cycles 3 to 8
+     - -0.04 mV to -0.13 mV
+     - -0.04 mV to -0.12 mV
+
+The OTA was the slow part. linehi ends every ph2 within 0.13 mV of ve5, so
+the late charge through ve5r is a small share. ve1 is sampled by all k + 1
+units, so 0.1 mV on it is about 0.06 step. The front end's recovery from
+the start of the sequence and from the polarity swap (design review,
+finding V3) is what remains in the first cycle of step B and in the cycles
+after it.
+
+4.7 OTA1 crossing below 4 time constants in ph2
+-----------------------------------------------
+ota1_ac read f_cross 82 kHz at slow_cold -40 C (1.94 us, 2.6 time constants
+in ph2). Two changes, neither adding current, bring it to 139 kHz.
+
+- Cl (216 fF a side) was refreshed from vcm in every ph2 and loaded y1 there
+  in fine steps too. It now floats in fine steps, which alone gave 124 kHz.
+- The input pair and the NMOS cascodes go from 4/15 um to 8/15 um. The pair
+  sits in moderate inversion at 300 nA a side, and the wider pair gains gm
+  at the same current. Widening the pair alone gave 140 kHz but dropped
+  the gain at fast_hot to 50.0 dB, because its lower V_GS took drain
+  headroom from it. Widening the cascodes with it gives the headroom back.
+
+The table below lists ota1_ac (development runs of the worktree) before and
+after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_cross before
+     - f_cross after
+     - Gain after
+     - Phase margin after
+   * - slow_cold, -40 C, 1.14 V
+     - 82 kHz
+     - 139.3 kHz
+     - 70.6 dB
+     - 84.0 deg
+   * - slow_cold, -40 C, 1.32 V
+     - 
+     - 139.6 kHz
+     - 70.9 dB
+     - 84.2 deg
+   * - tt, 27 C
+     - 119 kHz
+     - 203.1 kHz
+     - 67.7 dB
+     - 82.4 deg
+   * - fast_hot, 85 C
+     - 
+     - 278.3 kHz
+     - 62.6 dB
+     - 80.7 deg
+
+int1 draws 1.028 uA from vdda at tt in ota1_ac before and after. The layout
+script follows both changes, and int1 stays clean in DRC and LVS
+(126,000 um2).
+
 5. Clock generator
 ==================
 
