@@ -241,6 +241,19 @@ int1 draws 1.028 uA from vdda at tt in ota1_ac before and after. The layout
 script follows both changes, and int1 stays clean in DRC and LVS
 (126,000 um2).
 
+4.8 Coarse trial from idle
+--------------------------
+The sequence bench with mode 1 runs one coarse trial at k = floor(X_op) + 1
+straight after idle, on the repair of section 4.7 at tt and 1.32 V. At -40 C
+(X_op = 21.4489, 0.051 step below the threshold) it kept 0, which is right,
+with y1 at -3.77 mV at the strobe. At -40.8 C (X_op = 21.5608, 0.061 step
+above it) it kept 0 as well, which is wrong, with y1 at -2.05 mV. Both
+sides read y1 about 3 mV low, some 0.2 step. ve1 is still 3 mV to 4 mV low
+in the first cycle after idle in the fine runs of section 4.6, so the lean
+is the front end's recovery from idle more than the OTA. The conversion's
+first trial (k = 16) lies far from any threshold, and whether its later
+trials still carry this lean is not yet shown.
+
 5. Clock generator
 ==================
 
