@@ -1170,6 +1170,148 @@ whole conversion with it is in section 7.17: it met every corner row but
 x_corners at the two slow_cold points at -40 C and the coarse decision at
 tt, -40 C, 1.32 V, which it did not change.
 
+9.5 More npn13G2 units in the core
+----------------------------------
+Attempt 3. The attempts of section 9.4 left the front end with 0.94 C of
+the specification's 1.0 C (design review, finding M1), and the margin
+wanted is 0.8 C. The kit draws the npn13G2 emitter area mismatch at 10 %
+for each instance whatever its Nx, so only separate units average it.
+
+Candidates were compared first in development runs of the worktree that
+solved the model bench's front-end deck alone (no comparator search) over
+the bench's 20 fixed seeds at each corner, with alpha, A, B and c2 fitted to
+each netlist's nominal tt die from X_op. Each added instance moves the
+seeded draws of every device after it, so the worst of 20 samples moves by
+the draw as well as by the design. The rms over the 20 samples is the
+steadier measure. The table below gives the worst front-end error with its
+sample, and the rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - npn13G2 units
+     - tt
+     - slow_cold
+     - fast_hot
+   * - core 1 a branch (as committed)
+     - 0.872 C (12), 0.415 C
+     - 0.947 C (10), 0.467 C
+     - 0.832 C (10), 0.416 C
+   * - core 2 a branch
+     - 0.798 C (12), 0.347 C
+     - 0.696 C (10), 0.405 C
+     - 0.622 C (12), 0.353 C
+   * - core 3 a branch
+     - 0.703 C (12), 0.325 C
+     - 0.690 C (7), 0.392 C
+     - 0.611 C (7), 0.339 C
+   * - core 4 a branch
+     - 0.632 C (12), 0.322 C
+     - 0.728 C (7), 0.393 C
+     - 0.648 C (7), 0.337 C
+   * - core 2, ptat_gen 2 and 16
+     - 0.960 C (7), 0.350 C
+     - 1.198 C (7), 0.424 C
+     - 1.034 C (7), 0.371 C
+   * - core 3, ptat_gen 2 and 16
+     - 0.924 C (7), 0.327 C
+     - 1.164 C (7), 0.382 C
+     - 1.005 C (7), 0.329 C
+
+Two units a branch leave no room for the comparator's share at tt. The rms
+stops falling after three, because the rest comes from ptat_gen and the
+core's PMOS sources (section 9.3). Doubling ptat_gen's bipolars to 2 and 16
+(ratio kept at 1:8) did not lower the rms and costs nine more npn13G2, so
+ptat_gen is unchanged. bipolar_core now has three units in each of ve1, ve5
+and ve5r, and the constants were refitted by `make model-constants`
+(alpha 11.657, A 646.05, B 272.20, c2 -8.1e-7, fit error 0.040 C). V_BE
+falls by V_T ln 3, about 29 mV (ve1 604.4 mV before and 575.4 mV after at
+the conversion deck's tt operating point), and X at 30 C falls by about 0.7.
+
+The model bench (`signoff sim signoff/glow_zoom.toml model --corner C`, 20
+fixed-seed samples) gave the worst samples below. The runs before the change
+are of commit 6372a46, those after of the commit that adds the units. The
+fast_hot run before the change was not repeated, and its figures are those
+of section 9.4, whose tt and slow_cold figures the runs of 6372a46 repeat to
+the last digit. The goal of 0.8 C is met at every corner, and the
+comparator's share stays under 0.03 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Worst of 20 samples
+     - tt
+     - slow_cold
+     - fast_hot
+   * - error_c, before
+     - 0.845 C (sample 12)
+     - 0.946 C (sample 10)
+     - 0.831 C (section 9.4)
+   * - front_end_error_c, before
+     - 0.878 C (sample 12)
+     - 0.941 C (sample 10)
+     - 0.826 C (section 9.4)
+   * - error_c, after
+     - 0.698 C (sample 12)
+     - 0.710 C (sample 7)
+     - 0.592 C (sample 7)
+   * - front_end_error_c, after
+     - 0.706 C (sample 12)
+     - 0.688 C (sample 7)
+     - 0.608 C (sample 7)
+   * - x_op_30c spread (sigma), before and after
+     - 0.864, 0.587
+     - 0.866, 0.588
+     - not rerun, 0.589
+
+The cost was counted on a copy of the conversion deck that stops at 150 us
+with the product deck's `tran 1u 880u 0 50n` line, at tt, 27 C and 1.2 V.
+The counts below are those of `rusage all` at the stop, and include the
+7.8 us timer run ahead of the transient (10,317 and 10,387 iterations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion deck to 150 us, tt
+     - Before
+     - After
+   * - Transient iterations
+     - 72,489
+     - 72,358
+   * - Transient timepoints
+     - 22,653
+     - 22,504
+   * - Rejected timepoints
+     - 4,958
+     - 4,901
+   * - Transient load time
+     - 388.5 s
+     - 364.5 s
+
+The six added npn13G2 changed the count by less than 0.2 %. The load time
+went down, against the larger matrix, because the machine's load changed
+between the runs, so only the counts compare.
+
+ptat_loop and ptat_startup (`signoff sim signoff/glow_zoom.toml ptat_loop
+ptat_startup --corner tt,slow_cold,fast_hot`) gave the figures below, within
+0.1 deg and 0.1 us of those of section 9.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ptat_loop phase margin
+     - ptat_startup settle time
+   * - tt
+     - 64.72 deg
+     - 25.11 us
+   * - slow_cold
+     - 59.28 deg
+     - 31.99 us
+   * - fast_hot
+     - 69.96 deg
+     - 17.75 us
+
 10. First integrator layout
 ===========================
 
