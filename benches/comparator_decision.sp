@@ -1,4 +1,4 @@
-* comparator_decision: decisions at +-2 mV on y1 with the real phases
+* comparator_decision: decisions at +-0.4 mV and +-0.8 mV on y1 with the real phases
 * ----------------------------------------------------------------------------
 * comparator_decision.sp  Comparator decisions at a small input
 * ----------------------------------------------------------------------------
@@ -7,8 +7,9 @@
 * Supplies and clock
 * ----------------------------------------------------------------------------
 * clk is high at the operating point (ph2) and falls at 5 us. The first
-* decision, from the operating point, is not judged. y1 then swaps sign in
-* each ph2, so the decisions at 15 us and 25 us each follow the opposite one.
+* decision, from the operating point, is not judged. The eight judged
+* decisions follow at 15 us to 85 us, and y1 swaps sign in each ph2, so
+* each follows the opposite one.
 vdda   vdda    0 {vdd}
 vddd   vddd    0 {vddd}
 vclk   clk_src 0 pulse({vddd} 0 5u 1n 1n 4.999u 10u)
@@ -17,20 +18,35 @@ rclk   clk_src clk 1k
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* y1 and y2 sit near the output common modes of int1 and int2 at tt, with
-* y2 flat and y1p - y1n = +-2 dy. The source resistance stands for an OTA
-* output in feedback, and each swap ramps over 1 us early in ph2, while the
-* comparator tracks.
+* y1 and y2 sit near the output common modes of int1 and int2 at tt.
+* y1p - y1n steps through +0.4, -0.4, +0.8 and -0.8 mV twice, first with y2
+* flat and then with y2p - y2n = y1p - y1n, as in bypass. The source
+* resistance stands for an OTA output in feedback, and each step ramps over
+* 1 us early in ph2, while the comparator tracks.
 .param y1cm = 0.67
 .param y2cm = 0.60
-.param dy   = 1m
-vy1p   y1p_src 0 pwl(0 {y1cm + dy} 10.5u {y1cm + dy} 11.5u {y1cm - dy} 20.5u {y1cm - dy} 21.5u {y1cm + dy})
-vy1n   y1n_src 0 pwl(0 {y1cm - dy} 10.5u {y1cm - dy} 11.5u {y1cm + dy} 20.5u {y1cm + dy} 21.5u {y1cm - dy})
-vy2    y2_src  0 {y2cm}
+.param da   = 0.2m
+.param db   = 0.4m
+vy1p   y1p_src 0 pwl(0 {y1cm - db}
++      10.5u {y1cm - db} 11.5u {y1cm + da} 20.5u {y1cm + da} 21.5u {y1cm - da}
++      30.5u {y1cm - da} 31.5u {y1cm + db} 40.5u {y1cm + db} 41.5u {y1cm - db}
++      50.5u {y1cm - db} 51.5u {y1cm + da} 60.5u {y1cm + da} 61.5u {y1cm - da}
++      70.5u {y1cm - da} 71.5u {y1cm + db} 80.5u {y1cm + db} 81.5u {y1cm - db})
+vy1n   y1n_src 0 pwl(0 {y1cm + db}
++      10.5u {y1cm + db} 11.5u {y1cm - da} 20.5u {y1cm - da} 21.5u {y1cm + da}
++      30.5u {y1cm + da} 31.5u {y1cm - db} 40.5u {y1cm - db} 41.5u {y1cm + db}
++      50.5u {y1cm + db} 51.5u {y1cm - da} 60.5u {y1cm - da} 61.5u {y1cm + da}
++      70.5u {y1cm + da} 71.5u {y1cm - db} 80.5u {y1cm - db} 81.5u {y1cm + db})
+vy2p   y2p_src 0 pwl(0 {y2cm}
++      50.5u {y2cm} 51.5u {y2cm + da} 60.5u {y2cm + da} 61.5u {y2cm - da}
++      70.5u {y2cm - da} 71.5u {y2cm + db} 80.5u {y2cm + db} 81.5u {y2cm - db})
+vy2n   y2n_src 0 pwl(0 {y2cm}
++      50.5u {y2cm} 51.5u {y2cm - da} 60.5u {y2cm - da} 61.5u {y2cm + da}
++      70.5u {y2cm + da} 71.5u {y2cm - db} 80.5u {y2cm - db} 81.5u {y2cm + db})
 ry1p   y1p_src cy1p 1meg
 ry1n   y1n_src cy1n 1meg
-ry2p   y2_src  cy2p 1meg
-ry2n   y2_src  cy2n 1meg
+ry2p   y2p_src cy2p 1meg
+ry2n   y2n_src cy2n 1meg
 cy1pw  cy1p    0 20f
 cy1nw  cy1n    0 20f
 cy2pw  cy2p    0 10f
@@ -126,57 +142,49 @@ save bs clk_ctl ph1db xcmp.win xcmp.lose vdda vddd
 * Steps of at most 2 ns throughout, because a step that spans a timer's trip
 * can end in 'timestep too small'. The conversion deck limits the step only
 * around the trips.
-tran 10n 29u 0 2n
+tran 10n 89u 0 2n
 
 let half  = v(vddd)[0]/2
 let halfa = v(vdda)[0]/2
-
-* ----------------------------------------------------------------------------
-* Strobe and controller edges
-* ----------------------------------------------------------------------------
-* The latch fires two long inverters after ph1db falls.
-meas tran strobe_neg when v(ph1db)=$&half fall=1 from=14u
-meas tran ctl_neg    when v(clk_ctl)=$&half rise=1 from=14u
-meas tran strobe_pos when v(ph1db)=$&half fall=1 from=24u
-meas tran ctl_pos    when v(clk_ctl)=$&half rise=1 from=24u
-meas tran bs_neg     find v(bs) at=ctl_neg
-meas tran bs_pos     find v(bs) at=ctl_pos
-
-* ----------------------------------------------------------------------------
-* Decision times
-* ----------------------------------------------------------------------------
-* A decision is complete once the latch outputs have split by half the
-* supply and bs no longer changes before clk_ctl. A negative decision leaves
-* bs low throughout, so the split alone times it.
 let split = abs(v(xcmp.win) - v(xcmp.lose)) gt halfa
 let high  = v(bs) gt halfa
 
-let window   = (time gt strobe_neg) * (time lt ctl_neg)
-let final    = bs_neg gt halfa
-let t_split  = vecmin(window*split*time + (1 - window*split)*1)
-let t_change = vecmax(window*abs(high - final)*time)
-let t_done   = (t_split + t_change + abs(t_split - t_change))/2
-let decision_neg_ns = (t_done - strobe_neg)*1e9
+* ----------------------------------------------------------------------------
+* Decisions
+* ----------------------------------------------------------------------------
+* The latch fires two long inverters after ph1db falls, and clk_ctl takes bs
+* in ph1. A decision is complete once the latch outputs have split by half
+* the supply and bs no longer changes before clk_ctl. bs is 1 for a positive
+* input, which comes in the odd cycles. Each measure is removed first, so
+* that a failed one leaves no figure.
+let cycle           = 1
+let decision_ns     = 0
+let wrong_decisions = 0
+repeat 8
+  let t_from = cycle*10u + 4u
+  unlet strobe ctl bs_ctl
+  meas tran strobe when v(ph1db)=$&half fall=1 from=$&t_from
+  meas tran ctl    when v(clk_ctl)=$&half rise=1 from=$&t_from
+  meas tran bs_ctl find v(bs) at=ctl
 
-let window   = (time gt strobe_pos) * (time lt ctl_pos)
-let final    = bs_pos gt halfa
-let t_split  = vecmin(window*split*time + (1 - window*split)*1)
-let t_change = vecmax(window*abs(high - final)*time)
-let t_done   = (t_split + t_change + abs(t_split - t_change))/2
-let decision_pos_ns = (t_done - strobe_pos)*1e9
+  let window   = (time gt strobe) * (time lt ctl)
+  let final    = bs_ctl gt halfa
+  let t_split  = vecmin(window*split*time + (1 - window*split)*1)
+  let t_change = vecmax(window*abs(high - final)*time)
+  let t_done   = (t_split + t_change + abs(t_split - t_change))/2
+  let took_ns  = (t_done - strobe)*1e9
+  let expected = cycle - 2*floor(cycle/2)
+  echo "decision_bit_$&cycle = $&final"
+  echo "decision_ns_$&cycle = $&took_ns"
+
+  let wrong_decisions = wrong_decisions + abs(final - expected)
+  let decision_ns     = (decision_ns + took_ns + abs(decision_ns - took_ns))/2
+  let cycle = cycle + 1
+end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* bs is 1 when y2 + 2 y1 is positive
-let bs_neg_bit      = bs_neg gt halfa
-let bs_pos_bit      = bs_pos gt halfa
-let wrong_decisions = bs_neg_bit + (1 - bs_pos_bit)
-let decision_ns     = (decision_neg_ns + decision_pos_ns + abs(decision_neg_ns - decision_pos_ns))/2
-echo "bs_negative_input = $&bs_neg_bit"
-echo "bs_positive_input = $&bs_pos_bit"
-echo "decision_negative_ns = $&decision_neg_ns"
-echo "decision_positive_ns = $&decision_pos_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "decision_ns = $&decision_ns"
 rusage all

@@ -239,7 +239,7 @@ grid = [[DUMMY] * COLUMNS for _ in range(ROWS)]
 
 def unit(side, group):
     bottom = {"cs": "bs" + side, "guard": "bg" + side}.get(group, "bk" + side + group[1:])
-    return ("cap", 6, 3 if group == "guard" else 6, "top" + side, bottom)
+    return ("cap", 6, 2.975 if group == "guard" else 6, "top" + side, bottom)
 
 
 quads = [(r, c) for r in range(ROWS // 2) for c in range(COLUMNS // 2)]

@@ -69,12 +69,15 @@ xm9     xp      fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p a
 xm10    xn      fireb   vssa   vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ----------------------------------------------------------------------------
-* SR latch
+* Output latch
 * ----------------------------------------------------------------------------
-* Cleared while ph1 is low, so bs has one DC state and holds the decision
-* through ph1, where clk_ctl takes it.
-xg_q    bs      lose    ph1b   bsb  vdda vssa sg13g2_nor3_1
-* spare input grounded, so that win and lose see equal loads
-xg_qb   bsb     win     vssa   bs   vdda vssa sg13g2_nor3_1
+* Both StrongARM outputs rise from ground before they split. Each side sets
+* bs or bsb only through its own inverter, and both are low in reset, so a
+* common-mode rise favours neither side and the final state follows the
+* StrongARM. bs is cleared while the StrongARM resets, as before.
+xi_w    winb    win     vdda   vssa sg13g2_inv_1
+xi_l    loseb   lose    vdda   vssa sg13g2_inv_1
+xg_q    bs      winb    bsb    vdda vssa sg13g2_nor2_1
+xg_qb   bsb     loseb   bs     vdda vssa sg13g2_nor2_1
 
 .ends comparator
