@@ -98,6 +98,182 @@ so two long inverters (L = 0.5 um) hold the StrongARM off a little longer.
 Inverters of L = 2 um cost 8 % more Newton iterations on a 60 us window,
 and wide share switches with kit inverters 60 % more.
 
+3.5 Decision lean
+-----------------
+The SR latch of section 3.2 was cleared to bs = 0 with bsb high. Both
+StrongARM outputs rise from ground before they split, so win could pull
+bsb low, and set bs, before lose had fallen back. A copy of the comparator
+alone with ideal phases (development run of the worktree, tt, -40 C,
+1.32 V, y2 flat) decided +0.4 mV at y1 correctly and read bs = 1 for
+-0.2 mV, as the design review found (finding V2).
+
+Each StrongARM output now drives its own inverter, and the inverted outputs
+feed a pair of cross-coupled NOR2 gates. In reset both latch outputs are
+low, either side can raise only its own output, and the latch ends in the
+state the StrongARM ends in, so a common-mode rise favours neither side.
+The two inverters and two NOR2 gates have the 12 transistors of the two
+NOR3 gates they replace, and bs is low whenever the StrongARM is in reset.
+The same copy then decided +0.4, -0.2, +0.2, -0.2 and +0.2 mV correctly.
+
+comparator_decision now decides +-0.4 mV and +-0.8 mV at y1, first with y2
+flat and then with y2 = y1 as in bypass, and prints the worst decision time
+and the number of wrong decisions. Its figures with the new latch (commit
+c7ec815) are in the table below. The -40 C row moves the supply alone, so
+vddd stays at 1.2 V, and its inputs are halved to +-0.2 mV by
+`--at da=0.1m --at db=0.1m`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and point
+     - Inputs at y1
+     - Wrong decisions
+     - Decision time, worst
+   * - tt
+     - +-0.4 mV, +-0.8 mV
+     - 0 of 8
+     - 47.3 ns
+   * - slow_cold
+     - +-0.4 mV, +-0.8 mV
+     - 0 of 8
+     - 45.1 ns
+   * - fast_hot
+     - +-0.4 mV, +-0.8 mV
+     - 0 of 8
+     - 49.7 ns
+   * - tt, -40 C, 1.32 V
+     - +-0.2 mV
+     - 0 of 8
+     - 35.2 ns
+
+3.6 Guard capacitor ratio
+-------------------------
+The half step of the coarse search comes from the guard of int1, drawn as a
+6 x 3 um cap_cmim against 6 x 6 um units. The kit's model adds 0.04 fF per
+um of edge to 1.5 fF/um2 of area, so halving the length halved the area but
+not the edge, and Cg/Cs read 0.5044, a shift of 0.0044 step in every coarse
+threshold. Two whole units in series would hold the ratio whatever the
+plate spread, but their middle node has no DC path, and a test deck of that
+pair failed its operating point (singular matrix at the middle node), which
+in the conversion deck would silently become a transient start. The guard
+is now 6 x 2.975 um, where area and edge together come to half a unit.
+
+The table below gives the ratio from an AC bench of the kit's cap_cmim at
+1 MHz in each corner's capacitor section and temperature (development run
+of the worktree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cs
+     - Cg, 6 x 2.975 um
+     - Cg/Cs
+     - Cg/Cs, 6 x 3 um
+   * - tt, cap_typ, 27 C
+     - 54.960 fF
+     - 27.493 fF
+     - 0.50024
+     - 0.50437
+   * - slow_cold, cap_wcs, -40 C
+     - 60.346 fF
+     - 30.163 fF
+     - 0.49984
+     - 0.50398
+   * - fast_hot, cap_bcs, 85 C
+     - 49.571 fF
+     - 24.821 fF
+     - 0.50072
+     - 0.50484
+
+The fit rests on the model's edge term, and a spread of the plate edge that
+the model does not carry would move it, where a series pair of whole units
+would not. The drawn int1 was rebuilt with `make layout` and matches its
+schematic in the LVS check of signoff/int1.toml (commit c7ec815), and its
+extracted netlist holds both guards at l = 2.975 um. That check matches
+sizes to 1 %, so it would have passed the 3 um plate as well.
+
+3.7 Attempts at a fast decision
+-------------------------------
+The starved latch takes 45 ns to 47 ns from the firing edge to a settled bs
+(comparator_decision, tt, commit c7ec815), which keeps the conversion deck
+at chgtol 1e-15 (design review, finding V4). The aim was 5 ns at every
+corner with the offset of section 9.4. Each attempt below was a development
+run of the worktree on the comparator alone with ideal phases, y2 flat and
+decisions at +-0.2 mV and +-0.4 mV at y1. Its offset is the spread of the
+flip point at y1 at tt and 30 C over six fixed seeds of the kit's mismatch
+models, found with the model bench's comparator deck (search of +-20 mV in
+10 steps). None of them changed the device count, except the tail boost,
+which added two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Decision, slow_cold
+     - Offset at y1, rms of 6 seeds
+   * - committed sizes
+     - 45 ns to 47 ns at tt
+     - 2.00 mV
+   * - 1. tail 2/0.13 um, pair 64/0.5 um
+     - 4.6 ns to 4.9 ns (3.7 ns to 4.0 ns at tt, 3.0 ns at fast_hot)
+     - 3.01 mV
+   * - 2. tail 0.6/0.13 um, pair 64/0.5 um
+     - 6.9 ns to 7.2 ns
+     - 2.30 mV
+   * - 3. tail 1/0.13 um, pair 40/0.8 um
+     - 5.1 ns to 5.4 ns
+     - 3.31 mV over four seeds, 2.24 mV for the committed sizes on the same
+   * - 4. committed sizes and a diode-connected PMOS that lifts the tail
+     - 38 ns to 40 ns
+     - not run
+
+Attempt 1 meets the time but not the offset. With the pair's own mismatch
+switched off it read 1.42 mV against 0.81 mV for the committed sizes, so the
+pair alone rose from about 1.8 mV to 2.7 mV. A short pair in moderate
+inversion adds the kit's length spread, which does not shrink with area,
+and its current-factor term. Attempt 4 shows that charging the tail is not
+what takes the time.
+
+The pair builds its gain before the latch takes over, and that gain is
+gm/I times the common-mode rise of xp and xn, about 0.5 V. The 16/2 um pair
+stays in weak inversion to about 1 uA a side, and its own drain puts some
+15 fF on xp and xn, so the rise alone takes 7 ns or more. A 5 ns decision
+with today's offset therefore needs a pair of higher W/L at the same area,
+which the kit's length mismatch penalises (attempts 1 and 3), or a larger
+summing capacitance. The committed StrongARM keeps its sizes, and the
+finding stays open. signoff/glow_zoom.toml now bounds the wrong decisions
+of comparator_decision at every corner, and a row on its decision time waits
+for a latch that meets 5 ns.
+
+3.8 Conversion at the default charge tolerance
+----------------------------------------------
+A copy of the conversion deck with chgtol 1e-14 and the same
+`tran 1u 880u 0 50n` line, stopped at 200 us, ran through `signoff sim` on
+the netlists of commit c7ec815 at two points, and the unchanged deck at
+chgtol 1e-15 ran on those of commit 6372a46 (development runs of the
+worktree). The table below gives the Newton iterations of the 200 us window,
+without the short run that measures the trip delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - chgtol 1e-14, commit c7ec815
+     - chgtol 1e-15, commit 6372a46
+   * - tt, 27 C, 1.2 V
+     - 71,513 (20,801 timepoints, 3,867 rejected)
+     - 96,750 (30,239 timepoints, 6,626 rejected)
+   * - slow_cold, -40 C, 1.14 V
+     - 76,883 (21,597 timepoints, 4,187 rejected)
+     - 99,847 (30,708 timepoints, 6,611 rejected)
+
+Both windows at chgtol 1e-14 ran to their end, though the latch still takes
+45 ns. The stop that the lower tolerance guards against came at 856.56 us
+(section 7.15), so a 200 us window does not show that a whole conversion
+runs at 1e-14, and the deck keeps 1e-15 until a whole conversion at every
+point has.
+
 4. First integrator
 ===================
 
