@@ -114,6 +114,10 @@ state the StrongARM ends in, so a common-mode rise favours neither side.
 The two inverters and two NOR2 gates have the 12 transistors of the two
 NOR3 gates they replace, and bs is low whenever the StrongARM is in reset.
 The same copy then decided +0.4, -0.2, +0.2, -0.2 and +0.2 mV correctly.
+With the model bench's comparator deck at tt and 30 C over the six fixed
+seeds of section 3.7, every flip point moved up, by 0.04 mV to 0.31 mV, and
+their rms went from 2.00 mV to 1.95 mV (development runs of the worktree).
+The model bench itself was not rerun with the new latch.
 
 comparator_decision now decides +-0.4 mV and +-0.8 mV at y1, first with y2
 flat and then with y2 = y1 as in bypass, and prints the worst decision time
@@ -268,6 +272,9 @@ without the short run that measures the trip delay.
      - 76,883 (21,597 timepoints, 4,187 rejected)
      - 99,847 (30,708 timepoints, 6,611 rejected)
 
+The netlists of commit c7ec815 at chgtol 1e-15 took 99,548 iterations at
+tt (30,954 timepoints, 6,832 rejected), so the tolerance alone saves 28 %
+over the window and the new latch and guard cost 3 % at 1e-15.
 Both windows at chgtol 1e-14 ran to their end, though the latch still takes
 45 ns. The stop that the lower tolerance guards against came at 856.56 us
 (section 7.15), so a 200 us window does not show that a whole conversion
