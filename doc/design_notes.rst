@@ -117,7 +117,10 @@ The same copy then decided +0.4, -0.2, +0.2, -0.2 and +0.2 mV correctly.
 With the model bench's comparator deck at tt and 30 C over the six fixed
 seeds of section 3.7, every flip point moved up, by 0.04 mV to 0.31 mV, and
 their rms went from 2.00 mV to 1.95 mV (development runs of the worktree).
-The model bench itself was not rerun with the new latch.
+The model bench at tt with its 20 samples (commit bfed1c7) read
+comparator_offset_steps of at most 0.174, against 0.183 in section 9.4,
+and error_c of at most 0.845 C (sample 12). It was not rerun at slow_cold
+or fast_hot.
 
 comparator_decision now decides +-0.4 mV and +-0.8 mV at y1, first with y2
 flat and then with y2 = y1 as in bypass, and prints the worst decision time
