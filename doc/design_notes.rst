@@ -254,6 +254,117 @@ is the front end's recovery from idle more than the OTA. The conversion's
 first trial (k = 16) lies far from any threshold, and whether its later
 trials still carry this lean is not yet shown.
 
+4.9 Coarse trial after the earlier trials
+-----------------------------------------
+The sequence bench with mode 1 now runs the coarse search from idle with
+every bit right, up to the trial whose threshold lies nearest X_op, and
+judges that trial's bit. At tt, -40 C and 1.32 V (X_op = 21.4489) this is
+the fourth trial, k = 22 after 16, 24 and 20, as in the conversion. On
+commit ab8cc41 it kept the bit, which is wrong and matches the conversion's
+n = 22 there. y1 at the end of each coarse ph1 showed why. The offset
+storage took about twice the previous trial's result (+167.7 mV after
++90.8 mV, -56.8 mV after -28.1 mV, +57.5 mV after +29.5 mV), because the
+previous charge on Cint1 is pushed into Cl when its output plates are
+shorted, while Cl still holds the previous y1 from its refresh in ph2. ph2
+then had to bring y1 back by some 58 mV and kept about 4 % of it. The lean
+from idle in section 4.8 was the start of the bench from its operating
+point, which the later trials no longer see.
+
+The fix wipes the trial in the ph1 precharge of every coarse cycle. The
+summing nodes go to vcm, y1p meets y1n and Cl is refreshed from vcm, all
+through the existing clear and refresh switches, before the offset storage
+starts at late. The comparator holds its sample from ph2 and int2 is
+bypassed, so nothing reads y1 then. It takes one NAND and two 3-input
+NANDs in place of a NAND, a NOR and an inverter, eight devices more, and int1
+stays LVS-clean (126,280 um2).
+
+The table below lists the bench with mode 1 at tt and 1.32 V (development
+runs of the worktree). The -40.6 C point before the fix ran on the deck
+before its ninth fine cycle was added, which leaves the coarse search
+unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C, before
+     - -40 C, wipe
+     - -40.6 C, before
+     - -40.6 C, wipe
+   * - X_op minus the threshold of k = 22
+     - -0.051
+     - -0.051
+     - +0.033
+     - +0.033
+   * - y1 at the strobe
+     - +1.53 mV
+     - -0.23 mV
+     - +2.91 mV
+     - +1.07 mV
+   * - Bit kept
+     - 1, wrong
+     - 0, right
+     - 1, right
+     - 1, right
+   * - y1 after the offset storage of k = 22
+     - +57.5 mV
+     - -0.26 mV
+     - 
+     - -0.35 mV
+   * - Newton iterations
+     - 29,078
+     - 29,220
+     - 29,073
+     - 29,410
+
+With the wipe, y1 still reads about 0.55 mV above the ideal at both points,
+about 0.035 step, so the -40 C point keeps its bit with 0.23 mV at y1 to
+spare. ve1 reads 0.15 mV low at the fourth trial. The comparator's own lean
+and the guard ratio (design review, finding V2) are not separated from it
+here.
+
+4.10 Polarity swap one cycle ahead
+----------------------------------
+pol changed at the clk_ctl edge that starts step B, 2.2 us into that ph1 at
+slow_cold, and the lines' swap left ve1 +0.71 mV off at its end (design
+review, finding V3). The controller now sets pol at the edge that starts
+step A's last cycle. That cycle only feeds the decision that is dropped,
+and both integrators are cleared in step B's first ph1, so the swap costs
+no charge, and ve1 has a whole cycle, about 12.8 us, to recover before step
+B's first sample. No gate is added. up = bs XOR pol is not used at the edge
+that ends step A, so every kept decision of step A still reads pol low;
+the controller test now expects pol high from step A's last edge on, and
+fails on the old timing. A retiming flip-flop in clkgen at the start of
+step B's ph1 would have left about 4.9 us.
+
+The sequence bench follows it. Cycle 5 stands for step A's last cycle,
+with pol set at its clk_ctl edge, and step B runs cycles 6 to 9, so a run
+has nine cycles in place of eight. The table below lists it at slow_cold,
+-40 C, 1.32 V and 10 us (development runs of the worktree, before the wipe
+of section 4.9, which acts only in coarse cycles).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit ab8cc41
+     - pol one cycle ahead
+   * - ve1 at the end of step B's first ph1
+     - +0.713 mV
+     - +0.009 mV
+   * - Error of the first cycle of step B
+     - +0.389 step
+     - -0.003 step
+   * - Offset part of that cycle
+     - +0.421 step
+     - +0.027 step
+   * - Offset part, step B
+     - +0.030 step
+     - +0.027 step
+   * - Newton iterations
+     - 48,916, eight cycles
+     - 53,848, nine cycles
+
 5. Clock generator
 ==================
 

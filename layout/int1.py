@@ -105,6 +105,13 @@ def nand(y, a, b):
     pmos_logic.extend([("p", 0.6, 0.13, y, a, "vddd"), ("p", 0.6, 0.13, y, b, "vddd")])
 
 
+def nand3(y, a, b, c):
+    nmos_logic.extend([("n", 0.3, 0.13, y, a, y + "_mid1"), ("n", 0.3, 0.13, y + "_mid1", b, y + "_mid2"),
+                       ("n", 0.3, 0.13, y + "_mid2", c, "vssa")])
+    pmos_logic.extend([("p", 0.6, 0.13, y, a, "vddd"), ("p", 0.6, 0.13, y, b, "vddd"),
+                       ("p", 0.6, 0.13, y, c, "vddd")])
+
+
 def nor(y, a, b):
     mid = y + "_mid"
     nmos_logic.extend([("n", 0.3, 0.13, y, a, "vssa"), ("n", 0.3, 0.13, y, b, "vssa")])
@@ -203,15 +210,15 @@ nand("cdsb", "late", "crs")
 inv("cds", "cdsb")
 nand("clrb", "late", "rst1")
 nand("idleb", "coarse", "rst1")
-nand("clr", "clrb", "idleb")
+nand3("clr", "clrb", "idleb", "wipeb")
 inv("clrn", "clr")
 inv("idle", "idleb")
 nand("tvcmb", "ph1e", "cdsb")
 inv("tvcm", "tvcmb")
 nor("tsumb", "ph2e", "cds")
 inv("tsum", "tsumb")
-nor("rfpb", "ph2", "idle")
-inv("rfp", "rfpb")
+nand("wipeb", "crs", "tvcm")
+nand3("rfp", "ph2b", "idleb", "wipeb")
 nand("rfb", "rfp", "coarse")
 inv("rf", "rfb")
 

@@ -146,13 +146,18 @@ module controller (
             if (up)
               sum <= sum + weight;
 
+            // Step A's last cycle feeds only the decision that is dropped,
+            // so pol swaps the lines there. ve1 then has a whole cycle to
+            // recover from the kick before step B's first sample.
+            if (state == STEP_A && cycle == LAST_CYCLE - 6'd1)
+              pol <= 1'b1;
+
           // The decision after the last cycle of a step drove no integration
           // and is dropped here.
           end else if (state == STEP_A) begin
             state <= STEP_B;
             cycle <= '0;
             kb    <= code - 5'd1;
-            pol   <= 1'b1;
             chop  <= 1'b0;
             clear1 <= 1'b1;
             clear2 <= 1'b1;

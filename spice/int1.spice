@@ -242,7 +242,7 @@ xc6    cdsb    late    crs       vddd vssa int1_nand
 xc7    cds     cdsb              vddd vssa int1_inv
 xc8    clrb    late    rst1      vddd vssa int1_nand
 xc9    idleb   coarse  rst1      vddd vssa int1_nand
-xc10   clr     clrb    idleb     vddd vssa int1_nand
+xc10   clr     clrb    idleb   wipeb vddd vssa int1_nand3
 xc11   clrn    clr               vddd vssa int1_inv
 xc12   idle    idleb             vddd vssa int1_inv
 
@@ -253,10 +253,16 @@ xc14   tvcm    tvcmb             vddd vssa int1_inv
 xc15   tsumb   ph2e    cds       vddd vssa int1_nor
 xc16   tsum    tsumb             vddd vssa int1_inv
 
-* Cl refresh, in coarse ph2 and while idle for a DC path at power-up
-* Fine steps leave Cl floating, so that its 216 fF does not load y1 in ph2.
-xc17   rfpb    ph2     idle      vddd vssa int1_nor
-xc18   rfp     rfpb              vddd vssa int1_inv
+* coarse wipe, in the ph1 precharge of every coarse cycle
+* The comparator holds its sample from ph2, so the trial's charge is cleared
+* from Cint1, y1 and Cl before the offset storage. Left there, it doubled on
+* y1 at the offset storage, and ph2 of the next trial kept 4 % of it.
+xc21   wipeb   crs     tvcm      vddd vssa int1_nand
+
+* Cl refresh, in coarse ph2, in the wipe, and while idle for a DC path at
+* power-up. Fine steps leave Cl floating, so that its 216 fF does not load y1
+* in ph2.
+xc17   rfp     ph2b    idleb   wipeb vddd vssa int1_nand3
 xc19   rfb     rfp     coarse    vddd vssa int1_nand
 xc20   rf      rfb               vddd vssa int1_inv
 
@@ -318,6 +324,15 @@ xnb    mid   b      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.
 xpa    y     a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpb    y     b      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends int1_nand
+
+.subckt int1_nand3 y a b c vdd vss
+xna    y     a      mid1  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnb    mid1  b      mid2  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc    mid2  c      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpa    y     a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb    y     b      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpc    y     c      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends int1_nand3
 
 .subckt int1_nor y a b vdd vss
 xna    y     a      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -148,7 +148,7 @@ module controller_tb;
         expect_value("controls", e, control_word(), 8'b0001_1000);
       end else begin
         expect_value("kb", e, kb, sampled ? n_expected + 1 : n_expected - 1);
-        expect_value("controls", e, control_word(), {6'b0000_00, i[0], 1'b0});
+        expect_value("controls", e, control_word(), {5'b0000_0, i == 39, i[0], 1'b0});
       end
       k_a[i] = kb;
 
