@@ -365,6 +365,104 @@ of section 4.9, which acts only in coarse cycles).
      - 48,916, eight cycles
      - 53,848, nine cycles
 
+4.11 Sequence bench over the corners and at 20 us
+-------------------------------------------------
+The run at a 20 us period had stopped at 10 us in the deck's first short run
+with 'timestep too small'. The breakpoints at the timer trips repeat every
+half period from time zero, so each repeat fell on a clk edge, and at 20 us
+the two breakpoints lay one rounding step apart. The pattern now repeats
+0.5 ns after each edge.
+
+The table below lists the sequence bench with mode 0 on commit e35d04e
+(development runs of the worktree). Step B's offset part is solved from
+cycles 7 to 9, and the charge still to come is that of cycles 7 to 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature, supply, period
+     - X_op
+     - Offset, step A
+     - Offset, step B
+     - Offset, first cycle of B
+     - ve1 at the end of B's first ph1
+     - Charge still to come
+     - Newton iterations
+   * - slow_cold, -40 C, 1.32 V, 10 us
+     - 21.498
+     - -0.075
+     - +0.026
+     - +0.027
+     - +0.009 mV
+     - -0.026 to +0.012
+     - 52,030
+   * - slow_cold, -40 C, 1.32 V, 20 us
+     - 21.498
+     - -0.005
+     - -0.006
+     - -0.002
+     - +0.004 mV
+     - under 0.001
+     - 56,648
+   * - tt, 27 C, 1.32 V, 10 us
+     - 14.189
+     - -0.017
+     - -0.008
+     - -0.016
+     - -0.046 mV
+     - under 0.0013
+     - 50,221
+   * - tt, 27 C, 1.32 V, 20 us
+     - 14.189
+     - -0.001
+     - -0.006
+     - -0.006
+     - -0.006 mV
+     - under 0.0001
+     - 54,544
+   * - slow_cold, -40 C, 1.14 V, 10 us
+     - 21.500
+     - -0.265
+     - +0.037
+     - +0.042
+     - +0.012 mV
+     - -0.051 to -0.005
+     - 51,071
+   * - fast_hot, 85 C, 1.32 V, 10 us
+     - 10.098
+     - -0.001
+     - -0.009
+     - -0.020
+     - -0.076 mV
+     - under 0.0005
+     - 50,702
+
+ve1 ends step B's first ph1 within 0.08 mV of its operating point at every
+point, against 0.1 mV.
+At slow_cold the 20 us period takes the offset parts from -0.075 and +0.026
+step to -0.005 and -0.006, and the charge still to come to under 0.001
+step, while the transfer's time constant stays between 1.1 us and 1.8 us.
+linehi ends step B's ph2 within 0.04 mV of ve5 at 10 us and within 0.013 mV
+at 20 us, a small share at either period. What is left at 10 us is OTA1's
+settling in ph2, about four time constants in 4.9 us, and not the run
+window after the precharge timer. int2 does not enter these figures, since
+the bench reads Cint1's charge under a fixed control sequence, and int2 and
+the comparator only load y1.
+
+Step A's offset part is the start of the bench from its operating point.
+At slow_cold ve1 still reads -1.21 mV and -0.41 mV at the ends of cycles 2
+and 3 (-0.19 mV and -0.05 mV at 20 us), and it recovers over about three
+cycles, where the conversion runs five coarse cycles before step A. At
+1.14 V the same start leaves -0.265 step, and step B's last two cycles
+still had 0.047 and 0.051 step to come.
+
+No row bounds the bench's offset parts yet. Step B reads +0.026 and +0.037
+step at slow_cold, against the 0.01 step to 0.02 step such a row would
+hold, and step A needs the coarse search ahead of it to read the
+conversion's case. The coarse trial has its row, coarse_bit_error at tt
+and 1.32 V at -40 C and -40.6 C, on a second bench entry of the same deck
+with mode 1.
+
 5. Clock generator
 ==================
 
