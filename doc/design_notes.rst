@@ -275,7 +275,7 @@ summing nodes go to vcm, y1p meets y1n and Cl is refreshed from vcm, all
 through the existing clear and refresh switches, before the offset storage
 starts at late. The comparator holds its sample from ph2 and int2 is
 bypassed, so nothing reads y1 then. It takes one NAND and two 3-input
-NANDs in place of a NAND, a NOR and an inverter, eight devices more, and int1
+NANDs in place of a NAND, a NOR and an inverter, six devices more, and int1
 stays LVS-clean (126,280 um2).
 
 The table below lists the bench with mode 1 at tt and 1.32 V (development
