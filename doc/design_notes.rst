@@ -440,6 +440,215 @@ is the front end's recovery from idle more than the OTA. The conversion's
 first trial (k = 16) lies far from any threshold, and whether its later
 trials still carry this lean is not yet shown.
 
+4.9 Coarse trial after the earlier trials
+-----------------------------------------
+The sequence bench with mode 1 now runs the coarse search from idle with
+every bit right, up to the trial whose threshold lies nearest X_op, and
+judges that trial's bit. At tt, -40 C and 1.32 V (X_op = 21.4489) this is
+the fourth trial, k = 22 after 16, 24 and 20, as in the conversion. On
+commit ab8cc41 it kept the bit, which is wrong and matches the conversion's
+n = 22 there. y1 at the end of each coarse ph1 showed why. The offset
+storage took about twice the previous trial's result (+167.7 mV after
++90.8 mV, -56.8 mV after -28.1 mV, +57.5 mV after +29.5 mV), because the
+previous charge on Cint1 is pushed into Cl when its output plates are
+shorted, while Cl still holds the previous y1 from its refresh in ph2. ph2
+then had to bring y1 back by some 58 mV and kept about 4 % of it. The lean
+from idle in section 4.8 was the start of the bench from its operating
+point, which the later trials no longer see.
+
+The fix wipes the trial in the ph1 precharge of every coarse cycle. The
+summing nodes go to vcm, y1p meets y1n and Cl is refreshed from vcm, all
+through the existing clear and refresh switches, before the offset storage
+starts at late. The comparator holds its sample from ph2 and int2 is
+bypassed, so nothing reads y1 then. It takes one NAND and two 3-input
+NANDs in place of a NAND, a NOR and an inverter, six devices more, and int1
+stays LVS-clean (126,280 um2).
+
+The table below lists the bench with mode 1 at tt and 1.32 V (development
+runs of the worktree). The -40.6 C point before the fix ran on the deck
+before its ninth fine cycle was added, which leaves the coarse search
+unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C, before
+     - -40 C, wipe
+     - -40.6 C, before
+     - -40.6 C, wipe
+   * - X_op minus the threshold of k = 22
+     - -0.051
+     - -0.051
+     - +0.033
+     - +0.033
+   * - y1 at the strobe
+     - +1.53 mV
+     - -0.23 mV
+     - +2.91 mV
+     - +1.07 mV
+   * - Bit kept
+     - 1, wrong
+     - 0, right
+     - 1, right
+     - 1, right
+   * - y1 after the offset storage of k = 22
+     - +57.5 mV
+     - -0.26 mV
+     - 
+     - -0.35 mV
+   * - Newton iterations
+     - 29,078
+     - 29,220
+     - 29,073
+     - 29,410
+
+With the wipe, y1 still reads about 0.55 mV above the ideal at both points,
+about 0.035 step, so the -40 C point keeps its bit with 0.23 mV at y1 to
+spare. ve1 reads 0.15 mV low at the fourth trial. The comparator's own lean
+and the guard ratio (design review, finding V2) are not separated from it
+here.
+
+4.10 Polarity swap one cycle ahead
+----------------------------------
+pol changed at the clk_ctl edge that starts step B, 2.2 us into that ph1 at
+slow_cold, and the lines' swap left ve1 +0.71 mV off at its end (design
+review, finding V3). The controller now sets pol at the edge that starts
+step A's last cycle. That cycle only feeds the decision that is dropped,
+and both integrators are cleared in step B's first ph1, so the swap costs
+no charge, and ve1 has a whole cycle, about 12.8 us, to recover before step
+B's first sample. No gate is added. up = bs XOR pol is not used at the edge
+that ends step A, so every kept decision of step A still reads pol low;
+the controller test now expects pol high from step A's last edge on, and
+fails on the old timing. A retiming flip-flop in clkgen at the start of
+step B's ph1 would have left about 4.9 us.
+
+The sequence bench follows it. Cycle 5 stands for step A's last cycle,
+with pol set at its clk_ctl edge, and step B runs cycles 6 to 9, so a run
+has nine cycles in place of eight. The table below lists it at slow_cold,
+-40 C, 1.32 V and 10 us (development runs of the worktree, before the wipe
+of section 4.9, which acts only in coarse cycles).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Commit ab8cc41
+     - pol one cycle ahead
+   * - ve1 at the end of step B's first ph1
+     - +0.713 mV
+     - +0.009 mV
+   * - Error of the first cycle of step B
+     - +0.389 step
+     - -0.003 step
+   * - Offset part of that cycle
+     - +0.421 step
+     - +0.027 step
+   * - Offset part, step B
+     - +0.030 step
+     - +0.027 step
+   * - Newton iterations
+     - 48,916, eight cycles
+     - 53,848, nine cycles
+
+4.11 Sequence bench over the corners and at 20 us
+-------------------------------------------------
+The run at a 20 us period had stopped at 10 us in the deck's first short run
+with 'timestep too small'. The breakpoints at the timer trips repeat every
+half period from time zero, so each repeat fell on a clk edge, and at 20 us
+the two breakpoints lay one rounding step apart. The pattern now repeats
+0.5 ns after each edge.
+
+The table below lists the sequence bench with mode 0 on commit e35d04e
+(development runs of the worktree). Step B's offset part is solved from
+cycles 7 to 9, and the charge still to come is that of cycles 7 to 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature, supply, period
+     - X_op
+     - Offset, step A
+     - Offset, step B
+     - Offset, first cycle of B
+     - ve1 at the end of B's first ph1
+     - Charge still to come
+     - Newton iterations
+   * - slow_cold, -40 C, 1.32 V, 10 us
+     - 21.498
+     - -0.075
+     - +0.026
+     - +0.027
+     - +0.009 mV
+     - -0.026 to +0.012
+     - 52,030
+   * - slow_cold, -40 C, 1.32 V, 20 us
+     - 21.498
+     - -0.005
+     - -0.006
+     - -0.002
+     - +0.004 mV
+     - under 0.001
+     - 56,648
+   * - tt, 27 C, 1.32 V, 10 us
+     - 14.189
+     - -0.017
+     - -0.008
+     - -0.016
+     - -0.046 mV
+     - under 0.0013
+     - 50,221
+   * - tt, 27 C, 1.32 V, 20 us
+     - 14.189
+     - -0.001
+     - -0.006
+     - -0.006
+     - -0.006 mV
+     - under 0.0001
+     - 54,544
+   * - slow_cold, -40 C, 1.14 V, 10 us
+     - 21.500
+     - -0.265
+     - +0.037
+     - +0.042
+     - +0.012 mV
+     - -0.051 to -0.005
+     - 51,071
+   * - fast_hot, 85 C, 1.32 V, 10 us
+     - 10.098
+     - -0.001
+     - -0.009
+     - -0.020
+     - -0.076 mV
+     - under 0.0005
+     - 50,702
+
+ve1 ends step B's first ph1 within 0.08 mV of its operating point at every
+point, against 0.1 mV.
+At slow_cold the 20 us period takes the offset parts from -0.075 and +0.026
+step to -0.005 and -0.006, and the charge still to come to under 0.001
+step, while the transfer's time constant stays between 1.1 us and 1.8 us.
+linehi ends step B's ph2 within 0.04 mV of ve5 at 10 us and within 0.013 mV
+at 20 us, a small share at either period. What is left at 10 us is OTA1's
+settling in ph2, about four time constants in 4.9 us, and not the run
+window after the precharge timer. int2 does not enter these figures, since
+the bench reads Cint1's charge under a fixed control sequence, and int2 and
+the comparator only load y1.
+
+Step A's offset part is the start of the bench from its operating point.
+At slow_cold ve1 still reads -1.21 mV and -0.41 mV at the ends of cycles 2
+and 3 (-0.19 mV and -0.05 mV at 20 us), and it recovers over about three
+cycles, where the conversion runs five coarse cycles before step A. At
+1.14 V the same start leaves -0.265 step, and step B's last two cycles
+still had 0.047 and 0.051 step to come.
+
+No row bounds the bench's offset parts yet. Step B reads +0.026 and +0.037
+step at slow_cold, against the 0.01 step to 0.02 step such a row would
+hold, and step A needs the coarse search ahead of it to read the
+conversion's case. The coarse trial has its row, coarse_bit_error at tt
+and 1.32 V at -40 C and -40.6 C, on a second bench entry of the same deck
+with mode 1.
+
 5. Clock generator
 ==================
 
