@@ -284,6 +284,109 @@ Both windows at chgtol 1e-14 ran to their end, though the latch still takes
 runs at 1e-14, and the deck keeps 1e-15 until a whole conversion at every
 point has.
 
+3.9 Second round of fast-decision attempts
+------------------------------------------
+A second round looked for a sizing that decides within 5 ns at every corner
+with the offset of the committed sizes. Each attempt below was a development
+run of the worktree on the comparator alone with ideal phases, as in
+section 3.7. The decision time is that of the three decisions after the
+first, at +-0.2 mV and +-0.4 mV at y1 with y2 flat, at slow_cold (-40 C,
+1.14 V). The offset is the rms of the flip point at y1 over the same six
+seeds at tt and 30 C. Every attempt changes sizes only, so the device count
+stays at the committed one. The committed sizes read 44.5 ns on the
+second decision of the same bench, and 1.95 mV (section 3.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Decision, slow_cold
+     - Offset at y1, rms of 6 seeds
+     - Largest of 6 seeds
+   * - 5. tail 0.3/0.5 um
+     - 13.3 ns to 14.1 ns
+     - 2.85 mV
+     - 4.16 mV
+   * - 6. tail 0.6/0.5 um
+     - 10.3 ns to 11.2 ns
+     - 3.32 mV
+     - 4.94 mV
+   * - 7. tail 1.2/0.5 um
+     - 8.7 ns to 9.4 ns
+     - not run
+     -
+   * - 8. tail 1/0.13 um
+     - 7.2 ns to 7.9 ns
+     - 5.68 mV
+     - 9.20 mV
+   * - 9. as 8, NMOS latch pair 8/0.5 um
+     - 6.9 ns to 7.7 ns
+     - not run
+     -
+   * - 10. as 9, PMOS latch pair 4/0.5 um
+     - 6.0 ns to 6.8 ns
+     - not run
+     -
+   * - 11. tail 1/0.13 um, both latch pairs 4/0.5 um
+     - 4.8 ns to 5.6 ns
+     - not run
+     -
+   * - 12. tail 1/0.13 um, input pair 32/1 um
+     - 4.9 ns to 5.4 ns
+     - 3.51 mV
+     - 5.92 mV
+   * - 13. tail 2/0.13 um, input pair 32/1 um
+     - 4.4 ns to 4.8 ns
+     - 4.04 mV
+     - 6.97 mV
+
+Attempts 5 to 11 keep the 16/2 um pair. Its offset grows with any rise of
+the tail current, by 46 % for a tail of only eight times the W/L, so the
+pair leaves weak inversion well below the current that a 5 ns decision
+needs. Attempts 9 to 11 were not taken to the offset bench, since their
+tail alone already fails it. At the same tail, a 32/1 um pair of the same
+area is both faster and better matched than the 16/2 um pair (attempt 12
+against 8), but it stays well above the committed offset, as the 64/0.5 um
+and 40/0.8 um pairs of section 3.7 did.
+
+Probes of the internal nodes in the same runs show where the time goes. The
+table below gives the times after the firing edge of ph1db for the second
+decision (-0.2 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Committed sizes
+     - Attempt 8
+   * - tail at 0.6 V
+     - 7.7 ns
+     - 0.6 ns
+   * - xp at 0.3 V
+     - 13.8 ns
+     - 2.0 ns
+   * - win or lose at 0.3 V
+     - 31.4 ns
+     - 3.2 ns
+   * - outputs split and bs settled
+     - 44.5 ns
+     - 7.4 ns
+
+With the starved tail every phase is slow, since the winning output also
+rises only on the tail current. With a full tail, the step from 0.3 V at
+the outputs to a settled bs still takes 4.2 ns of the 7.4 ns. Only shorter
+latch devices (attempt 11) bring the whole decision near 5 ns, and their
+mismatch, which was not measured, adds to the offset of attempt 8.
+
+No sizing of this round meets 5 ns with the committed offset. Each attempt
+that went to the offset bench raised the offset by 46 % or more, so none
+went on to the model bench. The committed StrongARM keeps its sizes, and
+the row on the decision time is not added. A pair of the same gm/I at ten times the
+current needs about ten times the W/L of the 16/2 um pair, so a 5 ns
+decision with today's offset will take either a larger pair with larger
+summing units or a preamplifier ahead of the latch, each at a cost in area
+or supply current that this round did not weigh.
+
 4. First integrator
 ===================
 
