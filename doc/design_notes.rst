@@ -381,7 +381,15 @@ mismatch, which was not measured, adds to the offset of attempt 8.
 No sizing of this round meets 5 ns with the committed offset. Each attempt
 that went to the offset bench raised the offset by 46 % or more, so none
 went on to the model bench. The committed StrongARM keeps its sizes, and
-the row on the decision time is not added. A pair of the same gm/I at ten times the
+the row on the decision time is not added.
+
+The model bench at slow_cold with its 20 samples ran on the committed sizes
+with the new output latch (commit 4a276bc). It read comparator_offset_steps
+of at most 0.202, against 0.255 before the latch change, and error_c of at
+most 0.710 C (sample 7). That leaves room for about 1.5 times the committed
+offset at slow_cold. Scaled by its six seeds, attempt 5 would come to about
+0.29 step there, at 13.3 ns to 14.1 ns, which makes it the candidate for the
+next round. It has not run on the model bench or on comparator_decision. A pair of the same gm/I at ten times the
 current needs about ten times the W/L of the 16/2 um pair, so a 5 ns
 decision with today's offset will take either a larger pair with larger
 summing units or a preamplifier ahead of the latch, each at a cost in area
