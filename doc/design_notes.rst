@@ -1538,6 +1538,64 @@ to 3.8 us. The run at tt took 6,186 Newton iterations against about 10,300
 before (development run of the deck with an early stop at 70 us, where the
 conversion started at 12.07 us and left the coarse steps at 62.06 us).
 
+7.20 Conversions during the corner repairs
+------------------------------------------
+Single conversions were run with the committed deck during the repairs,
+each on the netlists as they stood at the time. The table below gives
+them. The OTA1 repair alone (section 4.7, with the core, the comparator and
+the controller as in section 7.17) brought slow_cold, -40 C, 1.32 V from
++0.0655 to +0.0215. The last two runs add the three-unit core
+(section 9.5) and the comparator's output latch (section 3.5), but not the
+coarse wipe or the early polarity change, and ran at the default charge
+tolerance of 1e-14 C in a copy of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists, chgtol
+     - Point
+     - X_op
+     - n_error
+     - x_error
+     - Newton iterations
+     - CPU s
+   * - OTA1 repair, 1e-15 C
+     - tt, 27 C, 1.2 V
+     - 14.189
+     - 0
+     - -0.0123
+     - 434,030
+     - 3,066
+   * - OTA1 repair, 1e-15 C
+     - slow_cold, -40 C, 1.32 V
+     - 21.498
+     - 0
+     - +0.0215
+     - 451,080
+     - 3,248
+   * - with core and latch, 1e-14 C
+     - tt, 27 C, 1.2 V
+     - 13.510
+     - 0
+     - -0.0062
+     - 316,910
+     - 2,182
+   * - with core and latch, 1e-14 C
+     - slow_cold, -40 C, 1.32 V
+     - 20.819
+     - 0
+     - +0.0249
+     - 331,910
+     - 2,292
+
+The supply current at tt read 3.186 uA and 3.204 uA. Both runs at 1e-14 C
+went to the end, including slow_cold at -40 C and 1.32 V, the point that
+stopped at the comparator's decision in section 7.15, but two points are
+too few to rule out a stop among 13, and the comparator still takes about
+45 ns to decide (section 3.9). The deck therefore keeps 1e-15 C for CI. At
+1e-14 C the cost is still above 300,000 iterations. The CPU times were
+taken with six to eight runs sharing the 8 cores.
+
 8. Attempts at x_typical
 ========================
 

@@ -344,3 +344,147 @@ findings are listed below, with what was done about each.
 The reviewer did not check the chopper's make-before-break, the end of a
 conversion, the pol change in mid-ph1, mismatch, or whole conversions at
 slow_cold and fast_hot.
+
+4. Review of the corners work
+=============================
+
+The corner misses of the resized comparator's CI run were reviewed from the
+netlists, benches and layout script, and measured with short benches, an
+extraction of the drawn int1 and development conversions with the clock
+period doubled. The findings below are each tied to the run that now covers
+them. L1 belongs to the redrawn int1, which follows the corner repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - OTA1's loop crossed unity at 82 kHz at slow_cold, -40 C, so ph2 held
+       2.6 time constants, and X read +0.055 and +0.066 high there. With the
+       clock period doubled the error fell to +0.002.
+     - serious
+     - OTA1's pair and NMOS cascodes doubled in width at the same current,
+       and Cl left floating in fine steps, so that its 216 fF no longer
+       loads y1 in ph2 (design notes, section 4.7). f_cross is 139 kHz at
+       slow_cold and 203 kHz at tt.
+     - ota1_f_cross (at least 127 kHz at every corner); int1_sequence at
+       slow_cold and tt at 10 us and 20 us (design notes, section 4.11);
+       x_corners.
+   * - V2
+     - The coarse decision at tt, -40 C, 1.32 V kept the trial for X_op 0.051
+       step below its threshold, so n read 22 for X_op = 21.449.
+     - serious
+     - Each coarse trial is wiped before its offset storage, because the
+       storage started from twice the previous trial's result (design notes,
+       section 4.9). The output latch no longer favours bs = 1 (section 3.5),
+       and the guard is 6 um by 2.975 um for Cg/Cs = 0.5002 (section 3.6).
+     - coarse_bit_error on the search beside the fifth trial's threshold;
+       comparator_decisions at +-0.4 mV and +-0.8 mV; n_corners.
+   * - V3
+     - The polarity change at the start of step B kicked ve1 by about 21 fC
+       with 2.8 us of ph1 left at slow_cold, and ve1 was 0.71 mV off at the
+       first sample of step B.
+     - minor
+     - The controller sets pol at the edge that starts step A's last cycle,
+       whose charge reaches only the dropped last decision (design notes,
+       section 4.10). ve1 is within 0.08 mV at every point run.
+     - int1_sequence with the step-B cycles; make controller-test.
+   * - V4
+     - The StrongARM decides in about 45 ns, so the conversion keeps chgtol
+       at 1e-15 C, which costs 29 % more Newton iterations.
+     - serious (cost)
+     - Not met. Three sizings decided within 5 ns to 7 ns but raised the
+       offset by 15 % to 65 % (design notes, sections 3.7 and 3.9).
+     - conversion_cost and conversion_cost_typical (Newton iterations at
+       every point), pending.
+   * - L1
+     - The drawn int1 is a channel-routed strip of 123,924 um2 with 7,862 fF
+       of wiring, and a conversion on its extraction read x_error -0.508 at
+       tt.
+     - serious
+     - The redrawn int1, which follows the corner repairs.
+     - int1_extracted, pending.
+   * - M1
+     - The front end alone took 0.941 C of the 1.0 C temperature budget at
+       slow_cold, because each npn13G2 instance carries its own emitter-area
+       spread.
+     - serious (margin)
+     - Three npn13G2 units for each core branch (design notes, section 9.5).
+       The worst die reads 0.710 C.
+     - temperature_error and front_end_error_c at three corners with 20
+       samples.
+
+5. Review of the corner repairs
+===============================
+
+The repaired netlists (three npn13G2 units a core branch, the coarse wipe,
+Cl floating in fine steps, OTA1's wider pair and cascodes, the comparator's
+new output latch and the early polarity change) were given, with the
+specification and the plan, to a reviewer who had no part in them, before
+the conversions were run on them. The reviewer read the netlists, the
+controller and the benches at commit 12cfc7b, and ran short benches of its
+own. No whole conversion, mismatch sample or extracted netlist was run in
+the review. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - int1_sequence at slow_cold, -40 C, 1.14 V, 10 us: the k = n + 1
+       cycles still had 0.037 to 0.041 step to transfer at the end of ph2
+       with a time constant of 1.21 us, the k = n - 1 cycles 0.001 to 0.004
+       step with 0.80 us to 0.86 us. Step B's offset part read +0.037 step,
+       and the polarity pair does not remove it. At a 20 us period it read
+       -0.0003 step, and a shorter precharge timer left it unchanged, so it
+       is settling within ph2 that depends on k. ota1_ac does not see it:
+       f_cross stays 139 kHz over 0 mV to 150 mV of output.
+     - serious
+     - Not changed yet. The slow share that grows with k is to be found
+       with the sequence bench (the comparator's C1 parked, V_BE alone and
+       k dV_BE alone), and ph2 given margin at 1.14 V.
+     - x_corners at slow_cold, -40 C, 1.14 V; a row on the sequence
+       bench's offset part, pending (sequence_offset).
+   * - S2
+     - The Newton iterations of a conversion miss 300,000 even at the
+       default charge tolerance: the 200 us windows of design notes,
+       section 3.8 scale the CI counts of 426,205 to 457,455 at 1e-15 C to
+       306,000 to 352,000 at 1e-14 C.
+     - serious (cost)
+     - Not changed yet. A two-stage dynamic comparator, the starved pair as
+       an integrating preamplifier for the offset and a second latch with
+       its own strong tail, so that the deck can run at 1e-14 C; the rest
+       must come from the clock edges (design notes, section 7.16).
+     - conversion_cost and conversion_cost_typical, pending.
+   * - S3
+     - The repairs' recorded figures (design notes, sections 3.5, 3.8 and
+       4.6 to 4.11) came from netlists before the three-unit core, which
+       moved X_op at slow_cold, -40 C, 1.14 V from 21.500 to 20.821, and
+       every case's distance to a coarse threshold with it.
+     - minor (verification)
+     - The coarse row's temperatures were moved to the new X_op (20.453
+       and 20.535 at tt, 1.32 V), and the sequence bench was rerun on the
+       merged netlist by the reviewer (step B's offset part +0.0365 against
+       +0.037 before).
+     - coarse_bit_error; the conversion rows at the 13 points.
+
+The reviewer found sound: the controller's early pol (cycle 39's charge
+reaches only the dropped decision, and k of cycle 39 still uses the old
+polarity), the coarse-to-fine handover and the clamp of n + 1, the wipe's
+gate order in coarse ph1, the floating Cl's switches, the output latch
+(both sides low in reset, no static current, bs held to the end of ph1),
+OTA1's gain and f_cross over +-150 mV at slow_cold and fast_hot (fast_hot
+keeps 2.4 dB over the 60 dB limit), and ve5 against ve5r at the operating
+point. It did not check whole conversions, mismatch, the extracted int1,
+the sequence bench at fast_hot or at slow_cold 1.32 V on the merged
+netlist, int2's own settling, or the mechanism of S1.
