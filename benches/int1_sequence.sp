@@ -325,10 +325,79 @@ if mode gt 0.5
     echo "error: coarse trial not measured"
     quit 1
   end
+
+  * shares of y1 at the strobe: stored offset, charge of ph2 and its rest
+  let vcint = (v(xtop.xint1.intp) - v(xtop.sump)) - (v(xtop.xint1.intn) - v(xtop.sumn))
+  let vsum = v(xtop.sump) - v(xtop.sumn)
+  let t_ph2 = (n_trial + 1)*period
+  let t_held = t_ph2 - 20n
+  let t_quarter = t_ph2 + period/4
+  let t_late = t_ph2 + 3*period/8
+  let vcint_held = 1e30
+  let vcint_early = 1e30
+  let vcint_quarter = 1e30
+  let vcint_late = 1e30
+  let vcint_strobe = 1e30
+  let vsum_held = 1e30
+  let vsum_strobe = 1e30
+  let linehi_strobe = 1e30
+  let t_early = t_ph2 + 30n
+  meas tran vcint_held find vcint at=$&t_held
+  meas tran vcint_early find vcint at=$&t_early
+  meas tran vcint_quarter find vcint at=$&t_quarter
+  meas tran vcint_late find vcint at=$&t_late
+  meas tran vcint_strobe find vcint at=$&t_strobe
+  meas tran vsum_held find vsum at=$&t_held
+  meas tran vsum_strobe find vsum at=$&t_strobe
+  meas tran linehi_strobe find v(xtop.xint1.linehi) at=$&t_strobe
+  let step_mv = 1e3*dvbe/2
+  let x_from_threshold = x_op - (k_trial - 0.5)
+  let charge_mv = 1e3*(vcint_strobe - vcint_held)
+  let charge_error_step = charge_mv/step_mv - x_from_threshold
+  let stored_mv = 1e3*(vcint_held + vsum_strobe)
+  let r_late = vcint_strobe - vcint_late
+  let r_half = vcint_late - vcint_quarter
+  let rho = abs(r_late/r_half)
+  let tau_us = 1e6*(period/8)/ln(1/rho)
+  let rest_step = 1e3*r_late*rho/(1 - rho)/step_mv
+  echo "step_mv = $&step_mv"
+  let vcint_held_mv = 1e3*vcint_held
+  let vcint_early_mv = 1e3*vcint_early
+  let vsum_held_mv = 1e3*vsum_held
+  let vsum_strobe_mv = 1e3*vsum_strobe
+  echo "vcint_held_mv = $&vcint_held_mv"
+  echo "vcint_early_mv = $&vcint_early_mv"
+  echo "vsum_held_mv = $&vsum_held_mv"
+  echo "vsum_strobe_mv = $&vsum_strobe_mv"
+  echo "stored_mv = $&stored_mv"
+  echo "charge_mv = $&charge_mv"
+  echo "charge_error_step = $&charge_error_step"
+  echo "tau_us = $&tau_us"
+  echo "rest_step = $&rest_step"
+  let linehi_mv = 1e3*(linehi_strobe - ve5_op)
+  echo "linehi_mv = $&linehi_mv"
+
+  * reference share, from ve1 and linehi where the bottom plates let go
+  let ve1_a = 1e30
+  let ve1_b = 1e30
+  let linehi_a = 1e30
+  meas tran ve1_a find v(xtop.ve1) at=$&t_ph2
+  meas tran ve1_b find v(xtop.ve1) at=$&t_strobe
+  meas tran linehi_a find v(xtop.xint1.linehi) at=$&t_ph2
+  let dve1_sum = (ve1_a - ve1_op) + (ve1_b - ve1_op)
+  let dlinehi_sum = (linehi_a - ve5_op) + (linehi_strobe - ve5_op)
+  let reference_step = (dve1_sum - (k_trial - 0.5)*(dlinehi_sum - dve1_sum))/(2*dvbe)
+  let ve1_a_mv = 1e3*(ve1_a - ve1_op)
+  let ve1_b_mv = 1e3*(ve1_b - ve1_op)
+  let linehi_a_mv = 1e3*(linehi_a - ve5_op)
+  echo "ve1_ph1_mv = $&ve1_a_mv"
+  echo "ve1_ph2_mv = $&ve1_b_mv"
+  echo "linehi_ph1_mv = $&linehi_a_mv"
+  echo "reference_step = $&reference_step"
+
   let bit_kept = bs_read gt $vddd_half_v
   let bit_right = x_op gt (k_trial - 0.5)
   let coarse_bit_error = abs(bit_kept - bit_right)
-  let x_from_threshold = x_op - (k_trial - 0.5)
   let y1_strobe_mv = 1e3*y1_strobe
   let y2_strobe_mv = 1e3*y2_strobe
   let sum_strobe_mv = 1e3*(y2_strobe + 2*y1_strobe)

@@ -649,6 +649,111 @@ conversion's case. The coarse trial has its row, coarse_bit_error at tt
 and 1.32 V at -40 C and -40.6 C, on a second bench entry of the same deck
 with mode 1.
 
+4.12 Lean of the coarse decision after the third front-end unit
+---------------------------------------------------------------
+With three npn13G2 units a branch, X_op at tt and 1.32 V is 20.453 at
+-37.7 C and 20.535 at -38.3 C, beside the fifth trial's threshold (k = 21,
+threshold 20.5). The sequence bench with mode 1 kept the bit at both points,
+which is wrong at -37.7 C. y1 at the strobe read 0.88 mV and 0.82 mV above
+X_op minus the threshold times the step at y1 (16.52 mV), a lean of about
+0.05 step toward keeping the trial.
+
+The bench now splits y1 at the strobe of the judged trial into the offset
+stored on Cint1, the charge of ph2 against X_op minus the threshold, the
+charge still to come at the strobe (from three readings late in ph2, as in
+the fine cycles), and a reference share from ve1 and linehi where the
+bottom plates let go, against their operating point. At -37.7 C the stored
+offset was 0.058 mV at y1 and the summing nodes sat 0.031 mV apart at the
+strobe, so nearly all of the lean was charge. The same point at a 20 us
+period read a charge error of +0.001 step and kept 0, which is right, so
+the lean is charge that has not arrived by the strobe at 10 us.
+
+The transfer's time constant in coarse ph2 was 1.34 us. Cl was refreshed
+from vcm in coarse ph2, so its 216 fF loaded y1 there, as it had in fine
+steps before section 4.7. Since the wipe of section 4.9 refreshes Cl before
+every offset storage, the ph2 refresh is no longer needed. Cl now floats in
+every ph2, and the refresh gate loses its ph2 input (a 3-input NAND becomes
+a NAND, two devices fewer). The layout script follows it, and int1 matches
+in LVS.
+
+The table below lists the sequence bench with mode 1 at tt and 1.32 V
+(development runs of the worktree). The column before the change ran on
+commit 079353a with the bench's new shares, and the 20 us column on the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -37.7 C, before
+     - -37.7 C, 20 us, before
+     - -37.7 C, Cl floating
+     - -38.3 C, before
+     - -38.3 C, Cl floating
+   * - X_op minus the threshold of k = 21
+     - -0.047
+     - -0.047
+     - -0.047
+     - +0.035
+     - +0.035
+   * - y1 at the strobe
+     - +0.098 mV
+     - -0.763 mV
+     - -0.122 mV
+     - +1.396 mV
+     - +1.207 mV
+   * - Bit kept
+     - 1, wrong
+     - 0, right
+     - 0, right
+     - 1, right
+     - 1, right
+   * - Lean at y1
+     - +0.053 step
+     - +0.001 step
+     - +0.040 step
+     - +0.050 step
+     - +0.038 step
+   * - Charge error of ph2
+     - +0.050 step
+     - +0.001 step
+     - +0.038 step
+     - 
+     - +0.036 step
+   * - Time constant late in ph2
+     - 1.34 us
+     - 1.23 us
+     - 0.93 us
+     - 
+     - 0.91 us
+   * - Charge still to come, three-reading estimate
+     - -0.020 step
+     - -0.0003 step
+     - -0.006 step
+     - 
+     - -0.005 step
+   * - Reference share
+     - 
+     - 
+     - +0.006 step
+     - 
+     - +0.005 step
+   * - Newton iterations
+     - 34,843
+     - 37,424
+     - 34,787
+     - 34,947
+     - 34,720
+
+Floating Cl brings the bit right at both points, but the lean is still
+about 0.04 step against the 0.02 step aimed at. The summing nodes end ph2
+within 0.008 mV of each other and the reference share is +0.006 step, so
+about 0.03 step of the charge error is not yet placed. The three-reading
+estimate of the charge still to come accounts for only 0.006 step of it,
+so it comes from a component slower than the OTA's 0.9 us. ve1 and linehi
+both end ph1 about 0.17 mV low and ph2 about 0.26 mV high, which cancels
+in dV_BE but shows the front end still moving through each coarse cycle.
+
 5. Clock generator
 ==================
 

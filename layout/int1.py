@@ -218,7 +218,7 @@ inv("tvcm", "tvcmb")
 nor("tsumb", "ph2e", "cds")
 inv("tsum", "tsumb")
 nand("wipeb", "crs", "tvcm")
-nand3("rfp", "ph2b", "idleb", "wipeb")
+nand("rfp", "idleb", "wipeb")
 nand("rfb", "rfp", "coarse")
 inv("rf", "rfb")
 

@@ -262,10 +262,11 @@ xc16   tsum    tsumb             vddd vssa int1_inv
 * y1 at the offset storage, and ph2 of the next trial kept 4 % of it.
 xc21   wipeb   crs     tvcm      vddd vssa int1_nand
 
-* Cl refresh, in coarse ph2, in the wipe, and while idle for a DC path at
-* power-up. Fine steps leave Cl floating, so that its 216 fF does not load y1
-* in ph2.
-xc17   rfp     ph2b    idleb   wipeb vddd vssa int1_nand3
+* Cl refresh, in the wipe and while idle for a DC path at power-up
+* Every ph2 leaves Cl floating, so that its 216 fF does not load y1 there.
+* Refreshed in coarse ph2 as well, it slowed the trial's transfer and left
+* 0.05 step of it outstanding at the strobe.
+xc17   rfp     idleb   wipeb     vddd vssa int1_nand
 xc19   rfb     rfp     coarse    vddd vssa int1_nand
 xc20   rf      rfb               vddd vssa int1_inv
 
