@@ -754,6 +754,53 @@ so it comes from a component slower than the OTA's 0.9 us. ve1 and linehi
 both end ph1 about 0.17 mV low and ph2 about 0.26 mV high, which cancels
 in dV_BE but shows the front end still moving through each coarse cycle.
 
+Fine steps do not refresh Cl, so the change leaves them alone. The table
+below lists the sequence bench with mode 0 at 1.32 V and 10 us on commit
+079353a and on the change (development runs of the worktree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold, -40 C, 079353a
+     - slow_cold, -40 C, Cl floating
+     - tt, 27 C, 079353a
+     - tt, 27 C, Cl floating
+   * - X_op
+     - 20.819
+     - 20.819
+     - 13.510
+     - 13.510
+   * - Offset, step A
+     - -0.1927
+     - -0.1927
+     - -0.0225
+     - -0.0229
+   * - Offset, step B
+     - +0.0453
+     - +0.0454
+     - -0.0004
+     - -0.0004
+   * - Offset, first cycle of B
+     - +0.0496
+     - +0.0496
+     - -0.0097
+     - -0.0097
+   * - ve1 at the end of B's first ph1
+     - +0.035 mV
+     - +0.035 mV
+     - -0.040 mV
+     - -0.040 mV
+   * - Newton iterations
+     - 53,557
+     - 53,593
+     - 51,857
+     - 51,648
+
+At slow_cold both columns read worse than section 4.11 (-0.075 and +0.026
+step there, at X_op = 21.498). That change came with the front end's third
+unit and is not studied here.
+
 5. Clock generator
 ==================
 
