@@ -2647,3 +2647,88 @@ below.
      - 43.60 ns
    * - fast_hot
      - 48.82 ns
+
+11.3 Crossings of the repaired netlists
+---------------------------------------
+`make crossed`'s benches were run again on the repaired netlists of commit
+f8855bb (three-unit core, OTA1 repair, Cl floating in every ph2, coarse
+wipe, the comparator's output latch and the decision bench at +-0.4 mV and
++-0.8 mV), in development runs of the two configurations with their
+benches split over two calls. Every specification row held at the six
+crossings, and the comparator decided all eight inputs correctly
+everywhere. Only the project's clkgen_ph1_left row failed, as before, at
+four crossings and at slow_cold (finding T3, listed in signoff/pending).
+The table below gives the figures at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota1 gain
+     - ota1 margin
+     - f_cross
+     - ota2 margin
+     - ptat margin
+     - start-up
+     - decision
+     - ph1 left
+   * - ss_bcs_cold_low
+     - 70.1 dB
+     - 82.7 deg
+     - 233 kHz
+     - 78.1 deg
+     - 68.3 deg
+     - 22.3 us
+     - 45.0 ns
+     - 3.88 us
+   * - ss_bcs_cold_high
+     - 70.4 dB
+     - 82.6 deg
+     - 234 kHz
+     - 77.9 deg
+     - 67.8 deg
+     - 19.9 us
+     - 35.8 ns
+     - 3.80 us
+   * - ff_wcs_hot_low
+     - 64.1 dB
+     - 82.5 deg
+     - 177 kHz
+     - 80.5 deg
+     - 61.5 deg
+     - 24.5 us
+     - 57.8 ns
+     - 4.03 us
+   * - ff_bcs_hot_low
+     - 62.4 dB
+     - 80.9 deg
+     - 277 kHz
+     - 79.8 deg
+     - 70.7 deg
+     - 19.2 us
+     - 57.9 ns
+     - 4.48 us
+   * - ss_wcs_hot_low
+     - 65.0 dB
+     - 87.2 deg
+     - 176 kHz
+     - 79.1 deg
+     - 63.4 deg
+     - 26.2 us
+     - 64.1 ns
+     - 3.95 us
+   * - ff_bcs_cold_high
+     - 70.4 dB
+     - 81.5 deg
+     - 245 kHz
+     - 77.4 deg
+     - 66.3 deg
+     - 22.2 us
+     - 33.9 ns
+     - 3.92 us
+
+At the locked corners the decision bench read 0 wrong decisions with 45.1 ns
+to 49.8 ns, and clkgen_ph1_left 3.94 us at tt, 2.82 us at slow_cold and
+4.44 us at fast_hot. The timers stayed at least 0.51 us and both gaps
+positive at every crossing and corner. No conversion, mismatch sample or
+extracted netlist was run at the crossings.
