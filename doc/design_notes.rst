@@ -1748,6 +1748,123 @@ too few to rule out a stop among 13, and the comparator still takes about
 1e-14 C the cost is still above 300,000 iterations. The CPU times were
 taken with six to eight runs sharing the 8 cores.
 
+7.21 Conversions with the corner repairs
+----------------------------------------
+The 13 points were run by the clean-clone CI run of commit f8855bb on the
+repaired netlists: three npn13G2 units a core branch (section 9.5), OTA1's
+wider pair and cascodes with Cl floating in every ph2 (sections 4.7 and
+4.12), the coarse wipe (section 4.9), the early polarity change
+(section 4.10), the comparator's output latch and guard (sections 3.5 and
+3.6), and the deck with the clock starting at 1 us (section 7.19), at
+chgtol 1e-15 C. The three-unit core lowered V_BE by V_T ln 3, so every X_op
+moved down by about 0.6 to 0.7 against section 7.17. This is the second
+recorded attempt at x_corners and at n_corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - X_op
+     - n_error
+     - x_error
+     - int1 swing
+     - Newton iterations
+   * - tt, 27 C, 1.2 V
+     - 13.510
+     - 0
+     - -0.0062
+     - 62.3 mV
+     - 440,173
+   * - tt, -40 C, 1.14 V
+     - 20.772
+     - 0
+     - -0.0122
+     - 46.2 mV
+     - 450,931
+   * - tt, -40 C, 1.32 V
+     - 20.770
+     - 0
+     - -0.0106
+     - 38.6 mV
+     - 452,220
+   * - tt, 85 C, 1.14 V
+     - 9.420
+     - 0
+     - -0.0132
+     - 68.9 mV
+     - 434,576
+   * - tt, 85 C, 1.32 V
+     - 9.423
+     - 0
+     - -0.0134
+     - 68.2 mV
+     - 433,831
+   * - slow_cold, -40 C, 1.14 V
+     - 20.820
+     - 0
+     - +0.0100
+     - 39.6 mV
+     - 455,908
+   * - slow_cold, -40 C, 1.32 V
+     - 20.819
+     - 0
+     - +0.0176
+     - 44.9 mV
+     - 453,843
+   * - slow_cold, 85 C, 1.14 V
+     - 9.478
+     - 0
+     - -0.0079
+     - 73.4 mV
+     - 432,441
+   * - slow_cold, 85 C, 1.32 V
+     - 9.480
+     - 0
+     - -0.0096
+     - 66.3 mV
+     - 434,090
+   * - fast_hot, -40 C, 1.14 V
+     - running
+     - 
+     - 
+     - 
+     - 
+   * - fast_hot, -40 C, 1.32 V
+     - running
+     - 
+     - 
+     - 
+     - 
+   * - fast_hot, 85 C, 1.14 V
+     - running
+     - 
+     - 
+     - 
+     - 
+   * - fast_hot, 85 C, 1.32 V
+     - running
+     - 
+     - 
+     - 
+     - 
+
+The four fast_hot points were still running when this section was
+written, so their rows are empty here. At the nine points that had
+finished, n_error is 0 everywhere, and x_error lies from -0.0134 to
++0.0176, with the two slow_cold points at -40 C at +0.0100 (1.14 V) and
++0.0176 (1.32 V), against +0.0546 and +0.0655 in section 7.17. x_corners
+and n_corners are therefore met at those eight corner points at this
+second attempt. The sequence bench still reads a step-B offset part of
++0.037 to +0.045 step at slow_cold, -40 C (design review, S1), so the margin
+there is smaller than the conversions show. The supply current at tt is
+3.202 uA. Each finished point took 432,441 to 455,908 Newton iterations,
+the trip-delay run included, at chgtol 1e-15 C. The CPU times of the first
+eight points, about 4,000 s, are inflated, because two reference runs of a
+development deck (reltol 1e-5 on these netlists, at tt and at slow_cold,
+-40 C, 1.14 V) shared the cores for their first hour. Those references were
+then stopped unfinished to free the cores, so the option set rests on the
+references of section 7.18, which is unchanged.
+
 8. Attempts at x_typical
 ========================
 
