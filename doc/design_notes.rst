@@ -1824,42 +1824,40 @@ recorded attempt at x_corners and at n_corners.
      - 66.3 mV
      - 434,090
    * - fast_hot, -40 C, 1.14 V
-     - running
-     - 
-     - 
-     - 
-     - 
+     - 20.805
+     - 0
+     - -0.0146
+     - 64.4 mV
+     - 458,586
    * - fast_hot, -40 C, 1.32 V
-     - running
-     - 
-     - 
-     - 
-     - 
+     - 20.803
+     - 0
+     - -0.0130
+     - 70.3 mV
+     - 461,997
    * - fast_hot, 85 C, 1.14 V
-     - running
-     - 
-     - 
-     - 
-     - 
+     - 9.420
+     - 0
+     - -0.0090
+     - 63.1 mV
+     - 441,280
    * - fast_hot, 85 C, 1.32 V
-     - running
-     - 
-     - 
-     - 
-     - 
+     - 9.423
+     - 0
+     - -0.0095
+     - 68.0 mV
+     - 446,739
 
-The four fast_hot points were still running when this section was
-written, so their rows are empty here. At the nine points that had
-finished, n_error is 0 everywhere, and x_error lies from -0.0134 to
-+0.0176, with the two slow_cold points at -40 C at +0.0100 (1.14 V) and
-+0.0176 (1.32 V), against +0.0546 and +0.0655 in section 7.17. x_corners
-and n_corners are therefore met at those eight corner points at this
+Every point ran to the end with n_error 0, and x_error lies from -0.0146 to
++0.0176 at the 12 corner points, with the two slow_cold points at -40 C at
++0.0100 (1.14 V) and +0.0176 (1.32 V), against +0.0546 and +0.0655 in
+section 7.17. x_corners and n_corners are therefore met at every corner point at this
 second attempt. The sequence bench still reads a step-B offset part of
 +0.037 to +0.045 step at slow_cold, -40 C (design review, S1), so the margin
 there is smaller than the conversions show. The supply current at tt is
-3.202 uA. Each finished point took 432,441 to 455,908 Newton iterations,
-the trip-delay run included, at chgtol 1e-15 C. The CPU times of the first
-eight points, about 4,000 s, are inflated, because two reference runs of a
+3.202 uA. Each point took 432,441 to 461,997 Newton iterations,
+the trip-delay run included, at chgtol 1e-15 C. The CPU times of 2,712 s to
+4,222 s a point are inflated, because two reference runs of a
 development deck (reltol 1e-5 on these netlists, at tt and at slow_cold,
 -40 C, 1.14 V) shared the cores for their first hour. Those references were
 then stopped unfinished to free the cores, so the option set rests on the

@@ -33,16 +33,8 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 ## 2. Results
 
 The table below comes from one clean-clone run of `.ci/run` on commit
-f8855bb. When this was written, its `signoff run` on
-`signoff/glow_zoom.toml` had finished 9 of the 13 conversion points and the
-AC, start-up and model benches, while the four fast_hot points and the
-comparator and coarse-trial benches were still running, and its run on
-`signoff/int1.toml` had not started. The conversion rows below therefore
-give 8 of the 12 corner points, and the two rows marked as development runs
-come from the benches' own runs on the same netlists (design notes,
-sections 3.5 and 4.12). The int1 row
-comes from a development `signoff run signoff/int1.toml` of the same
-netlist (SIGNOFF PASS). In glow_zoom.toml every block is
+f8855bb, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
+exit 0) and on `signoff/int1.toml` (SIGNOFF PASS). In glow_zoom.toml every block is
 simulated from its schematic with estimated wire loads and no mismatch,
 over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives, -40 C,
 1.14 V) and fast_hot (ff, bcs passives, 85 C, 1.32 V). Each conversion row
@@ -59,9 +51,9 @@ schematic, the extracted layout or the model.
 | n_typical | 0 steps | 0 (n = 14 for X_op = 13.510) | tt | schematic | met |
 | x_typical | +-0.02 | -0.0062 (X = 13.5034, X_op = 13.5096) | tt | schematic | met |
 | supply_current | 4.0 uA | 3.202 uA | tt | schematic | met |
-| n_corners | 0 steps | 0 at the 8 corner points finished | 12 points | schematic | met so far |
-| x_corners | +-0.05 | -0.0134 to +0.0176 at the 8 corner points finished | 12 points | schematic | met so far |
-| int1_swing | 150 mV | 38.6 mV to 73.4 mV at the 8 corner points finished | 12 points | schematic | met so far |
+| n_corners | 0 steps | 0 at every point | 12 points | schematic | met |
+| x_corners | +-0.05 | -0.0146 to +0.0176 | 12 points | schematic | met |
+| int1_swing | 150 mV | 38.6 mV to 73.4 mV | 12 points | schematic | met |
 | ota1_dc_gain | >= 60 dB | 62.6 dB | fast_hot | schematic | met |
 | ota1_dc_gain, int1.toml | >= 60 dB | 63.2 dB | fast_hot | extracted | met |
 | ota1_phase_margin | >= 60 deg | 81.0 deg | fast_hot | schematic | met |
@@ -73,14 +65,14 @@ schematic, the extracted layout or the model.
 | resolution (stretch) | 0.15 C rms | not built | tt | | printed only |
 | controller bench, reset, route, setup, hold | | not built | | | pending |
 | ota1_f_cross (project) | >= 127 kHz | 139.4 kHz | slow_cold | schematic | met |
-| comparator_decisions (project) | 0 wrong | 0 wrong (development runs) | 3 corners | schematic | met |
-| coarse_bit_error (project) | 0 wrong | 0 wrong (development runs) | tt, 1.32 V, -37.7 C and -38.3 C | schematic | met |
-| conversion_cost (project) | 300,000 | 432,441 to 455,908 at 9 points | 13 points | schematic | pending |
+| comparator_decisions (project) | 0 wrong | 0 wrong | 3 corners | schematic | met |
+| coarse_bit_error (project) | 0 wrong | 0 wrong | tt, 1.32 V, -37.7 C and -38.3 C | schematic | met |
+| conversion_cost (project) | 300,000 | 432,441 to 461,997 | 13 points | schematic | pending |
 
 All 13 conversion points ran to the end, with n_error 0 at every point.
 The three-unit core lowered V_BE by V_T ln 3, so X_op is 13.51 at tt and
 20.77 to 20.82 at -40 C, against 14.19 and 21.45 to 21.50 before. x_error
-lies within -0.0134 to +0.0176 at the 8 of them finished at the 12 corner points (design notes, section 7.21),
+lies within -0.0146 to +0.0176 at the 12 corner points (design notes, section 7.21),
 where the slow_cold points at -40 C read +0.055 and +0.066 before the
 repairs. OTA1 now crosses unity at 139 kHz at slow_cold, about four time
 constants in ph2 (section 4.7), Cl floats in every ph2, each coarse trial is
@@ -92,14 +84,15 @@ is listed in `signoff/pending`. The drawn int1 is clean in DRC and LVS and
 covers 125,806 um2. The conversion benches still simulate its schematic.
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. The 13 points took 432,441 to 455,908 at the nine points finished Newton iterations
+bench beside its CPU time. The 13 points took 432,441 to 461,997 Newton iterations
 each, the trip-delay run included, so conversion_cost misses its 300,000
 and is listed. The deck keeps chgtol at 1e-15 C, because the comparator
 still takes about 45 ns to decide (design review, V4). Two development
 conversions at the default 1e-14 C ran to the end with 316,910 and 331,910
-iterations (section 7.20). The CI run took more than 110 minutes (still running when this was written) on 8 cores, against
+iterations (section 7.20). The CI run took 116 minutes 57 seconds on 8 cores, against
 the 30 minutes aimed at. For its first hour it shared the cores with two
-reference runs, so its CPU times of about 4,000 s a point are inflated.
+reference runs and with the crossed corners, so its CPU times of 2,712 s to
+4,222 s a point are inflated, and so is its time.
 Those references, at reltol 1e-5 on the repaired netlist, were stopped
 unfinished to free the cores. The deck's options are those whose references
 agreed with CI within one count of X (section 7.18).
