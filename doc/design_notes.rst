@@ -395,6 +395,236 @@ decision with today's offset will take either a larger pair with larger
 summing units or a preamplifier ahead of the latch, each at a cost in area
 or supply current that this round did not weigh.
 
+3.10 Third round of fast-decision attempts
+------------------------------------------
+A third round looked for a decision within 5 ns at every corner with
+comparator_offset_steps of the model bench at most 0.3 and error_c at most
+0.8 C. The screens were development runs of the worktree on the comparator
+alone with ideal phases, as in section 3.9, at slow_cold (-40 C, 1.14 V).
+The decision times are those of the three decisions after the first, at
++-0.2 mV and +-0.4 mV at y1 with y2 flat. The offset is the rms of the flip
+point at y1 over the six seeds of section 3.7 at tt and 30 C. A seed draws
+the mismatch of every device in turn, so its flip point compares across
+attempts only while the device count stays the same. Unless the table says
+otherwise, the tail is 0.13 um long, the pair 0.5 um long, and the summing
+units stay at 71 fF. Only attempts 21, 29 and 30 change the device count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes against the committed ones
+     - Decision, slow_cold
+     - Offset at y1, rms of 6 seeds
+     - Largest of 6 seeds
+   * - 14
+     - tail 0.6 um, pair 64 um in 8 fingers
+     - 4.5 ns to 4.9 ns
+     - 3.02 mV
+     - 5.14 mV
+   * - 15
+     - tail 1 um, pair 64 um in 8 fingers, PMOS cross pair 4/0.5 um,
+       NMOS latch 2/0.5 um
+     - 3.0 ns to 3.2 ns
+     - 7.15 mV over three seeds
+     - 9.63 mV
+   * - 16
+     - as 15, tail 0.6 um
+     - 3.6 ns to 3.8 ns
+     - 5.47 mV over three seeds
+     - 7.83 mV
+   * - 17
+     - as 15, pair 128 um in 16 fingers
+     - 3.8 ns to 3.9 ns
+     - 7.97 mV over three seeds
+     - 11.07 mV
+   * - 18
+     - as 14, PMOS cross pair in 4 fingers, NMOS latch in 2 fingers
+     - 4.3 ns to 4.7 ns
+     - 2.83 mV
+     - 4.75 mV
+   * - 19
+     - as 18, tail 0.8 um
+     - 4.0 ns to 4.2 ns
+     - not run
+     -
+   * - 20
+     - as 18, tail 0.45 um
+     - 4.9 ns to 5.2 ns
+     - not run
+     -
+   * - 21
+     - as 18, four share switches in parallel on each pair of plates
+     - 4.3 ns to 4.6 ns
+     - 1.91 mV
+     - 2.60 mV
+   * - 22
+     - as 18, NMOS latch 8/0.5 um in 4 fingers
+     - 3.8 ns to 4.3 ns
+     - 4.21 mV over five seeds
+     - 7.17 mV
+   * - 23
+     - as 18, PMOS cross pair 12/0.5 um
+     - 4.7 ns to 5.0 ns
+     - not run
+     -
+   * - 24
+     - as 18, second fire inverter 0.6/0.13 um on both sides
+     - 4.3 ns to 4.6 ns
+     - 2.89 mV
+     - 4.90 mV
+   * - 25
+     - as 24, pair 64/0.25 um
+     - 4.5 ns to 5.0 ns
+     - not run
+     -
+   * - 26
+     - as 24, PMOS cross pair 16/0.5 um
+     - 4.9 ns to 5.2 ns
+     - not run
+     -
+   * - 27
+     - as 26, NMOS latch 8/0.5 um in 4 fingers
+     - 4.2 ns to 4.7 ns
+     - 5.48 mV over five seeds
+     - 8.50 mV
+   * - 28
+     - as 18, summing units 9.7 x 9.7 um, about 142 fF
+     - 4.3 ns to 4.6 ns
+     - not run
+     -
+   * - 29
+     - as 18, NMOS latch sources on a 2/0.13 um foot switch, closed by an
+       inverter from fireb
+     - 4.6 ns to 4.8 ns
+     - 2.12 mV at fast_hot (attempt 18, 2.28 mV)
+     - 3.18 mV
+   * - 30
+     - as 29, three inverters from fireb
+     - 4.6 ns to 4.8 ns
+     - 2.17 mV at fast_hot
+     - 3.54 mV
+
+The fingers alone took attempt 2 of section 3.7 from 6.9 ns to 7.2 ns
+down to 4.5 ns to 4.9 ns, since the pair's single drain had put most of
+the capacitance on xp and xn. Latch pairs of 2 um2 and 1 um2 (attempts 15
+to 17) and an NMOS latch at 0.5 um length (attempts 22 and 27) are fast
+but raise the offset well beyond the limit, and a larger pair (attempt 17)
+raises it further, because its gate dilutes the share. Attempt 21 leaves
+24 % of a step at y1 on the bottom plates 1 ns after ph1db instead of 57 %.
+It adds 12 transistors and loads ph1 and ph1b, and its seeds draw other
+values, so it was not taken further.
+
+Attempt 18 went on to the project's benches, with the netlist of the
+worktree at its sizes (development runs of the worktree). The table below
+gives its figures beside those of the committed sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Committed 0.3/4 um tail
+     - Attempt 18
+   * - comparator_decision, slow_cold
+     - decision_ns, wrong_decisions
+     - 45.1 ns, 0
+     - 4.63 ns, 0
+   * - comparator_decision, tt
+     - decision_ns, wrong_decisions
+     - 47.3 ns, 0
+     - 3.84 ns, 0
+   * - comparator_decision, fast_hot
+     - decision_ns, wrong_decisions
+     - 49.7 ns, 0
+     - 3.17 ns, 0
+   * - model, slow_cold, 20 samples
+     - comparator_offset_steps, error_c
+     - 0.202, 0.710 C
+     - 0.208, 0.710 C (sample 7)
+   * - model, tt, 20 samples
+     - comparator_offset_steps, error_c
+     - 0.174, 0.845 C
+     - 0.216, 0.698 C (sample 12)
+   * - model, fast_hot, 20 samples
+     - comparator_offset_steps, error_c
+     - not run
+     - 0.374, 0.616 C (sample 7)
+
+Attempt 18 decides within 5 ns at every corner and holds the offset at
+slow_cold and tt, but misses the 0.3 step at fast_hot. Its offset at y1
+there spreads by 3.45 mV rms over the 20 samples, against 1.84 mV at
+slow_cold and 2.35 mV at tt.
+comparator_decision at slow_cold took 111,532 Newton iterations, against
+113,710 for the committed sizes.
+
+3.11 Where the offset of attempt 18 comes from
+----------------------------------------------
+The six seeds of section 3.10 ran on attempt 18 again with the kit's
+mismatch switched off in some devices (mm_ok = 0), at tt and at fast_hot,
+both at 30 C as in the model bench. Switching one device off may move the
+draws of the others, so only the rms compares, and six seeds leave it
+uncertain by about 30 %. The table below gives the rms of the flip point
+at y1 (development runs of the worktree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - tt
+     - fast_hot
+   * - every device
+     - 2.83 mV
+     - 2.28 mV
+   * - every device but the input pair
+     - 1.49 mV
+     - 3.83 mV
+   * - every device but the input pair and the NMOS latch
+     - 1.66 mV
+     - 1.98 mV
+   * - every device but the input pair and both latch pairs
+     - 0.49 mV
+     - 0.70 mV
+
+At tt the input pair sets most of the offset and the PMOS cross pair most
+of the rest. At fast_hot the latch devices alone come to 3.83 mV, and the
+NMOS latch carries most of it. The short tail carries more current at
+fast_hot, which would take the pair out of weak inversion, and the NMOS
+latch turns on at a lower threshold there, so less gain precedes it. The
+operating points that would confirm this were not probed.
+
+A 20 mV step at y1 on the decision screen at slow_cold moved sp - sn by
+5.75 mV, so the share passes only 0.29 of y1 to the gates. The pair's gate
+and the rest of sp, roughly 280 fF, outweigh the 213 fF of the units. At
+slow_cold 57 % of the step was still across the bottom plates 1 ns after
+ph1db began to fall and 6 % after 2 ns, while xp reached 0.3 V after
+1.5 ns. A faster share or larger summing units would lower the offset at
+once, at the cost of the load on ph1 or on y1.
+
+3.12 Larger summing units and a late NMOS latch
+-----------------------------------------------
+Attempt 28 keeps attempt 18 and doubles the summing units, which lowers
+the share's dilution by the pair's gate. The model bench at fast_hot with
+its 20 samples read comparator_offset_steps of at most 0.299 and error_c of
+at most 0.616 C, against 0.374 for attempt 18 (development run of the
+worktree). The units also load y1 twice as much in ph2, and ota1_ac read
+f_cross 152.8 kHz at tt and 104.5 kHz at slow_cold, where the limit is
+127 kHz. Attempt 28 would therefore need a faster OTA1, and it was not run
+on comparator_decision or at the other corners.
+
+Attempts 29 and 30 hold the NMOS latch off for one or three inverter delays
+after fire, so that win and lose split on the pair's current first. They
+add three and seven transistors, cost about 0.2 ns, and did not lower the
+offset at fast_hot beyond what six seeds can tell.
+
+No design of this round meets both limits at every corner, so the
+committed StrongARM keeps its sizes and the row on the decision time waits.
+Attempt 18 is the fastest that holds the offset at slow_cold and tt. Its
+fast_hot offset points to the next steps, which are a gain ahead of the
+NMOS latch that holds at fast_hot, or larger summing units together with an
+OTA1 that drives them.
+
+
 4. First integrator
 ===================
 
