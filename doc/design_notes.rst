@@ -504,6 +504,16 @@ units stay at 71 fF. Only attempts 21, 29 and 30 change the device count.
      - 4.6 ns to 4.8 ns
      - 2.17 mV at fast_hot
      - 3.54 mV
+   * - 31
+     - as 18, NMOS latch 6/1.5 um in 2 fingers, tail 0.8 um
+     - 5.0 ns to 5.4 ns
+     - not run
+     -
+   * - 32
+     - as 31, tail 0.6 um
+     - 5.6 ns to 6.0 ns
+     - not run
+     -
 
 The fingers alone took attempt 2 of section 3.7 from 6.9 ns to 7.2 ns
 down to 4.5 ns to 4.9 ns, since the pair's single drain had put most of
@@ -613,9 +623,11 @@ f_cross 152.8 kHz at tt and 104.5 kHz at slow_cold, where the limit is
 on comparator_decision or at the other corners.
 
 Attempts 29 and 30 hold the NMOS latch off for one or three inverter delays
-after fire, so that win and lose split on the pair's current first. They
-add three and seven transistors, cost about 0.2 ns, and did not lower the
-offset at fast_hot beyond what six seeds can tell.
+after fire, so that win and lose split on the pair's current first. They add
+three and seven transistors, cost about 0.2 ns, and did not lower the offset
+at fast_hot beyond what six seeds can tell. A larger NMOS latch (attempts 31
+and 32) would lower its mismatch but put more gate on win and lose, and
+already misses 5 ns at slow_cold.
 
 No design of this round meets both limits at every corner, so the
 committed StrongARM keeps its sizes and the row on the decision time waits.
