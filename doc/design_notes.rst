@@ -527,7 +527,9 @@ values, so it was not taken further.
 
 Attempt 18 went on to the project's benches, with the netlist of the
 worktree at its sizes (development runs of the worktree). The table below
-gives its figures beside those of the committed sizes.
+gives its figures beside those of the committed sizes. The committed
+figures of the model bench come from the CI run of commit f8855bb, and
+those of the decision bench from development runs.
 
 .. list-table::
    :header-rows: 1
@@ -554,11 +556,11 @@ gives its figures beside those of the committed sizes.
      - 0.208, 0.710 C (sample 7)
    * - model, tt, 20 samples
      - comparator_offset_steps, error_c
-     - 0.174, 0.845 C
+     - 0.194, 0.698 C
      - 0.216, 0.698 C (sample 12)
    * - model, fast_hot, 20 samples
      - comparator_offset_steps, error_c
-     - not run
+     - 0.272, 0.592 C
      - 0.374, 0.616 C (sample 7)
 
 Attempt 18 decides within 5 ns at every corner and holds the offset at
