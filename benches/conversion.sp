@@ -60,37 +60,32 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsei_d
 .model to_level dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * ----------------------------------------------------------------------------
-* Step limit at the timer trips
+* Step limits at the timer trips and the decision
 * ----------------------------------------------------------------------------
 * A step that spans a timer's trip makes the whole gate chain behind it
 * switch inside one Newton solve. The kit's PSP model limits no terminal
 * voltage, so the iterates can leave the rails until an evaluation overflows,
 * and ngspice retries from that NaN solution until 'timestep too small'.
-* Each corner of this bench-only source is a breakpoint, so the steps stay
-* at 5 ns or less from 60 ns before each trip, and at 2.5 ns or less from
-* 20 ns before it until 15 ns after it. tripd is the delay from the first
-* clk edge (edge) to the first ph1 trip, measured in the control section.
-* The trips of the conversion come up to 2 % earlier, so at -40 C most of
-* them fall in the 5 ns part or before it, and the post script counts those
-* outside.
+* Each corner of these bench-only sources is a breakpoint, after which
+* ngspice starts again from a short step and doubles it, so corners 20 ns
+* apart hold the step to a few nanoseconds. vtrip covers 100 ns before to
+* 20 ns after each trip, because the trips of a conversion come up to 2 %
+* earlier than the first one and a few earlier still, and the post script
+* counts those outside. tripd is the delay from the first clk edge (edge) to
+* the first ph1 trip, measured in the control section. vdecide covers the
+* latch's decision, some 45 ns after each fall of clk. Corners closer than
+* 20 ns cost more time points than they save iterations.
 .param tripd = 1u
 .param edge  = 1u
-vtrip  trip 0 pwl(0 0
-+ {edge+tripd-60n} 1 {edge+tripd-55n} 0 {edge+tripd-50n} 1 {edge+tripd-45n} 0
-+ {edge+tripd-40n} 1 {edge+tripd-35n} 0 {edge+tripd-30n} 1 {edge+tripd-25n} 0
-+ {edge+tripd-20n} 1 {edge+tripd-17.5n} 0 {edge+tripd-15n} 1 {edge+tripd-12.5n} 0
-+ {edge+tripd-10n} 1 {edge+tripd-7.5n} 0 {edge+tripd-5n} 1 {edge+tripd-2.5n} 0
-+ {edge+tripd+0n} 1 {edge+tripd+2.5n} 0 {edge+tripd+5n} 1 {edge+tripd+7.5n} 0
-+ {edge+tripd+10n} 1 {edge+tripd+12.5n} 0 {edge+tripd+15n} 1
-+ 5u 0) r=0
-rtrip  trip 0 1k
+vtrip   trip   0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 5u 0) r=0 td={edge+tripd-100n}
+vdecide decide 0 pwl(0 0 20n 1 40n 0 60n 1 10u 1) r=0 td={edge}
+rtrip   trip   0 1k
+rdecide decide 0 1k
 
-.options method=gear reltol=1e-4 xtrtol=7 cshunt=1e-17 chgtol=1e-15
+.options method=gear reltol=1e-4 xtrtol=10 cshunt=1e-17
 * XSPICE bridges force trtol to 1, which doubles the time points, so xtrtol
-* puts back the default of 7.
-* chgtol is lowered from 1e-14 so that nodes of a few femtofarads limit the
-* step. With the default a step could span the comparator's decision, which
-* takes some 45 ns after the strobe, and end in 'timestep too small'.
+* sets it again. 10 in place of the default 7 saves about 7 % of the
+* iterations and gave the same result words (design notes, section 7.22).
 
 * ----------------------------------------------------------------------------
 * Supply charge
@@ -110,9 +105,9 @@ rq     qsup 0 1e12
 .nodeset v(xtop.ph2e)={vddd} v(xtop.ph2)={vddd} v(xtop.ph2b)=0 v(xtop.ph2d)={vddd} v(xtop.ph2db)=0
 
 .control
-* delay of the ph1 timer from the clk edge at 1 us, at steps of 2 ns
+* delay of the ph1 timer from the clk edge at 1 us, at steps of 5 ns
 save xtop.xclk.doneb1
-tran 1u 3.8u 0 2n
+tran 1u 3.8u 0 5n
 meas tran trip_at when v(xtop.xclk.doneb1)=0.5 fall=1
 let trip_delay_s = trip_at - 1u
 print trip_delay_s
@@ -130,10 +125,10 @@ let vddd_v = v(vddd)
 print ve1_op_v ve5_op_v vddd_v
 
 save qsup xtop.y1p xtop.y1n xtop.coarse xtop.rst1 xtop.xclk.doneb1 xtop.xclk.doneb2 done n4 n3 n2 n1 n0 x15 x14 x13 x12 x11 x10 x9 x8 x7 x6 x5 x4 x3 x2 x1 x0
-* Steps of up to 50 ns, because with 200 ns the stops at the timer trips
-* came back at -40 C before the step limit around them.
+* Steps of up to 100 ns. Longer ones saved nothing, since the flat parts of
+* a cycle are then held by the truncation error.
 option reltol=1e-4
-tran 1u 876u 0 50n
+tran 1u 866u 0 100n
 
 let y1d = v(xtop.y1p) - v(xtop.y1n)
 let coarse = v(xtop.coarse)

@@ -16,10 +16,11 @@ N_BITS = [f"n{i}" for i in range(4, -1, -1)]
 X_BITS = [f"x{i}" for i in range(15, -1, -1)]
 COLUMNS = ["time", "qsup", "y1d", "coarse", "rst1", "doneb1", "doneb2", "done"] + N_BITS + X_BITS
 
-# The deck limits the step most tightly from 20 ns before to 15 ns after the
-# delay it measured for the first ph1 trip. The trips of the conversion come
-# up to 2 % earlier than that one, so those outside are counted.
-TRIP_WINDOW = (-20e-9, 15e-9)
+# The deck limits the step from 100 ns before to 20 ns after the delay it
+# measured for the first ph1 trip. The trips of the conversion come up to
+# 2 % earlier than that one, and a few earlier still, so those outside are
+# counted.
+TRIP_WINDOW = (-100e-9, 20e-9)
 
 # the deck's supply-charge integrator, volts per coulomb
 CHARGE_SCALE = 1 / 1e-9

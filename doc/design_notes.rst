@@ -2107,6 +2107,109 @@ development deck (reltol 1e-5 on these netlists, at tt and at slow_cold,
 then stopped unfinished to free the cores, so the option set rests on the
 references of section 7.18, which is unchanged.
 
+7.22 Where the iterations go, and the option set at 1e-14 C
+------------------------------------------------------------
+The accepted time points of the conversion at tt and chgtol 1e-14 C of
+section 7.20 were sorted by their place in the 10 us cycle. 37 % fell
+within 100 ns of the two timer trips, 33 % within 10 ns of the two clock
+edges, 5.6 % in the comparator's decision (10 ns to 100 ns after the fall
+of clk) and the rest in the flat parts, where the step limit of 50 ns held
+them. Each trip took about 175 points, some 120 of them set by the 26
+corners of the step limit: after each corner ngspice starts again from a
+step of about 0.2 ns and doubles it. The edges take about 130 points each
+in the 2.5 ns in which the non-overlap chain and the switches move.
+
+The first 120 us of the deck (trip run, idle and coarse cycles) were run at
+slow_cold, -40 C, 1.14 V and chgtol 1e-14 C with the step limit changed
+(development runs on the netlists of commit 640efe6). The table below gives
+the Newton iterations and accepted time points of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit at the trips, longest step
+     - Newton iterations
+     - Time points
+   * - committed, 26 corners from -60 ns to +15 ns, 50 ns
+     - 47,221
+     - 13,369
+   * - none, 50 ns
+     - 54,606
+     - 11,708
+   * - corners 10 ns apart from -60 ns to +20 ns, 50 ns
+     - 45,403
+     - 12,077
+   * - corners 20 ns apart from -60 ns to +20 ns, 50 ns
+     - 45,209
+     - 11,786
+   * - corners 40 ns apart from -60 ns to +20 ns, 50 ns
+     - 48,768
+     - 11,747
+   * - corners 20 ns apart, 100 ns
+     - 41,268
+     - 10,653
+   * - corners 20 ns apart, 200 ns
+     - 41,162
+     - 10,304
+   * - committed, 50 ns, comparator of attempt 1 (section 3.7)
+     - 45,672
+     - 13,113
+
+The limit pays for itself, since without it the trips take more
+iterations than the corners cost, but corners 20 ns apart do as well as
+denser ones. A decision within 5 ns would save only about 3 % of the
+window at this tolerance.
+
+Whole conversions then ran on the same netlists with three option sets.
+Set A has chgtol 1e-14 C, corners 20 ns apart from 100 ns before each trip
+to 20 ns after it, three corners 20 ns apart in each decision, steps of up
+to 100 ns, steps of 5 ns in the trip run, and a stop at 866 us in place of
+876 us (done rose at 863.2 us at slow_cold, -40 C, the latest). Set B is set A with xtrtol
+10 in place of 7. The table below gives them beside the CI run of commit
+f8855bb at chgtol 1e-15 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - x_error, CI at 1e-15 C
+     - Iterations, CI at 1e-15 C
+     - x_error, set A
+     - Iterations, set A
+     - x_error, set B
+     - Iterations, set B
+   * - tt, 27 C, 1.2 V
+     - -0.0062
+     - 440,173
+     - -0.0062
+     - 283,697
+     - -0.0062
+     - 271,060
+   * - slow_cold, -40 C, 1.14 V
+     - +0.0100
+     - 455,908
+     - +0.0086
+     - 295,456
+     - +0.0086
+     - 281,332
+   * - fast_hot, -40 C, 1.32 V
+     - -0.0130
+     - 461,997
+     - -0.0130
+     - 304,413
+     - -0.0130
+     - 284,461
+
+Sets A and B read the same result word at every point. Set B takes 0.616
+times the iterations of the CI run at all three points, which puts the
+costliest point of that run at about 285,000. A first set with corners
+20 ns apart from -60 ns only, no corners in the decision, steps of 2 ns in
+the trip run and the stop at 876 us took 294,051, 291,505 (slow_cold,
+-40 C, 1.32 V) and 301,257 iterations, and at slow_cold one trip fell
+110 ns before the measured delay, outside its limit, which is why set A
+starts the limit at -100 ns. Every run went to the end. The deck now uses
+set B.
+
 8. Attempts at x_typical
 ========================
 

@@ -398,10 +398,14 @@ them. L1 belongs to the redrawn int1, which follows the corner repairs.
      - The StrongARM decides in about 45 ns, so the conversion keeps chgtol
        at 1e-15 C, which costs 29 % more Newton iterations.
      - serious (cost)
-     - Not met. Three sizings decided within 5 ns to 7 ns but raised the
-       offset by 15 % to 65 % (design notes, sections 3.7 and 3.9).
-     - conversion_cost and conversion_cost_typical (Newton iterations at
-       every point), pending.
+     - Not met after three rounds of 32 sizings. The fastest that held the
+       offset at slow_cold and tt decides within 4.6 ns but reads 0.374
+       step at fast_hot against 0.3 (design notes, sections 3.7 to 3.12).
+       The deck runs at the default 1e-14 C all the same, with three
+       step-limit corners in each decision (section 7.22).
+     - comparator_decision (decision_ns printed, no row); conversion_cost
+       and conversion_cost_typical at every point; comparator_speed,
+       pending.
    * - L1
      - The drawn int1 is a channel-routed strip of 123,924 um2 with 7,862 fF
        of wiring, and a conversion on its extraction read x_error -0.508 at
@@ -461,11 +465,12 @@ the review. The findings are listed below.
        section 3.8 scale the CI counts of 426,205 to 457,455 at 1e-15 C to
        306,000 to 352,000 at 1e-14 C.
      - serious (cost)
-     - Not changed yet. A two-stage dynamic comparator, the starved pair as
-       an integrating preamplifier for the offset and a second latch with
-       its own strong tail, so that the deck can run at 1e-14 C; the rest
-       must come from the clock edges (design notes, section 7.16).
-     - conversion_cost and conversion_cost_typical, pending.
+     - The comparator was not changed (V4). The deck runs at 1e-14 C with
+       step-limit corners 20 ns apart at the trips and in each decision,
+       steps of up to 100 ns and xtrtol 10, which takes a conversion to
+       0.616 times the iterations of the CI run at 1e-15 C at three points
+       (design notes, section 7.22).
+     - conversion_cost and conversion_cost_typical at every point.
    * - S3
      - The repairs' recorded figures (design notes, sections 3.5, 3.8 and
        4.6 to 4.11) came from netlists before the three-unit core, which

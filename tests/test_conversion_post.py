@@ -105,7 +105,15 @@ def test_trip_offsets_of_both_timers():
     assert sorted(1e9 * offsets) == pytest.approx([50.0, 100.0])
 
 
-@pytest.mark.parametrize("shift", [-0.1e-6, 0.1e-6])
+def test_early_trips_inside_step_limit(tmp_path):
+    # the grid of 0.1 us puts the interpolated fall exactly on 1.05 us
+    write_run(tmp_path, trip=1.13e-6, trip_shift=-80e-9)
+    values = post.figures(tmp_path)
+    assert values["trips_outside_window"] == 0
+    assert values["trip_offset_min_ns"] == pytest.approx(-80.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift", [-0.2e-6, 0.1e-6])
 def test_trips_away_from_step_limit_are_counted(tmp_path, shift):
     write_run(tmp_path, trip_shift=shift)
     values = post.figures(tmp_path)
