@@ -1156,6 +1156,283 @@ At slow_cold both columns read worse than section 4.11 (-0.075 and +0.026
 step there, at X_op = 21.498). That change came with the front end's third
 unit and is not studied here.
 
+4.13 Slow transfer of the k = n + 1 cycles at slow_cold
+-------------------------------------------------------
+The sequence bench at slow_cold, -40 C, 1.14 V and 10 us reads step B's
+offset part at +0.0365 step on commit ad0c83d. Its k = n + 1 cycles have
+0.037 step to 0.041 step still to come at the end of ph2, with a
+three-reading time constant of 1.21 us. The k = n - 1 cycles have 0.001
+step to 0.004 step to come, with 0.80 us to 0.86 us (design review, finding
+S1). A development copy of the bench also saved the bottom plates of Cs,
+of every group and of the guards, the summing nodes, ve5r and linehi, and
+split each cycle's charge in two. The reference part is the charge that
+the bottom plates have moved by the end of ph2, less X_op - k. The loop
+part is the charge still held on the summing nodes, 33.5 units times their
+difference, which OTA1 has yet to transfer, and the two add up to the
+cycle's error. The input after 2.5 us is the share of the reference charge
+that the bottom plates move in the second half of ph2. Charges are in steps
+and carry the sign of the cycle's own charge, whose ideal is +0.82 step at
+k = n - 1 and -1.18 step at k = n + 1.
+
+The table below splits step B's cycles of that run (development run of the
+worktree on commit ad0c83d, slow_cold, -40 C, 1.14 V, 10 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle, k
+     - Error
+     - Reference part
+     - Loop part
+     - Input after 2.5 us
+     - ve1 at the end of ph2
+   * - 6, n - 1
+     - +0.0215
+     - +0.0193
+     - +0.0022
+     - +0.0062
+     - -47.6 uV
+   * - 7, n - 1
+     - +0.0121
+     - +0.0149
+     - -0.0028
+     - +0.0040
+     - -36.7 uV
+   * - 8, n + 1
+     - +0.0587
+     - +0.0267
+     - +0.0319
+     - -0.0461
+     - +34.3 uV
+   * - 9, n + 1
+     - +0.0724
+     - +0.0348
+     - +0.0376
+     - -0.0502
+     - +43.3 uV
+
+The candidates were separated on the same run, except the comparator's C1,
+which needed a run of its own. The table below gives each one's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Figure
+     - Verdict
+   * - OTA1's feedback factor against the units on the summing node
+     - Every unit's top plate joins the summing node in every ph2 whatever
+       k (section 4.3). The summing nodes' charge over the rate of transfer
+       reads 0.74 us to 0.80 us in cycles 6 and 7 and 0.80 us to 0.81 us in
+       cycles 8 and 9, from 1 us to 2 us into ph2.
+     - The loop is the same for both k. The count leaves out the pair's
+       gate, hence the values below the 1.15 us of ota1_ac.
+   * - V_BE alone (Cs bottom plates)
+     - Within 10 mV of their end 50 ns into ph2. After 2.5 us they bring
+       +0.0012 step in cycle 6 and -0.0023 step in cycle 8.
+     - Ruled out.
+   * - k dV_BE alone (group bottom plates) through ve1
+     - After 2.5 us, -0.035 step in cycle 8 and +0.011 step in cycle 6.
+       ve1 reads -320 uV in cycle 6 and +318 uV in cycle 8 at 1 us into
+       ph2, and recovers with about 2.2 us late in ph2.
+     - The cause, with the kick below.
+   * - k dV_BE alone through linehi, and the run window
+     - After 2.5 us, -0.011 step in cycle 8 and -0.005 step in cycle 6. The
+       run switch at the ph2 timer trip, about 2.2 us into ph2, moves
+       linehi and ve5 by 13 uV to 30 uV.
+     - A small share.
+   * - OTA1's slewing and output swing
+     - The summing nodes lie within 11 mV of each other from 50 ns into
+       ph2 on, y1 moves at most 0.36 V/us after that, and it stays within
+       -59 mV and +19 mV in cycles 2 to 9.
+     - Ruled out.
+   * - Comparator's C1 parked in ph2
+     - Loop part of cycles 8 and 9 +0.011 and +0.014 step, step B's offset
+       part +0.0256 step.
+     - C1's load on y1 holds two thirds of the loop part, but the k
+       dependence stays, with three-reading time constants of 1.02 us
+       and 1.04 us against 0.34 us and 0.47 us.
+
+Two effects add in the k = n + 1 cycles and oppose each other in the
+k = n - 1 cycles. First, each phase start moves Cs by V_BE within 50 ns,
+while the units on linehi's side take their k dV_BE from the replica ve5r.
+linehi falls 27 mV to 30 mV, to about ve1, and comes back within 1 mV of
+its end only about 500 ns into ph2. The bottom plates therefore stand 6.4
+to 6.6 steps toward V_BE 50 ns into ph2 in every cycle of step B, and OTA1
+unwinds this kick downward through the rest of the phase. Second, ve1
+gives or takes the net charge Cs dV_BE (X - k) at every phase start, is
+pulled down in the k = n - 1 cycles and pushed up in the k = n + 1 cycles,
+and recovers through the npn13G2's small-signal resistance on 2.4 pF and
+the array. It reaches the summing nodes with a weight of 2k - 29.5 units,
+10.5 at k = 20 and 14.5 at k = 22. In the k = n + 1 cycles its recovery
+runs the same way as the kick's unwinding, and the three readings see
+1.21 us. In the k = n - 1 cycles it runs the other way, and they see
+0.80 us. The offset part is what both leave at the end of ph2, the
+reference part from ve1 and linehi off their operating point and the loop
+part from OTA1 chasing ve1.
+
+4.14 Trials on ve1's recovery
+-----------------------------
+The trials below ran on development copies of the netlists and are not
+committed. A smaller ve1 decoupling lets ve1 recover
+sooner from its net charge, at the price of a deeper dip at the phase
+start, and wider group, rail and line switches bring k dV_BE in closer
+behind V_BE, which makes the dip shallower again.
+
+The table below lists the trials at slow_cold, -40 C, 1.14 V and 10 us
+(development runs of the worktree on commit ad0c83d). The reference and
+loop parts are those of cycles 8 and 9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Committed
+     - ve1 at 0.6 pF
+     - 0.6 pF, wider switches
+     - ve1 without decoupling
+     - C1 parked
+   * - Offset, step B
+     - +0.0365
+     - +0.0191
+     - +0.0121
+     - +0.0052
+     - +0.0256
+   * - Offset, first cycle of B
+     - +0.0403
+     - +0.0272
+     - +0.0198
+     - +0.0133
+     - +0.0263
+   * - Offset, step A
+     - -0.202
+     - -0.163
+     - -0.168
+     - -0.155
+     - -0.217
+   * - Reference part, k = n + 1
+     - +0.027, +0.035
+     - +0.004, +0.001
+     - +0.002, -0.001
+     - -0.011, -0.014
+     - +0.025, +0.033
+   * - Loop part, k = n + 1
+     - +0.032, +0.038
+     - +0.034, +0.040
+     - +0.028, +0.033
+     - +0.032, +0.038
+     - +0.011, +0.014
+   * - Lowest ve1 in cycles 6 to 9
+     - -11.7 mV
+     - -36.4 mV
+     - -26.6 mV
+     - -229 mV
+     - -11.7 mV
+   * - Newton iterations
+     - 53,497
+     - 53,506
+     - 53,366
+     - 53,534
+     - 53,707
+
+Without its decoupling ve1 dips 229 mV at slow_cold and 138 mV at tt, near
+the dip that once stopped the transient in the npn (section 4.5), and the
+small offset there comes from a negative reference part cancelling the loop
+part, so it is not a mend. It read +0.0103 step at 1.32 V and -0.0044 step
+at tt. The 0.6 pF trial alone read +0.0259 step at 1.32 V.
+
+The wider switches are 0.6 um, 1.2 um and 2.4 um for the 4, 8 and 16 unit
+groups (0.3 um before) and 3 um for the rails and the polarity lines (1 um
+before), with ve1's decoupling at 20 x 20 um. The device count is
+unchanged and cap_cmim loses 1,200 um2. The change adds no static current
+path, and the bench does not print the supply current, so its dynamic share
+was not measured. The
+table below compares it with the committed netlists at the three points
+(development runs of the worktree on commit ad0c83d).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Netlists
+     - X_op
+     - Offset, step A
+     - Offset, step B
+     - Offset, first cycle of B
+     - Charge still to come, cycles 6 to 9
+     - Lowest ve1, cycles 6 to 9
+     - Newton iterations
+   * - slow_cold, -40 C, 1.14 V
+     - committed
+     - 20.8205
+     - -0.202
+     - +0.0365
+     - +0.0403
+     - -0.041 to -0.001
+     - -11.7 mV
+     - 53,497
+   * - slow_cold, -40 C, 1.14 V
+     - trial
+     - 20.8193
+     - -0.168
+     - +0.0121
+     - +0.0198
+     - -0.037 to 0.000
+     - -26.6 mV
+     - 53,366
+   * - slow_cold, -40 C, 1.32 V
+     - committed
+     - 20.8188
+     - -0.193
+     - +0.0454
+     - +0.0496
+     - -0.046 to -0.004
+     - -11.7 mV
+     - 53,593
+   * - slow_cold, -40 C, 1.32 V
+     - trial
+     - 20.8177
+     - -0.164
+     - +0.0142
+     - +0.0223
+     - -0.038 to +0.005
+     - -27.7 mV
+     - 53,040
+   * - tt, 27 C, 1.2 V
+     - committed
+     - 13.5096
+     - -0.0212
+     - -0.0012
+     - -0.0123
+     - -0.0017 to +0.0007
+     - -9.5 mV
+     - 51,610
+   * - tt, 27 C, 1.2 V
+     - trial
+     - 13.5090
+     - -0.0098
+     - -0.0019
+     - -0.0123
+     - -0.0015 to +0.0010
+     - -19.7 mV
+     - 51,447
+
+The trial takes step B's offset part at slow_cold from +0.037 and +0.045
+step to +0.012 and +0.014 step, and leaves tt where it was. It does not
+mend the slow transfer itself. The k = n + 1 cycles still have 0.034 step
+to 0.038 step to come, and their loop part of about 0.03 step is unchanged,
+so the offset part now rests on OTA1's chase of ve1 and on the kick. The
+trial also moves X_op by -0.0006 to -0.0012 at the operating point, which
+was not traced, and ve1 dips twice as deep as before.
+
+A mend of the loop part needs OTA1 faster in ph2 or the kick gone. Parking
+C1 showed the first, but C1 is sized for the comparator's offset (section
+9.4). Joining the top plates to the summing nodes only once linehi has
+recovered, some 0.5 us into ph2, or a stronger replica, would take the kick
+away. Neither was tried. No conversion, coarse trial, extracted int1 or
+fast_hot point ran on the trial, and the row sequence_offset stays
+pending.
+
 5. Clock generator
 ==================
 
