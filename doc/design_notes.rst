@@ -1427,7 +1427,11 @@ was not traced, and ve1 dips twice as deep as before.
 
 A mend of the loop part needs OTA1 faster in ph2 or the kick gone. Parking
 C1 showed the first, but C1 is sized for the comparator's offset (section
-9.4). Joining the top plates to the summing nodes only once linehi has
+9.4). With C1 parked on top of the trial, as a diagnosis at slow_cold,
+-40 C and 1.14 V, step B's offset part read +0.0031 step and its first
+cycle +0.0085 step, and the three readings saw 0.94 us to 0.97 us in both
+kinds of cycle, with 0.011 step still to come at k = n + 1 (53,663 Newton
+iterations). Joining the top plates to the summing nodes only once linehi has
 recovered, some 0.5 us into ph2, or a stronger replica, would take the kick
 away. Neither was tried. No conversion, coarse trial, extracted int1 or
 fast_hot point ran on the trial, and the row sequence_offset stays
