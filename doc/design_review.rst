@@ -454,9 +454,12 @@ the review. The findings are listed below.
        is settling within ph2 that depends on k. ota1_ac does not see it:
        f_cross stays 139 kHz over 0 mV to 150 mV of output.
      - serious
-     - Not changed yet. The slow share that grows with k is to be found
-       with the sequence bench (the comparator's C1 parked, V_BE alone and
-       k dV_BE alone), and ph2 given margin at 1.14 V.
+     - Not changed yet. The sequence bench split the cycles' charge: the
+       k units' kick on ve5r at each phase start and ve1's slow recovery
+       from its net charge run the same way in the k = n + 1 cycles, while
+       OTA1's loop is the same for both k (design notes, section 4.13). A
+       smaller ve1 decoupling with wider group, rail and line switches read
+       +0.012 step on a development copy (section 4.14), not committed.
      - x_corners at slow_cold, -40 C, 1.14 V; a row on the sequence
        bench's offset part, pending (sequence_offset).
    * - S2
