@@ -2491,6 +2491,35 @@ the trip run and the stop at 876 us took 294,051, 291,505 (slow_cold,
 starts the limit at -100 ns. Every run went to the end. The deck now uses
 set B.
 
+The references ran on the same netlists with the deck of commit 640efe6
+(chgtol 1e-15 C, the 26 corners, steps of up to 50 ns) and the conversion's
+transient at reltol 1e-5, trtol 7, outside CI. The table below compares
+them with set B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - X, reference
+     - X, set B
+     - Difference
+     - Iterations, reference
+   * - tt, 27 C, 1.2 V
+     - 13.5034
+     - 13.5034
+     - 0
+     - 766,422
+   * - slow_cold, -40 C, 1.14 V
+     - 20.8305
+     - 20.8291
+     - -0.0015
+     - 786,835
+
+Set B reads the reference's word at tt and three counts of 1/2048 below it
+at slow_cold, inside the 0.005 and 0.01 asked of an option set (design
+review, R16). The CI run at 1e-15 C had read the reference's word at both
+points.
+
 8. Attempts at x_typical
 ========================
 
