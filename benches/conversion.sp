@@ -73,12 +73,14 @@ aout [kbi4_d kbi3_d kbi2_d kbi1_d kbi0_d guardi_d poli_d chopi_d coarsei_d
 * earlier than the first one and a few earlier still, and the post script
 * counts those outside. tripd is the delay from the first clk edge (edge) to
 * the first ph1 trip, measured in the control section. vdecide covers the
-* latch's decision, some 45 ns after each fall of clk. Corners closer than
-* 20 ns cost more time points than they save iterations.
+* latch's decision, some 45 ns after each fall of clk, from 0.5 ns after the
+* edge: a corner on the edge itself lay one rounding step from the clock's
+* own and stopped a run. Corners closer than 20 ns cost more time points
+* than they save iterations.
 .param tripd = 1u
 .param edge  = 1u
 vtrip   trip   0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 5u 0) r=0 td={edge+tripd-100n}
-vdecide decide 0 pwl(0 0 20n 1 40n 0 60n 1 10u 1) r=0 td={edge}
+vdecide decide 0 pwl(0 0 20n 1 40n 0 60n 1 10u 1) r=0 td={edge+0.5n}
 rtrip   trip   0 1k
 rdecide decide 0 1k
 

@@ -2518,7 +2518,9 @@ them with set B.
 Set B reads the reference's word at tt and three counts of 1/2048 below it
 at slow_cold, inside the 0.005 and 0.01 asked of an option set (design
 review, R16). The CI run at 1e-15 C had read the reference's word at both
-points.
+points. The supply current at tt reads 3.212 uA with set B against
+3.201 uA for the reference, 0.3 % high, because the bench integrates it as
+a charge on the same time grid.
 
 8. Attempts at x_typical
 ========================
