@@ -2522,6 +2522,15 @@ points. The supply current at tt reads 3.212 uA with set B against
 3.201 uA for the reference, 0.3 % high, because the bench integrates it as
 a charge on the same time grid.
 
+The first clean-clone CI run with set B (commit 8ffcc84) stopped at
+slow_cold, -40 C, 1.32 V at 401 us with 'timestep too small' and a step of
+1.25e-19 s, the one point that had not run with set B beforehand. 401 us is
+a fall of clk, where the decision's first corner stood on the clock
+source's own corner, one rounding step apart, as in section 4.11. The other
+12 points ran to the end with 265,535 to 285,871 iterations and the same
+result words as the development runs. The decision's corners now start
+0.5 ns after each edge.
+
 8. Attempts at x_typical
 ========================
 
