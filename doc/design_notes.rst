@@ -2530,6 +2530,10 @@ source's own corner, one rounding step apart, as in section 4.11. The other
 12 points ran to the end with 265,535 to 285,871 iterations and the same
 result words as the development runs. The decision's corners now start
 0.5 ns after each edge.
+The clean-clone CI run of commit 55545f4 then ran all 13 points to the
+end with 259,120 to 276,582 Newton iterations, x_error -0.0146 to
++0.0166 at the 12 corner points and -0.0062 at tt. It took 67 min 55 s
+on 8 cores.
 
 8. Attempts at x_typical
 ========================

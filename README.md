@@ -33,7 +33,7 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 ## 2. Results
 
 The table below comes from one clean-clone run of `.ci/run` on commit
-f8855bb, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
+55545f4, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
 exit 0) and on `signoff/int1.toml` (SIGNOFF PASS). In glow_zoom.toml every block is
 simulated from its schematic with estimated wire loads and no mismatch,
 over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives, -40 C,
@@ -49,11 +49,11 @@ schematic, the extracted layout or the model.
 | Row | Limit | Result | At | From | Status |
 |---|---|---|---|---|---|
 | n_typical | 0 steps | 0 (n = 14 for X_op = 13.510) | tt | schematic | met |
-| x_typical | +-0.02 | -0.0062 (X = 13.5034, X_op = 13.5096) | tt | schematic | met |
-| supply_current | 4.0 uA | 3.202 uA | tt | schematic | met |
+| x_typical | +-0.02 | -0.0062 (X = 13.5034, X_op = 13.510) | tt | schematic | met |
+| supply_current | 4.0 uA | 3.212 uA | tt | schematic | met |
 | n_corners | 0 steps | 0 at every point | 12 points | schematic | met |
-| x_corners | +-0.05 | -0.0146 to +0.0176 | 12 points | schematic | met |
-| int1_swing | 150 mV | 38.6 mV to 73.4 mV | 12 points | schematic | met |
+| x_corners | +-0.05 | -0.0146 to +0.0166 | 12 points | schematic | met |
+| int1_swing | 150 mV | 38.5 mV to 73.2 mV | 12 points | schematic | met |
 | ota1_dc_gain | >= 60 dB | 62.6 dB | fast_hot | schematic | met |
 | ota1_dc_gain, int1.toml | >= 60 dB | 63.2 dB | fast_hot | extracted | met |
 | ota1_phase_margin | >= 60 deg | 81.0 deg | fast_hot | schematic | met |
@@ -67,35 +67,38 @@ schematic, the extracted layout or the model.
 | ota1_f_cross (project) | >= 127 kHz | 139.4 kHz | slow_cold | schematic | met |
 | comparator_decisions (project) | 0 wrong | 0 wrong | 3 corners | schematic | met |
 | coarse_bit_error (project) | 0 wrong | 0 wrong | tt, 1.32 V, -37.7 C and -38.3 C | schematic | met |
-| conversion_cost (project) | 300,000 | 432,441 to 461,997 | 13 points | schematic | pending |
+| conversion_cost (project) | 300,000 | 259,120 to 276,582 | 12 points | schematic | met |
+| conversion_cost_typical (project) | 300,000 | 267,345 | tt | schematic | met |
 
 All 13 conversion points ran to the end, with n_error 0 at every point.
-The three-unit core lowered V_BE by V_T ln 3, so X_op is 13.51 at tt and
-20.77 to 20.82 at -40 C, against 14.19 and 21.45 to 21.50 before. x_error
-lies within -0.0146 to +0.0176 at the 12 corner points (design notes, section 7.21),
+X_op is 13.51 at tt and 20.77 to 20.82 at -40 C. x_error lies within
+-0.0146 to +0.0166 at the 12 corner points (design notes, section 7.22),
 where the slow_cold points at -40 C read +0.055 and +0.066 before the
-repairs. OTA1 now crosses unity at 139 kHz at slow_cold, about four time
-constants in ph2 (section 4.7), Cl floats in every ph2, each coarse trial is
-wiped before its offset storage (section 4.9), and pol changes one cycle
-ahead of step B (section 4.10). The sequence bench still reads a fine-step
-offset of +0.037 to +0.045 step at slow_cold, -40 C (design review, S1), so
-x_corners has less margin there than the conversions show, and that figure
-is listed in `signoff/pending`. The drawn int1 is clean in DRC and LVS and
-covers 125,806 um2. The conversion benches still simulate its schematic.
+repairs of the corners. OTA1 crosses unity at 139 kHz at slow_cold, about
+four time constants in ph2 (section 4.7), Cl floats in every ph2, each
+coarse trial is wiped before its offset storage (section 4.9), and pol
+changes one cycle ahead of step B (section 4.10). The sequence bench still
+reads a fine-step offset of +0.037 to +0.045 step at slow_cold, -40 C
+(design review, S1), so x_corners has less margin there than the
+conversions show, and that figure is listed in `signoff/pending`. Its cause
+is the k units' kick on ve5r and ve1's slow recovery (section 4.13). The
+drawn int1 is clean in DRC and LVS and covers 125,806 um2. The conversion
+benches still simulate its schematic.
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. The 13 points took 432,441 to 461,997 Newton iterations
-each, the trip-delay run included, so conversion_cost misses its 300,000
-and is listed. The deck keeps chgtol at 1e-15 C, because the comparator
-still takes about 45 ns to decide (design review, V4). Two development
-conversions at the default 1e-14 C ran to the end with 316,910 and 331,910
-iterations (section 7.20). The CI run took 116 minutes 57 seconds on 8 cores, against
-the 30 minutes aimed at. For its first hour it shared the cores with two
-reference runs and with the crossed corners, so its CPU times of 2,712 s to
-4,222 s a point are inflated, and so is its time.
-Those references, at reltol 1e-5 on the repaired netlist, were stopped
-unfinished to free the cores. The deck's options are those whose references
-agreed with CI within one count of X (section 7.18).
+bench beside its CPU time. The 12 corner points took 259,120 to
+276,582 Newton iterations each and tt 267,345, the trip-delay run
+included, so conversion_cost and
+conversion_cost_typical are met. The deck runs at the default charge
+tolerance of 1e-14 C, with step-limit corners 20 ns apart at the timer
+trips and in each decision, steps of up to 100 ns and xtrtol 10
+(section 7.22). Against references at reltol 1e-5 it read the same X at
+tt and 0.0015 lower at slow_cold, -40 C, 1.14 V. The comparator still takes
+about 45 ns to decide, because three rounds of sizings found none within
+5 ns that held its offset at every corner (design review, V4), and that is
+listed. Each point took 1,675 s to 1,861 s of CPU with eight runs
+sharing the cores, and the CI run took 67 min 55 s on 8 cores, against the 30
+minutes aimed at, which is listed too.
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
 integrated as charge in the bench. The co-simulated controller draws no
@@ -105,7 +108,8 @@ cycles at tt, on the netlist as it stood before the fixes of the timing
 review (design review, section 3), with the comparator before the resize.
 Its total, 3.16 uA, agreed with the CI figure then. The resized comparator
 drew about 30 nA more, and the repairs of the corners left the total at
-3.202 uA in the run above. The shares are given against the design budget.
+3.202 uA at chgtol 1e-15 C (3.212 uA in the run above, 0.3 % high at
+1e-14 C, section 7.22). The shares are given against the design budget.
 
 | Block | Current at tt | Budget |
 |---|---|---|
