@@ -65,7 +65,7 @@ model-constants: venv
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 INT1_GDS      := build/gds/int1.gds
 
-.PHONY: layout layout-png signoff-int1
+.PHONY: layout layout-png layout-caps signoff-int1
 
 layout: $(INT1_GDS)
 
@@ -76,6 +76,12 @@ $(INT1_GDS): layout/int1.py
 
 layout-png: $(INT1_GDS) layout/int1_png.py
 	$(LAYOUT_PYTHON) layout/int1_png.py $(INT1_GDS) doc/int1_layout.png
+
+# Per-unit and coupling capacitances of the sampling array, from Magic's
+# extraction.
+layout-caps: $(INT1_GDS)
+	signoff extract signoff/int1.toml int1
+	python3 layout/array_caps.py build/extracted/int1.spice
 
 signoff-int1: $(INT1_GDS)
 	signoff run signoff/int1.toml

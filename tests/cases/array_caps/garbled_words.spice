@@ -1,0 +1,3 @@
+Cw0 bkp2 topp 4.3968e-15
+Cw1 bsn topn
+Cw2 bkn0 topp 0.5496e-15

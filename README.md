@@ -152,6 +152,7 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | draws int1 into build/gds/int1.gds with the kit's PCells |
 | `make layout-png` | renders doc/int1_layout.png from that GDS |
+| `make layout-caps` | extracts int1 and prints the sampling array's per-unit capacitances, cross coupling and P/N wiring |
 | `make signoff-int1` | DRC, LVS, extraction and the ota1_dc_gain row of the drawn int1 |
 | `make model-constants` | fits A, B and the second-order term to the nominal tt die and writes model/trim_constants.toml |
 | `make crossed` | each block's shortest bench at the crossed corners (design notes, section 11) |
@@ -172,7 +173,7 @@ The table below lists where each part lives.
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks of the specification's rows and of the project's own (sequence, coarse trial, comparator decisions), and the conversion's measurement script |
 | model/ | loop model, the model bench of the temperature error and its fitted constants |
-| layout/ | the int1 layout script, its PNG renderer and the planted layout fault |
+| layout/ | the int1 layout script, its PNG renderer, the array's capacitance measurement and the planted layout fault |
 | crossed/ | configurations of the crossed corners, outside CI |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the Python code and of the controller, and the planted circuit faults |
