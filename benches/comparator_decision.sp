@@ -83,15 +83,18 @@ rbyp   idle_src bypassi 10k
 
 xptat  vdda 0 pbias pbias ptat_gen
 xcore  vdda 0 pbias ve1 ve5 ve5r bipolar_core
-xint1  vdda vddd 0 ve1 ve5 ve5r y1p y1n sump sumn pbias
-+      ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
-+      kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
+xint1  vdda 0 ve1 ve5 ve5r y1p y1n sump sumn pbias
++      ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb
++      kb4 kb3 kb2 kb1 kb0 kbb4 kbb3 kbb2 kbb1 kbb0 guard guardb pol polb chop chopb
++      cds cdsb clr clrn idle idleb tvcm tsum rf rfb int1
 xint2  vdda vddd 0 y1p y1n y2p y2n pbias
 +      ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst2 bypass int2
 xclk   vdda vddd 0 pbias clk
 +      ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late clk_ctl
 +      kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsei rst1i rst2i bypassi
-+      kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass clkgen
++      kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass
++      kbb4 kbb3 kbb2 kbb1 kbb0 guardb polb chopb
++      cds cdsb clr clrn idle idleb tvcm tsum rf rfb clkgen
 
 cw_pbias  pbias   0 50f
 cw_ve1    ve1     0 30f
@@ -101,8 +104,6 @@ cw_y1p    y1p     0 20f
 cw_y1n    y1n     0 20f
 cw_y2p    y2p     0 10f
 cw_y2n    y2n     0 10f
-cw_ph1e   ph1e    0 10f
-cw_ph2e   ph2e    0 10f
 cw_ph1    ph1     0 30f
 cw_ph1b   ph1b    0 30f
 cw_ph2    ph2     0 30f
@@ -116,7 +117,6 @@ cw_preb   preb    0 10f
 cw_run    run     0 10f
 cw_runb   runb    0 10f
 cw_clkctl clk_ctl 0 10f
-cw_late   late    0 10f
 cw_kb4    kb4     0 20f
 cw_kb3    kb3     0 20f
 cw_kb2    kb2     0 20f
@@ -125,10 +125,26 @@ cw_kb0    kb0     0 20f
 cw_guard  guard   0 20f
 cw_pol    pol     0 20f
 cw_chop   chop    0 20f
-cw_coarse coarse  0 20f
-cw_rst1   rst1    0 20f
 cw_rst2   rst2    0 10f
 cw_bypass bypass  0 10f
+cw_kbb4   kbb4    0 10f
+cw_kbb3   kbb3    0 10f
+cw_kbb2   kbb2    0 10f
+cw_kbb1   kbb1    0 10f
+cw_kbb0   kbb0    0 10f
+cw_guardb guardb  0 10f
+cw_polb   polb    0 10f
+cw_chopb  chopb   0 10f
+cw_cds    cds     0 10f
+cw_cdsb   cdsb    0 10f
+cw_clr    clr     0 10f
+cw_clrn   clrn    0 10f
+cw_idle   idle    0 10f
+cw_idleb  idleb   0 10f
+cw_tvcm   tvcm    0 10f
+cw_tsum   tsum    0 10f
+cw_rf     rf      0 10f
+cw_rfb    rfb     0 10f
 
 .options method=gear reltol=1e-4 cshunt=1e-17
 

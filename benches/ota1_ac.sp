@@ -18,8 +18,6 @@ xcore  vdda  0  pbias  ve1  ve5  ve5r  bipolar_core
 * Controls held in ph2 of a fine cycle, kb = 14
 * ----------------------------------------------------------------------------
 
-vph1e    ph1e    0  0
-vph2e    ph2e    0  {vddd}
 vph1     ph1     0  0
 vph1b    ph1b    0  {vddd}
 vph2     ph2     0  {vddd}
@@ -32,25 +30,41 @@ vpre     pre     0  0
 vpreb    preb    0  {vddd}
 vrun     run     0  {vddd}
 vrunb    runb    0  0
-vlate    late    0  0
 vkb4     kb4     0  0
 vkb3     kb3     0  {vddd}
 vkb2     kb2     0  {vddd}
 vkb1     kb1     0  {vddd}
 vkb0     kb0     0  0
+vkbb4    kbb4    0  {vddd}
+vkbb3    kbb3    0  0
+vkbb2    kbb2    0  0
+vkbb1    kbb1    0  0
+vkbb0    kbb0    0  {vddd}
 vguard   guard   0  0
+vguardb  guardb  0  {vddd}
 vpol     pol     0  0
+vpolb    polb    0  {vddd}
 vchop    chop    0  0
-vcoarse  coarse  0  0
-vrst1    rst1    0  0
+vchopb   chopb   0  {vddd}
+vcds     cds     0  0
+vcdsb    cdsb    0  {vddd}
+vclr     clr     0  0
+vclrn    clrn    0  {vddd}
+vidle    idle    0  0
+vidleb   idleb   0  {vddd}
+vtvcm    tvcm    0  0
+vtsum    tsum    0  {vddd}
+vrf      rf      0  0
+vrfb     rfb     0  {vddd}
 vrst2    rst2    0  0
 vbypass  bypass  0  0
 
 * int1 alone on vdda1, for its own current
 vint1 vdda vdda1 0
-xint1 vdda1 vddd 0 ve1 ve5 ve5r y1p y1n sump sumn pbias
-+ ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
-+ kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
+xint1 vdda1 0 ve1 ve5 ve5r y1p y1n sump sumn pbias
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb
++ kb4 kb3 kb2 kb1 kb0 kbb4 kbb3 kbb2 kbb1 kbb0 guard guardb pol polb chop chopb
++ cds cdsb clr clrn idle idleb tvcm tsum rf rfb int1
 
 * ----------------------------------------------------------------------------
 * Next stage

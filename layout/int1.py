@@ -25,9 +25,10 @@ LAYERS = {
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
-PORTS = """vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1 ph1e ph2e ph1
-ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late kb4 kb3 kb2 kb1
-kb0 guard pol chop coarse rst1""".split()
+PORTS = """vdda vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1 ph1 ph1b ph2 ph2b
+ph1d ph1db ph2d ph2db pre preb run runb kb4 kb3 kb2 kb1 kb0 kbb4 kbb3 kbb2
+kbb1 kbb0 guard guardb pol polb chop chopb cds cdsb clr clrn idle idleb tvcm
+tsum rf rfb""".split()
 
 WIRE = 0.26          # Metal2 stubs and spines, Metal3 tracks
 TRACK = 0.6          # track and spine pitch
@@ -81,7 +82,7 @@ def via1(x, y):
 # A MOS is (kind, w, l, drain, gate, source); its bulk is the row's.
 # A capacitor is ("cap", w, l, top, bottom); a resistor ("res", l, a, b, segments).
 
-nmos_ota, pmos_ota, nmos_switch, pmos_switch, nmos_logic, pmos_logic = [], [], [], [], [], []
+nmos_ota, pmos_ota, nmos_switch, pmos_switch = [], [], [], []
 
 
 def tg(a, b, en, enb, w=0.3):
@@ -92,30 +93,6 @@ def tg(a, b, en, enb, w=0.3):
 def sel(bottom, rail, park, on, onb):
     tg(bottom, rail, on, onb)
     pmos_switch.append(("p", 0.6, 0.13, bottom, on, park))
-
-
-def inv(y, a):
-    nmos_logic.append(("n", 0.3, 0.13, y, a, "vssa"))
-    pmos_logic.append(("p", 0.6, 0.13, y, a, "vddd"))
-
-
-def nand(y, a, b):
-    mid = y + "_mid"
-    nmos_logic.extend([("n", 0.3, 0.13, y, a, mid), ("n", 0.3, 0.13, mid, b, "vssa")])
-    pmos_logic.extend([("p", 0.6, 0.13, y, a, "vddd"), ("p", 0.6, 0.13, y, b, "vddd")])
-
-
-def nand3(y, a, b, c):
-    nmos_logic.extend([("n", 0.3, 0.13, y, a, y + "_mid1"), ("n", 0.3, 0.13, y + "_mid1", b, y + "_mid2"),
-                       ("n", 0.3, 0.13, y + "_mid2", c, "vssa")])
-    pmos_logic.extend([("p", 0.6, 0.13, y, a, "vddd"), ("p", 0.6, 0.13, y, b, "vddd"),
-                       ("p", 0.6, 0.13, y, c, "vddd")])
-
-
-def nor(y, a, b):
-    mid = y + "_mid"
-    nmos_logic.extend([("n", 0.3, 0.13, y, a, "vssa"), ("n", 0.3, 0.13, y, b, "vssa")])
-    pmos_logic.extend([("p", 0.6, 0.13, mid, a, "vddd"), ("p", 0.6, 0.13, y, b, mid)])
 
 
 # OTA and bias, NMOS; the pair and the cascodes are halved and placed ABBA
@@ -196,31 +173,6 @@ for bit in range(5):
     sel(f"bkn{bit}", "railn", "line5", f"kb{bit}", f"kbb{bit}")
 sel("bgp", "railn", "line5", "guard", "guardb")
 sel("bgn", "railp", "line1", "guard", "guardb")
-
-# switch decode
-inv("polb", "pol")
-inv("chopb", "chop")
-inv("guardb", "guard")
-for bit in range(5):
-    inv(f"kbb{bit}", f"kb{bit}")
-inv("rst1b", "rst1")
-nand("crsb", "coarse", "rst1b")
-inv("crs", "crsb")
-nand("cdsb", "late", "crs")
-inv("cds", "cdsb")
-nand("clrb", "late", "rst1")
-nand("idleb", "coarse", "rst1")
-nand3("clr", "clrb", "idleb", "wipeb")
-inv("clrn", "clr")
-inv("idle", "idleb")
-nand("tvcmb", "ph1e", "cdsb")
-inv("tvcm", "tvcmb")
-nor("tsumb", "ph2e", "cds")
-inv("tsum", "tsumb")
-nand("wipeb", "crs", "tvcm")
-nand("rfp", "idleb", "wipeb")
-nand("rfb", "rfp", "coarse")
-inv("rf", "rfb")
 
 # bias resistors, bias capacitors and reference decoupling
 passives = [("res", 62.5, "vcmo", "vbcn", 2), ("res", 72.5, "vbcn", "vcm", 4),
@@ -402,8 +354,6 @@ place_row(nmos_switch, tap_net="vssa")
 place_row(pmos_switch, well="vdda", tap_net="vdda")
 place_row(nmos_ota, tap_net="vssa")
 place_row(pmos_ota, well="vdda", tap_net="vdda")
-place_row(nmos_logic, tap_net="vssa")
-place_row(pmos_logic, well="vddd", tap_net="vddd")
 place_row(passives, clearance=2.0)
 
 

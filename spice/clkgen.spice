@@ -1,18 +1,21 @@
 * ----------------------------------------------------------------------------
-* clkgen.spice  Four-phase clock, precharge timers and control drivers
+* clkgen.spice  Four-phase clock, timers, control drivers and switch decode
 * ----------------------------------------------------------------------------
 .subckt clkgen vdda vddd vssa pbias clk
 + ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late clk_ctl
 + kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsei rst1i rst2i bypassi
 + kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass
++ kbb4 kbb3 kbb2 kbb1 kbb0 guardb polb chopb
++ cds cdsb clr clrn idle idleb tvcm tsum rf rfb
 
 * ----------------------------------------------------------------------------
 * Non-overlapping phases
 * ----------------------------------------------------------------------------
 * Each side is a NOR and four inverters. The NOR output (ph1e, ph2e) sets the
-* top plates of int1 through one gate pair there, the phase two inverters
-* later (ph1, ph2) drives the other early switches, and the delayed phase
-* (ph1d, ph2d) two inverters after that drives every bottom plate. A rail
+* top plates of int1 through one gate pair of the switch decode, the phase
+* two inverters later (ph1, ph2) drives the other early switches, and the
+* delayed phase (ph1d, ph2d) two inverters after that drives every bottom
+* plate. A rail
 * gate at 0.6 V to 0.74 V turns off at the very start of its edge, so at the
 * end of ph2 the bottom plates still let go tens of picoseconds before the
 * top plates. A side starts only once the other's delayed phase has fallen.
@@ -84,17 +87,71 @@ xlate  late    ph1b    doneb1 vddd vssa  sg13g2_nor2_1
 * ----------------------------------------------------------------------------
 * The controller puts out every control inverted, so that its all-zero state
 * at the operating point reads as idle (coarse, rst1, rst2 and bypass high).
-xdkb4  kb4     kbi4    vddd  vssa  sg13g2_inv_1
-xdkb3  kb3     kbi3    vddd  vssa  sg13g2_inv_1
-xdkb2  kb2     kbi2    vddd  vssa  sg13g2_inv_1
-xdkb1  kb1     kbi1    vddd  vssa  sg13g2_inv_1
-xdkb0  kb0     kbi0    vddd  vssa  sg13g2_inv_1
-xdgrd  guard   guardi  vddd  vssa  sg13g2_inv_1
-xdpol  pol     poli    vddd  vssa  sg13g2_inv_1
-xdchp  chop    chopi   vddd  vssa  sg13g2_inv_1
+xdkb4  kb4     kbi4    vddd  vssa  sg13g2_inv_4                         ; 1.8 um gates, 60 fF + 20 fF wire
+xdkb3  kb3     kbi3    vddd  vssa  sg13g2_inv_4                         ; 1.8 um gates, 60 fF + 20 fF wire
+xdkb2  kb2     kbi2    vddd  vssa  sg13g2_inv_4                         ; 1.8 um gates, 60 fF + 20 fF wire
+xdkb1  kb1     kbi1    vddd  vssa  sg13g2_inv_4                         ; 1.8 um gates, 60 fF + 20 fF wire
+xdkb0  kb0     kbi0    vddd  vssa  sg13g2_inv_4                         ; 1.8 um gates, 60 fF + 20 fF wire
+xdgrd  guard   guardi  vddd  vssa  sg13g2_inv_2                         ; 1.8 um gates, 40 fF + 20 fF wire
+xdpol  pol     poli    vddd  vssa  sg13g2_inv_4                         ; 7.2 um gates, 60 fF + 20 fF wire
+xdchp  chop    chopi   vddd  vssa  sg13g2_inv_4                         ; 6.0 um gates, 40 fF + 20 fF wire
 xdcrs  coarse  coarsei vddd  vssa  sg13g2_inv_1
 xdrs1  rst1    rst1i   vddd  vssa  sg13g2_inv_1
 xdrs2  rst2    rst2i   vddd  vssa  sg13g2_inv_1
 xdbyp  bypass  bypassi vddd  vssa  sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Switch decode for int1
+* ----------------------------------------------------------------------------
+* Every line runs to the switches of int1, so each last stage is sized for the
+* switch gates it drives there and the wire across the drawn block, noted
+* beside it, plus the run between the blocks. A complement is taken from its
+* true line, or the reverse, by a driver of the same strength, so both edges
+* reach a transmission gate one gate delay apart.
+
+* complements
+xckb4  kbb4    kb4     vddd  vssa  sg13g2_inv_2                         ; 1.2 um gates, 60 fF + 10 fF wire
+xckb3  kbb3    kb3     vddd  vssa  sg13g2_inv_2                         ; 1.2 um gates, 60 fF + 10 fF wire
+xckb2  kbb2    kb2     vddd  vssa  sg13g2_inv_2                         ; 1.2 um gates, 60 fF + 10 fF wire
+xckb1  kbb1    kb1     vddd  vssa  sg13g2_inv_2                         ; 1.2 um gates, 60 fF + 10 fF wire
+xckb0  kbb0    kb0     vddd  vssa  sg13g2_inv_2                         ; 1.2 um gates, 60 fF + 10 fF wire
+xcgrd  guardb  guard   vddd  vssa  sg13g2_inv_2                         ; 1.2 um gates, 40 fF + 10 fF wire
+xcpol  polb    pol     vddd  vssa  sg13g2_inv_4                         ; 7.2 um gates, 60 fF + 10 fF wire
+xcchp  chopb   chop    vddd  vssa  sg13g2_inv_4                         ; 6.0 um gates, 40 fF + 10 fF wire
+
+* ph1 actions wait for late, the end of the ph1 precharge, while the controls
+* are still settling
+xcrs   crs     coarsei rst1    vddd  vssa  sg13g2_nor2_1
+xcdsb  cdsb    late    crs     vddd  vssa  sg13g2_nand2_2               ; 2.8 um gates, 40 fF + 10 fF wire
+xcds   cds     cdsb            vddd  vssa  sg13g2_inv_2                 ; 2.9 um gates, 40 fF + 10 fF wire
+xclrb  clrb    late    rst1    vddd  vssa  sg13g2_nand2_1
+xidleb idleb   coarse  rst1    vddd  vssa  sg13g2_nand2_2               ; 1.8 um gates, 40 fF + 10 fF wire
+xidle  idle    idleb           vddd  vssa  sg13g2_inv_2                 ; 0.9 um gates, 40 fF + 10 fF wire
+
+* The clear ends with a slow fall through the three-high stack, at the end of
+* an idle, a wipe or a first fine ph1, while the top plates are still apart.
+xclr   clr     clrb    idleb   wipeb vddd vssa sg13g2_nand3_1           ; 1.5 um gates, 40 fF + 10 fF wire
+xclrn  clrn    clr             vddd  vssa  sg13g2_inv_2                 ; 3.0 um gates, 40 fF + 10 fF wire
+
+* top plates on vcm in ph1, except during the offset storage, set from the
+* early phases two gate delays ahead of the bottom plates
+xtvcmb tvcmb   ph1e    cdsb    vddd  vssa  sg13g2_nand2_1
+xtvcm  tvcm    tvcmb           vddd  vssa  sg13g2_inv_4                 ; 2.0 um gates, 40 fF + 10 fF wire
+xtsumb tsumb   ph2e    cds     vddd  vssa  sg13g2_nor2_1
+xtsum  tsum    tsumb           vddd  vssa  sg13g2_inv_4                 ; 2.0 um gates, 40 fF + 10 fF wire
+
+* coarse wipe, in the ph1 precharge of every coarse cycle
+* The comparator holds its sample from ph2, so the trial's charge is cleared
+* from Cint1, y1 and Cl before the offset storage. Left there, it doubled on
+* y1 at the offset storage, and ph2 of the next trial kept 4 % of it.
+xwipeb wipeb   crs     tvcm    vddd  vssa  sg13g2_nand2_1
+
+* Cl refresh, in the wipe and while idle for a DC path at power-up
+* Every ph2 leaves Cl floating, so that its 216 fF does not load y1 there.
+* Refreshed in coarse ph2 as well, it slowed the trial's transfer and left
+* 0.05 step of it outstanding at the strobe. Both the wipe and idle imply
+* coarse, so rf needs no gate on coarse.
+xrf    rf      idleb   wipeb   vddd  vssa  sg13g2_nand2_2               ; 0.6 um gates, 40 fF + 10 fF wire
+xrfb   rfb     rf              vddd  vssa  sg13g2_inv_2                 ; 1.2 um gates, 40 fF + 10 fF wire
 
 .ends clkgen

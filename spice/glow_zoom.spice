@@ -13,9 +13,10 @@ xcore   vdda vssa pbias ve1 ve5 ve5r bipolar_core
 * ----------------------------------------------------------------------------
 * Loop filter and quantiser
 * ----------------------------------------------------------------------------
-xint1   vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn pbias
-+       ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
-+       kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 int1
+xint1   vdda vssa ve1 ve5 ve5r y1p y1n sump sumn pbias
++       ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb
++       kb4 kb3 kb2 kb1 kb0 kbb4 kbb3 kbb2 kbb1 kbb0 guard guardb pol polb chop chopb
++       cds cdsb clr clrn idle idleb tvcm tsum rf rfb int1
 xint2   vdda vddd vssa y1p y1n y2p y2n pbias
 +       ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db rst2 bypass int2
 xcmp    vdda vssa y1p y1n y2p y2n ph1 ph1b ph2 ph2b ph1db bs comparator
@@ -26,7 +27,9 @@ xcmp    vdda vssa y1p y1n y2p y2n ph1 ph1b ph2 ph2b ph1db bs comparator
 xclk    vdda vddd vssa pbias clk
 +       ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late clk_ctl
 +       kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsei rst1i rst2i bypassi
-+       kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass clkgen
++       kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1 rst2 bypass
++       kbb4 kbb3 kbb2 kbb1 kbb0 guardb polb chopb
++       cds cdsb clr clrn idle idleb tvcm tsum rf rfb clkgen
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -41,8 +44,6 @@ cw_y1p    y1p    vssa 20f
 cw_y1n    y1n    vssa 20f
 cw_y2p    y2p    vssa 10f
 cw_y2n    y2n    vssa 10f
-cw_ph1e   ph1e   vssa 10f
-cw_ph2e   ph2e   vssa 10f
 cw_ph1    ph1    vssa 30f
 cw_ph1b   ph1b   vssa 30f
 cw_ph2    ph2    vssa 30f
@@ -56,7 +57,6 @@ cw_preb   preb   vssa 10f
 cw_run    run    vssa 10f
 cw_runb   runb   vssa 10f
 cw_clkctl clk_ctl vssa 10f
-cw_late   late   vssa 10f
 cw_bs     bs     vssa 5f
 cw_kb4    kb4    vssa 20f
 cw_kb3    kb3    vssa 20f
@@ -66,9 +66,25 @@ cw_kb0    kb0    vssa 20f
 cw_guard  guard  vssa 20f
 cw_pol    pol    vssa 20f
 cw_chop   chop   vssa 20f
-cw_coarse coarse vssa 20f
-cw_rst1   rst1   vssa 20f
 cw_rst2   rst2   vssa 10f
 cw_bypass bypass vssa 10f
+cw_kbb4   kbb4   vssa 10f
+cw_kbb3   kbb3   vssa 10f
+cw_kbb2   kbb2   vssa 10f
+cw_kbb1   kbb1   vssa 10f
+cw_kbb0   kbb0   vssa 10f
+cw_guardb guardb vssa 10f
+cw_polb   polb   vssa 10f
+cw_chopb  chopb  vssa 10f
+cw_cds    cds    vssa 10f
+cw_cdsb   cdsb   vssa 10f
+cw_clr    clr    vssa 10f
+cw_clrn   clrn   vssa 10f
+cw_idle   idle   vssa 10f
+cw_idleb  idleb  vssa 10f
+cw_tvcm   tvcm   vssa 10f
+cw_tsum   tsum   vssa 10f
+cw_rf     rf     vssa 10f
+cw_rfb    rfb    vssa 10f
 
 .ends glow_zoom

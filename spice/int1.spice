@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * int1.spice  First integrator, chopped telescopic OTA and array
 * ----------------------------------------------------------------------------
-.subckt int1 vdda vddd vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1
-+ ph1e ph2e ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb late
-+ kb4 kb3 kb2 kb1 kb0 guard pol chop coarse rst1
+.subckt int1 vdda vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1
++ ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db pre preb run runb
++ kb4 kb3 kb2 kb1 kb0 kbb4 kbb3 kbb2 kbb1 kbb0 guard guardb pol polb chop chopb
++ cds cdsb clr clrn idle idleb tvcm tsum rf rfb
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -222,54 +223,6 @@ xskn3  bkn3  railn  line5 kb3   kbb3   vdda vssa int1_sel
 xskn4  bkn4  railn  line5 kb4   kbb4   vdda vssa int1_sel
 xsgn   bgn   railp  line1 guard guardb vdda vssa int1_sel
 
-* ----------------------------------------------------------------------------
-* Switch logic
-* ----------------------------------------------------------------------------
-
-* complements
-xi4    polb    pol               vddd vssa int1_inv
-xi5    chopb   chop              vddd vssa int1_inv
-xi6    guardb  guard             vddd vssa int1_inv
-xi7    kbb0    kb0               vddd vssa int1_inv
-xi8    kbb1    kb1               vddd vssa int1_inv
-xi9    kbb2    kb2               vddd vssa int1_inv
-xi10   kbb3    kb3               vddd vssa int1_inv
-xi11   kbb4    kb4               vddd vssa int1_inv
-
-* ph1 actions wait for late, the end of the ph1 precharge, while the controls
-* are still settling
-xc3    rst1b   rst1              vddd vssa int1_inv
-xc4    crsb    coarse  rst1b     vddd vssa int1_nand
-xc5    crs     crsb              vddd vssa int1_inv
-xc6    cdsb    late    crs       vddd vssa int1_nand
-xc7    cds     cdsb              vddd vssa int1_inv
-xc8    clrb    late    rst1      vddd vssa int1_nand
-xc9    idleb   coarse  rst1      vddd vssa int1_nand
-xc10   clr     clrb    idleb   wipeb vddd vssa int1_nand3
-xc11   clrn    clr               vddd vssa int1_inv
-xc12   idle    idleb             vddd vssa int1_inv
-
-* top plates on vcm in ph1, except during the offset storage, set from the
-* early phases, two gate delays ahead of the bottom plates
-xc13   tvcmb   ph1e    cdsb      vddd vssa int1_nand
-xc14   tvcm    tvcmb             vddd vssa int1_inv
-xc15   tsumb   ph2e    cds       vddd vssa int1_nor
-xc16   tsum    tsumb             vddd vssa int1_inv
-
-* coarse wipe, in the ph1 precharge of every coarse cycle
-* The comparator holds its sample from ph2, so the trial's charge is cleared
-* from Cint1, y1 and Cl before the offset storage. Left there, it doubled on
-* y1 at the offset storage, and ph2 of the next trial kept 4 % of it.
-xc21   wipeb   crs     tvcm      vddd vssa int1_nand
-
-* Cl refresh, in the wipe and while idle for a DC path at power-up
-* Every ph2 leaves Cl floating, so that its 216 fF does not load y1 there.
-* Refreshed in coarse ph2 as well, it slowed the trial's transfer and left
-* 0.05 step of it outstanding at the strobe.
-xc17   rfp     idleb   wipeb     vddd vssa int1_nand
-xc19   rfb     rfp     coarse    vddd vssa int1_nand
-xc20   rf      rfb               vddd vssa int1_inv
-
 .ends int1
 
 * ----------------------------------------------------------------------------
@@ -302,7 +255,7 @@ x2     top   bot    int1_k8
 .ends int1_k16
 
 * ----------------------------------------------------------------------------
-* Switches and gates
+* Switches
 * ----------------------------------------------------------------------------
 
 * group bottom plate, on the rail when selected and parked otherwise
@@ -316,31 +269,3 @@ xp     bot   sel    park  vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.
 xn     a     en     b     vss   sg13_lv_nmos w={w}   l=0.13u ng=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*w+0.68e-6} pd={2*w+0.68e-6}
 xp     a     enb    b     vdd   sg13_lv_pmos w={2*w} l=0.13u ng=1 as={w*0.68e-6} ad={w*0.68e-6} ps={4*w+0.68e-6} pd={4*w+0.68e-6}
 .ends int1_tg
-
-.subckt int1_inv y a vdd vss
-xn     y     a      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp     y     a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends int1_inv
-
-.subckt int1_nand y a b vdd vss
-xna    y     a      mid   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnb    mid   b      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpa    y     a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb    y     b      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends int1_nand
-
-.subckt int1_nand3 y a b c vdd vss
-xna    y     a      mid1  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnb    mid1  b      mid2  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc    mid2  c      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpa    y     a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb    y     b      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpc    y     c      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends int1_nand3
-
-.subckt int1_nor y a b vdd vss
-xna    y     a      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnb    y     b      vss   vss   sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpa    mid   a      vdd   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb    y     b      mid   vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends int1_nor

@@ -23,7 +23,7 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
             (1x, 5x, 5x replica)          (Cs, k Cs, Cg,        (y2 + 2 y1,        │
                                            telescopic OTA)        StrongARM)         │
                                              ▲   ▲                                   │
-                 clk ──► clkgen ──four phases, pre/run timers, control drivers       │
+                 clk ──► clkgen ──four phases, pre/run timers, switch decode         │
                             │ clk_ctl                                                │
                             ▼                                                        │
                        controller (rtl/controller.sv) ◄──────────────────────────────┘
