@@ -17,8 +17,8 @@ UNIT_L_UM = 6.0
 GROUPS = [("bs", 1), ("bk0", 1), ("bk1", 2), ("bk2", 4), ("bk3", 8), ("bk4", 16), ("bg", 0.5)]
 SIDES = {"p": "n", "n": "p"}
 
-# Units are counted from the model capacitance, where the 2.975 um guard
-# reads 0.5003 of a unit.
+# Units are counted from the model capacitance, where the 2.96 um guard
+# reads 0.4978 of a unit.
 COUNT_TOLERANCE = 0.01
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}

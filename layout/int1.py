@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# int1.py  Layout of the first integrator from the kit's PCells
+# int1.py  Floorplan of the first integrator from the kit's PCells
 # ----------------------------------------------------------------------------
 # Run with $PYTHON_EXE layout/int1.py OUT.gds.
 import os
@@ -15,383 +15,655 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("int1")
+half = layout.create_cell("int1_half")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
-PORTS = """vdda vssa ve1 ve5 ve5r y1p y1n sump sumn ibias1 ph1 ph1b ph2 ph2b
-ph1d ph1db ph2d ph2db pre preb run runb kb4 kb3 kb2 kb1 kb0 kbb4 kbb3 kbb2
-kbb1 kbb0 guard guardb pol polb chop chopb cds cdsb clr clrn idle idleb tvcm
-tsum rf rfb""".split()
-
-WIRE = 0.26          # Metal2 stubs and spines, Metal3 tracks
-TRACK = 0.6          # track and spine pitch
-COLUMN = 0.6         # least distance between two stubs of a row
-TAP_EVERY = 12.0     # latch-up, N+ and P+ within 20 um of a tap
-
-# Nets whose wiring loads the summing nodes or the outputs take the tracks
-# and spines nearest the devices, one free track apart and the P side apart
-# from the N side, so that their runs stay short and no differential
-# coupling loads the loop.
-QUIET = {"topp", "topn", "sump", "sumn", "gp", "gn", "y1p", "y1n", "intp", "intn",
-         "lsp", "lsn", "outp", "outn"}
+PITCH = 0.5          # channel line pitch, Metal3
+RUN_PITCH = 0.9      # long Metal4 runs, spaced for less coupling
+LINE = 0.24
+STUB = 0.2           # Metal2 and Metal4 stubs
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 
-def slots(nets):
-    """Track index of each net, quiet ones first and one free slot apart."""
-    index, found, last = 0, {}, None
-    for net in sorted(nets, key=lambda net: (net not in QUIET, net in QUIET and net[-1], net)):
-        if net in QUIET and index and (last not in QUIET or last[-1] != net[-1]):
-            index += 1
-        found[net] = index
-        index += 2 if net in QUIET else 1
-        last = net
-    return found, index
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def square(cell, name, x, y, half_size):
+    box(cell, name, x - half_size, y - half_size, x + half_size, y + half_size)
 
 
-def square(name, x, y, half):
-    box(name, x - half, y - half, x + half, y + half)
+def pcell(cell, name, params, x, y):
+    device = layout.create_cell(name, "SG13_dev", params)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
 
 
-def pcell(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell
+def stack(cell, x, y, low, high, rise=1):
+    """Vias from Metal`low` up to Metal`high`, each pad 0.29 wide and 0.5 long."""
+    for level in range(low, high):
+        square(cell, CUTS[level - 1], x, y, 0.095)
+    for level in range(low + 1, high + 1):
+        start = y - 0.145 if rise > 0 else y + 0.145
+        box(cell, METALS[level - 1], x - 0.145, start, x + 0.145, start + 0.5 * rise)
 
 
-def via1(x, y):
-    # 0.33 tall to meet the Metal1 area on a 0.3 um drain
-    box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.185)
-    square("Via1", x, y, 0.095)
-    square("Metal2", x, y, 0.145)
-
-
-# ----------------------------------------------------------------------------
-# Netlist, written out flat
-# ----------------------------------------------------------------------------
-# A MOS is (kind, w, l, drain, gate, source); its bulk is the row's.
-# A capacitor is ("cap", w, l, top, bottom); a resistor ("res", l, a, b, segments).
-
-nmos_ota, pmos_ota, nmos_switch, pmos_switch = [], [], [], []
-
-
-def tg(a, b, en, enb, w=0.3):
-    nmos_switch.append(("n", w, 0.13, a, en, b))
-    pmos_switch.append(("p", 2 * w, 0.13, a, enb, b))
-
-
-def sel(bottom, rail, park, on, onb):
-    tg(bottom, rail, on, onb)
-    pmos_switch.append(("p", 0.6, 0.13, bottom, on, park))
-
-
-# OTA and bias, NMOS; the pair and the cascodes are halved and placed ABBA
-pair = [("n", 4, 15, "d1p", "gp", "tail"), ("n", 4, 15, "d1n", "gn", "tail")]
-cascode = [("n", 4, 15, "outp", "vbcn", "d1p"), ("n", 4, 15, "outn", "vbcn", "d1n")]
-tail = [("n", 1, 2, "tail", "cmfb", "vssa")] * 6
-nmos_ota += tail[:3] + [pair[0], pair[1], pair[1], pair[0]]
-nmos_ota += [cascode[0], cascode[1], cascode[1], cascode[0]] + tail[3:]
-nmos_ota += [("n", 1, 2, "vbn", "vbn", "vssa"), ("n", 1, 2, "vbcp", "vbn", "vssa"),
-             ("n", 0.5, 20, "vcm", "vcm", "vssa")]
-
-# OTA and bias, PMOS; loads interleaved
-load_p = ("p", 4, 10, "d3p", "ibias1", "vdda")
-load_n = ("p", 4, 10, "d3n", "ibias1", "vdda")
-pmos_ota += [("p", 4, 10, "vbn", "ibias1", "vdda"), ("p", 4, 10, "vcmo", "ibias1", "vdda")]
-pmos_ota += [load_p, load_n, ("p", 4, 2, "outp", "vbcp", "d3p"), load_p, load_n]
-pmos_ota += [("p", 4, 2, "outn", "vbcp", "d3n"), load_p, load_n]
-pmos_ota += [("p", 4, 10, "vcmo", "ibias1", "vdda"), ("p", 1, 20, "vbcp", "vbcp", "vdda")]
-
-# top plates
-nmos_switch += [("n", 1, 0.13, "topp", "tsum", "sump"), ("n", 1, 0.13, "topn", "tsum", "sumn"),
-                ("n", 1, 0.13, "topp", "tvcm", "vcm"), ("n", 1, 0.13, "topn", "tvcm", "vcm")]
-
-# choppers
-tg("sump", "gp", "chopb", "chop", 0.5)
-tg("sumn", "gn", "chopb", "chop", 0.5)
-tg("sump", "gn", "chop", "chopb", 0.5)
-tg("sumn", "gp", "chop", "chopb", 0.5)
-tg("outp", "y1p", "chopb", "chop", 0.5)
-tg("outn", "y1n", "chopb", "chop", 0.5)
-tg("outp", "y1n", "chop", "chopb", 0.5)
-tg("outn", "y1p", "chop", "chopb", 0.5)
-
-# common-mode feedback and idle preset
-for a, b, on, onb in [("csap", "y1p", "ph1", "ph1b"), ("csan", "y1n", "ph1", "ph1b"),
-                      ("csbp", "cmfb", "ph1", "ph1b"), ("csbn", "cmfb", "ph1", "ph1b"),
-                      ("csap", "vcmo", "ph2", "ph2b"), ("csan", "vcmo", "ph2", "ph2b"),
-                      ("csbp", "vbn", "ph2", "ph2b"), ("csbn", "vbn", "ph2", "ph2b"),
-                      ("y1p", "vcmo", "idle", "idleb"), ("y1n", "vcmo", "idle", "idleb"),
-                      ("cmfb", "vbn", "idle", "idleb")]:
-    tg(a, b, on, onb)
-
-# integrator, offset storage and clear
-tg("intp", "y1p", "cdsb", "cds", 0.5)
-tg("intn", "y1n", "cdsb", "cds", 0.5)
-for a, b, on, onb in [("lsp", "sump", "cds", "cdsb"), ("lsn", "sumn", "cds", "cdsb"),
-                      ("lsp", "vcm", "rf", "rfb"), ("lsn", "vcm", "rf", "rfb"),
-                      ("intp", "intn", "cds", "cdsb")]:
-    tg(a, b, on, onb)
-tg("sump", "vcm", "clr", "clrn", 0.5)
-tg("sumn", "vcm", "clr", "clrn", 0.5)
-tg("y1p", "y1n", "clr", "clrn", 0.5)
-
-# reference lines
-tg("linehi", "ve5r", "pre", "preb", 1)
-tg("linehi", "ve5", "run", "runb", 1)
-tg("line1", "ve1", "polb", "pol", 1)
-tg("line1", "linehi", "pol", "polb", 1)
-tg("line5", "linehi", "polb", "pol", 1)
-tg("line5", "ve1", "pol", "polb", 1)
-tg("cline1", "ve1", "polb", "pol")
-tg("cline2", "ve1", "pol", "polb")
-nmos_switch += [("n", 0.3, 0.13, "cline1", "pol", "vssa"), ("n", 0.3, 0.13, "cline2", "polb", "vssa")]
-
-# rails and Cs bottom plates
-tg("railp", "line1", "ph1d", "ph1db", 1)
-tg("railp", "line5", "ph2d", "ph2db", 1)
-tg("railn", "line5", "ph1d", "ph1db", 1)
-tg("railn", "line1", "ph2d", "ph2db", 1)
-tg("bsp", "cline1", "ph1d", "ph1db")
-tg("bsp", "cline2", "ph2d", "ph2db")
-tg("bsn", "cline2", "ph1d", "ph1db")
-tg("bsn", "cline1", "ph2d", "ph2db")
-
-# group selects
-for bit in range(5):
-    sel(f"bkp{bit}", "railp", "line1", f"kb{bit}", f"kbb{bit}")
-    sel(f"bkn{bit}", "railn", "line5", f"kb{bit}", f"kbb{bit}")
-sel("bgp", "railn", "line5", "guard", "guardb")
-sel("bgn", "railp", "line1", "guard", "guardb")
-
-# bias resistors, bias capacitors and reference decoupling
-passives = [("res", 62.5, "vcmo", "vbcn", 2), ("res", 72.5, "vbcn", "vcm", 4),
-            ("cap", 6, 6, "vcm", "vssa"), ("cap", 6, 6, "vcmo", "vssa"),
-            ("cap", 40, 40, "ve1", "vssa"), ("cap", 40, 40, "ve5", "vssa")]
-
-# Cint1, Cl and the CMFB capacitors
-integrator = [("cap", 6, 6, "sump", "intp")] * 4 + [("cap", 6, 6, "sumn", "intn")] * 4
-integrator += [("cap", 12, 12, "lsp", "y1p"), ("cap", 12, 12, "lsn", "y1n"),
-               ("cap", 4, 4, "y1p", "cmfb"), ("cap", 4, 4, "y1n", "cmfb"),
-               ("cap", 2, 2, "csap", "csbp"), ("cap", 2, 2, "csan", "csbn")]
-
-
-# ----------------------------------------------------------------------------
-# Sampling array, common centroid
-# ----------------------------------------------------------------------------
-# 8 rows by 9 columns inside a ring of dummies. The binary groups fill point-
-# and mirror-symmetric quads, P on one diagonal and N on the other, so every
-# group of either side has its centroid at the centre. Cs, the unit group and
-# the guard pair up down the centre column. The corner quad holds dummies.
-ROWS, COLUMNS = 8, 9
-DUMMY = ("cap", 6, 6, "vssa", "vssa")
-grid = [[DUMMY] * COLUMNS for _ in range(ROWS)]
-
-
-def unit(side, group):
-    bottom = {"cs": "bs" + side, "guard": "bg" + side}.get(group, "bk" + side + group[1:])
-    return ("cap", 6, 2.975 if group == "guard" else 6, "top" + side, bottom)
-
-
-quads = [(r, c) for r in range(ROWS // 2) for c in range(COLUMNS // 2)]
-order = [None, "k3", "k4", "k2",
-         "k3", "k4", "k1", "k4",
-         "k4", "k2", "k4", "k3",
-         "k4", "k3", "k4", "k4"]
-for (r, c), group in zip(quads, order):
-    if group:
-        grid[r][c] = grid[ROWS - 1 - r][COLUMNS - 1 - c] = unit("p", group)
-        grid[r][COLUMNS - 1 - c] = grid[ROWS - 1 - r][c] = unit("n", group)
-centre = COLUMNS // 2
-for (r, group) in [(1, "guard"), (2, "k0"), (3, "cs")]:
-    grid[r][centre] = unit("p", group)
-    grid[ROWS - 1 - r][centre] = unit("n", group)
-array = [[DUMMY] * (COLUMNS + 2)]
-array += [[DUMMY] + row + [DUMMY] for row in grid]
-array += [[DUMMY] * (COLUMNS + 2)]
-
-
-# ----------------------------------------------------------------------------
-# Device drawing
-# ----------------------------------------------------------------------------
-# Each returns its pins as (net, x, y) at the top of the Metal2 pad, and the
-# x at which the next device may start.
-
-def draw_mos(device, x, y):
-    kind, w, l, drain, gate, source = device
-    pcell("nmos" if kind == "n" else "pmos", {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x, y)
-    left, right = x + 0.15, x + l + 0.53
-    via1(left, y + 0.145)
-    via1(right, y + 0.145)
-    pins = [(source, left, y + 0.29), (drain, right, y + 0.29)]
-
-    # gate contact below the channel, jogged right of the drain when short
-    centre = x + 0.34 + l / 2
-    column = centre if l >= 1 else right + COLUMN
-    box("GatPoly", centre - 0.15, y - 0.525, centre + 0.15, y - 0.18)
-    square("Cont", centre, y - 0.375, 0.08)
-    box("Metal1", centre - 0.15, y - 0.55, max(centre, column) + 0.15, y - 0.2)
-    square("Via1", column, y - 0.375, 0.095)
-    square("Metal2", column, y - 0.375, 0.145)
-    pins.append((gate, column, y - 0.23))
-    return pins, max(right, column) + COLUMN - 0.15
-
-
-def draw_tap(kind, net, x, y):
-    if kind == "n":
-        pcell("ntap1", {"w": "1u", "l": "0.78u"}, x + 0.5, y)
-        column, after = x + 1.0, x + 2.1
+def pin_pad(cell, x, y, up):
+    """Metal2 pad for a stub up, or a pad stack to Metal4 for a stub down."""
+    square(cell, "Via1", x, y, 0.095)
+    if up:
+        square(cell, "Metal2", x, y, 0.145)
     else:
-        pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x + 0.4, y)
-        column, after = x + 0.79, x + 1.7
-    via1(column, y + 0.39)
-    return [(net, column, y + 0.535)], after
+        box(cell, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.355)
+        stack(cell, x, y, 2, 4)
 
 
-def draw_res(device, x, y):
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# A MOS is (kind, w, l, drain, gate, source). `up` turns its pins to the
+# channel above it; otherwise they face the channel below. Pins are
+# (net, x, y) on Metal2 (below a channel) or Metal4 (above it).
+
+def mos(cell, device, x, y, up):
+    kind, w, l, drain, gate, source = device
+    pcell(cell, "nmos" if kind == "n" else "pmos", {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x, y)
+    sign = 1 if up else -1
+    edge = y + w if up else y
+    left, right = x + 0.15, x + l + 0.53
+    level = edge - sign * 0.145
+    pins = []
+    for net, column in [(source, left), (drain, right)]:
+        box(cell, "Metal1", column - 0.145, level - sign * 0.185, column + 0.145, edge)
+        pin_pad(cell, column, level, up)
+        pins.append((net, column, level))
+
+    # gate contact beyond the channel end, jogged right of the drain when short
+    centre = x + 0.34 + l / 2
+    column = centre if l >= 1 else right + 0.6
+    gate_y = edge + sign * 0.375
+    box(cell, "GatPoly", centre - 0.15, edge + sign * 0.18, centre + 0.15, edge + sign * 0.525)
+    square(cell, "Cont", centre, gate_y, 0.08)
+    box(cell, "Metal1", centre - 0.15, edge + sign * 0.2, max(centre, column) + 0.15, edge + sign * 0.55)
+    pin_pad(cell, column, gate_y, up)
+    pins.append((gate, column, gate_y))
+    return pins, max(right + 0.6, column + 0.45)
+
+
+def tap(cell, kind, net, x, y, up):
+    """Substrate (p) or well (n) tap; its pin faces the channel."""
+    if kind == "p":
+        pcell(cell, "ptap1", {"w": "0.78u", "l": "0.78u"}, x, y)
+        column, after = x + 0.39, x + 1.2
+    else:
+        pcell(cell, "ntap1", {"w": "1u", "l": "0.78u"}, x + 0.24, y)
+        column, after = x + 0.74, x + 1.7
+    pin_pad(cell, column, y + 0.39, up)
+    return [(net, column, y + 0.39)], after
+
+
+def cap(cell, device, x, y):
+    """MIM above a channel: bottom plate down its left edge, top plate mid."""
+    _, w, l, top_net, bottom_net = device
+    pcell(cell, "cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    bottom_x, top_x = x - 0.3, x + w / 2
+    square(cell, "Via4", bottom_x, y + 0.3, 0.095)
+    box(cell, "Metal4", bottom_x - 0.145, y - 0.2, bottom_x + 0.145, y + 0.45)
+    box(cell, "Metal5", top_x - 0.31, y - 1.47, top_x + 0.31, y - 0.85)
+    square(cell, "TopVia1", top_x, y - 1.16, 0.21)
+    box(cell, "TopMetal1", top_x - 0.82, y - 1.79, top_x + 0.82, y + l - 0.3)
+    square(cell, "Via4", top_x, y - 1.16, 0.095)
+    box(cell, "Metal4", top_x - 0.145, y - 1.31, top_x + 0.145, y - 0.81)
+    return [(bottom_net, bottom_x, y + 0.3), (top_net, top_x, y - 1.16)], x + w + 1.8
+
+
+def resistor(cell, device, x, y):
+    """rhigh in upright segments joined alternately at top and bottom."""
     _, l, a, b, segments = device
     pitch = 1.5
     for index in range(segments):
-        pcell("rhigh", {"w": "0.5u", "l": f"{l}u", "b": 0}, x + index * pitch, y)
+        pcell(cell, "rhigh", {"w": "0.5u", "l": f"{l}u", "b": 0}, x + index * pitch, y)
     for index in range(segments - 1):
         level = y + l + 0.15 if index % 2 == 0 else y - 0.41
-        box("Metal1", x + index * pitch + 0.02, level, x + (index + 1) * pitch + 0.48, level + 0.26)
+        box(cell, "Metal1", x + index * pitch + 0.02, level, x + (index + 1) * pitch + 0.48, level + 0.26)
     first, last = x + 0.25, x + (segments - 1) * pitch + 0.25
-    via1(first, y - 0.28)
-    via1(last, y - 0.28)
-    return [(a, first, y - 0.135), (b, last, y - 0.135)], last + 1.5
-
-
-def stack(x, y, lowest):
-    # Metal5 (or TopMetal1 from "TopVia1") down to a Metal2 pad
-    if lowest == "TopVia1":
-        square("TopVia1", x, y, 0.21)
-        square("Metal5", x, y, 0.4)
-    for cut, metal in [("Via4", "Metal4"), ("Via3", "Metal3"), ("Via2", "Metal2")]:
-        square(cut, x, y, 0.095)
-        square(metal, x, y, 0.2)
-
-
-def draw_cap(device, x, y):
-    _, w, l, top_net, bottom_net = device
-    pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
-
-    # bottom plate tab at the left, top plate tab down the middle
-    bottom_x, top_x = x - 0.35, x + w / 2
-    box("Metal5", bottom_x - 0.25, y - 1.4, bottom_x + 0.25, y - 0.6)
-    stack(bottom_x, y - 1.1, "Via4")
-    box("TopMetal1", top_x - 0.84, y - 1.95, top_x + 0.84, y + l - 0.3)
-    stack(top_x, y - 1.25, "TopVia1")
-    return [(bottom_net, bottom_x, y - 0.9), (top_net, top_x, y - 1.05)], x + w + 2.2
+    pins = []
+    for net, column in [(a, first), (b, last)]:
+        box(cell, "Metal1", column - 0.145, y - 0.43, column + 0.145, y - 0.13)
+        pin_pad(cell, column, y - 0.28, False)
+        pins.append((net, column, y - 0.28))
+    return pins, last + 1.5
 
 
 # ----------------------------------------------------------------------------
-# Rows and channels
+# Banks
 # ----------------------------------------------------------------------------
-# Every pin drops a Metal2 stub into the Metal3 channel below its row, where
-# each net has one track. Nets that leave a channel, and the ports, run up a
-# Metal2 spine on the left.
-rows = []          # (channel top, pins)
-cursor = 0.0
+# A bank is a row of NMOS (pins up) under a channel of Metal3 lines and a row
+# of PMOS, capacitors or resistors (pins down) over it. The designer lists
+# the lines in order from the NMOS side; each pin drops a straight stub to
+# its line, Metal2 from below and Metal4 from above.
 
+class Bank:
+    def __init__(self, cell, x, y, lines, low_height=1.0, pitch=PITCH):
+        self.cell, self.x0 = cell, x
+        self.low_y = y
+        self.line_y = {net: y + low_height + 0.9 + pitch * index for index, net in enumerate(lines)}
+        self.high_y = y + low_height + 0.9 + pitch * len(lines) + 0.75
+        self.low_x = self.high_x = x
+        self.pins = []
+        self.well = None
+        self.reach = {net: [] for net in lines}
 
-def nets_of(item):
-    if item[0] in ("n", "p"):
-        return {item[3], item[4], item[5]}
-    if item[0] == "cap":
-        return {item[3], item[4]}
-    return {item[2], item[3]}
-
-
-def place_row(items, well=None, tap_net=None, clearance=1.0):
-    """Place one row above its channel."""
-    global cursor
-    nets = set().union(*(nets_of(item) for item in items))
-    if tap_net:
-        nets.add(tap_net)
-    channel_top = cursor + TRACK * slots(nets)[1] + 0.6
-    y = channel_top + clearance
-    x, pins, last_tap, height = 0.0, [], None, 0.0
-    for item in items:
-        if tap_net and (last_tap is None or x - last_tap > TAP_EVERY):
-            found, x = draw_tap("n" if well else "p", tap_net, x, y)
-            pins += found
-            last_tap = x
-        if item[0] in ("n", "p"):
-            found, x = draw_mos(item, x, y)
-            height = max(height, item[1])
-        elif item[0] == "cap":
-            found, x = draw_cap(item, x + 0.6, y)
-            height = max(height, item[2] + 0.6)
+    def low(self, item, gap=0.3):
+        self.low_x += gap
+        if item[0] == "ptap":
+            found, self.low_x = tap(self.cell, "p", item[1], self.low_x, self.low_y, True)
         else:
-            found, x = draw_res(item, x, y)
-            height = max(height, item[1] + 0.45)
-        pins += found
-    if tap_net:
-        found, x = draw_tap("n" if well else "p", tap_net, x, y)
-        pins += found
-    if well:
-        box("NWell", -0.5, y - 0.8, x + 0.2, y + height + 0.8)
-    rows.append((channel_top, pins))
-    cursor = y + height + 1.4
+            found, self.low_x = mos(self.cell, item, self.low_x, self.low_y, True)
+        self.pins += [(net, x, y, True) for net, x, y in found]
+
+    def high(self, item, gap=0.3):
+        self.high_x += gap
+        if item[0] == "ntap":
+            start = self.high_x
+            found, self.high_x = tap(self.cell, "n", item[1], self.high_x, self.high_y, False)
+            low, high, top_y = self.well or (start, 0, self.high_y + 0.78)
+            self.well = (low, self.high_x, top_y)
+        elif item[0] == "cap":
+            found, self.high_x = cap(self.cell, item, self.high_x + 0.6, self.high_y + 2.1)
+        elif item[0] == "res":
+            found, self.high_x = resistor(self.cell, item, self.high_x, self.high_y + 0.3)
+        else:
+            start = self.high_x
+            found, self.high_x = mos(self.cell, item, self.high_x, self.high_y, False)
+            low, high, top_y = self.well or (start, 0, 0)
+            self.well = (low, self.high_x, max(top_y, self.high_y + item[1]))
+        self.pins += [(net, x, y, False) for net, x, y in found]
+
+    def tgate(self, a, b, en, enb, w=0.3):
+        x = max(self.low_x, self.high_x)
+        self.low_x = self.high_x = x
+        self.low(("n", w, 0.13, a, en, b))
+        self.high(("p", 2 * w, 0.13, a, enb, b))
+
+    def align(self):
+        self.low_x = self.high_x = max(self.low_x, self.high_x)
+
+    def tie(self, net, x, cell=None, sign=1):
+        """A via from a run at x onto the line of net (sign -1: the mirror's)."""
+        square(cell or self.cell, "Via3", x, sign * self.line_y[net], 0.095)
+        self.reach[net].append(x)
+
+    def finish(self):
+        """Stubs, each line from its first to its last tie, and the PMOS well."""
+        for net, x, y, up in self.pins:
+            line = self.line_y[net]
+            if up:
+                box(self.cell, "Metal2", x - 0.13, y - 0.145, x + 0.13, line + 0.145)
+            else:
+                box(self.cell, "Metal4", x - STUB / 2, line - 0.145, x + STUB / 2, y + 0.145)
+                square(self.cell, "Via3", x, line, 0.095)
+                continue
+            square(self.cell, "Via2", x, line, 0.095)
+        for net, y in self.line_y.items():
+            ends = self.reach[net] + [x for name, x, _, _ in self.pins if name == net]
+            assert ends, f"line {net} has no pin or tie"
+            box(self.cell, "Metal3", min(ends) - 0.3, y - LINE / 2, max(ends) + 0.3, y + LINE / 2)
+        if self.well:
+            low, high, top_y = self.well
+            box(self.cell, "NWell", low - 0.5, self.high_y - 1.1, high + 0.2, top_y + 0.8)
 
 
-# array at the bottom, so that the summing nodes run through few rows
-for line in array:
-    place_row(line, clearance=2.0)
-place_row(integrator, clearance=2.0)
-place_row(nmos_switch, tap_net="vssa")
-place_row(pmos_switch, well="vdda", tap_net="vdda")
-place_row(nmos_ota, tap_net="vssa")
-place_row(pmos_ota, well="vdda", tap_net="vdda")
-place_row(passives, clearance=2.0)
+def link(cell, x, y1, y2, vias=(True, True)):
+    """Metal4 run joining lines at x, with a via on each end line."""
+    box(cell, "Metal4", x - STUB / 2, min(y1, y2) - 0.145, x + STUB / 2, max(y1, y2) + 0.145)
+    for y, via in zip((y1, y2), vias):
+        if via:
+            square(cell, "Via3", x, y, 0.095)
 
 
 # ----------------------------------------------------------------------------
-# Tracks, stubs and spines
+# Sampling array, upper half
 # ----------------------------------------------------------------------------
-channels = {}
-for channel_top, pins in rows:
-    for net, _, _ in pins:
-        channels.setdefault(net, set()).add(channel_top)
-spined = sorted(net for net in channels if len(channels[net]) > 1 or net in PORTS)
-spine_x = {net: -1.5 - TRACK * index for net, index in slots(spined)[0].items()}
-spine_span = {}
+# The P array fills three rows of eleven above the axis and the N array is
+# its mirror below, so both sides see the same wiring. In each side every
+# group pairs point-symmetrically about Cs in the middle, with k0 and the
+# guard in the middle column. Each column's units share one TopMetal1 strap
+# down to the top-plate bus on the axis, so that every unit sees the strap
+# cross its bottom plate twice; the guard, a half unit at the head of its
+# column, sees it once. Bottom plates drop into Metal2 tracks in the column
+# gap to their right, under a grounded Metal4 shield, and run up to the group
+# lines above the dummy ring.
+PX, PY, BASE = 8.8, 8.2, 4.1
+ARRAY = ["k4 k4 k3 k4 k4 k0 k2 k4 k3 k4 k3",
+         "k4 k3 k4 k2 k1 cs k1 k2 k4 k3 k4",
+         "k3 k4 k3 k4 k2 g  k4 k4 k3 k4 k4"]
+GROUPS = ["cs", "k0", "k1", "k2", "k3", "k4", "g"]
+TRACK_X = [6.9, 7.45, 8.0]            # in a column gap, from the unit side
+GUARD_L = 2.96
 
-for channel_top, pins in rows:
-    for net, index in slots({net for net, _, _ in pins})[0].items():
-        track_y = channel_top - 0.3 - TRACK * index
-        xs = [x for name, x, _ in pins if name == net]
-        if net in spine_x:
-            xs.append(spine_x[net])
-            low, high = spine_span.get(net, (track_y, track_y))
-            spine_span[net] = (min(low, track_y), max(high, track_y))
-            square("Via2", spine_x[net], track_y, 0.095)
-        box("Metal3", min(xs) - 0.15, track_y - WIRE / 2, max(xs) + 0.15, track_y + WIRE / 2)
-        for name, x, pad_top in pins:
-            if name == net:
-                box("Metal2", x - WIRE / 2, track_y - 0.15, x + WIRE / 2, pad_top)
-                square("Via2", x, track_y, 0.095)
 
-for net, (low, high) in spine_span.items():
-    x = spine_x[net]
-    box("Metal2", x - WIRE / 2, low - 0.15, x + WIRE / 2, max(high + 0.15, low + 0.6))
+def unit_y(row):
+    return BASE + row * PY
 
-# port labels on the spines
-for net in PORTS:
-    x = spine_x[net]
-    low, high = spine_span[net]
-    box("Metal2.pin", x - WIRE / 2, high - 0.15, x + WIRE / 2, high + 0.15)
-    top.shapes(layer["Metal2.pin"]).insert(db.DText(net, db.DTrans(x, high)))
+
+def segment(cell, name, x1, y1, x2, y2, width):
+    """Straight wire of `width` between two points on one axis."""
+    half_width = width / 2
+    box(cell, name, min(x1, x2) - half_width * (y1 != y2), min(y1, y2) - half_width * (x1 != x2),
+        max(x1, x2) + half_width * (y1 != y2), max(y1, y2) + half_width * (x1 != x2))
+
+
+def draw_dummy(cell, column, row, outward):
+    """Ring unit, both plates on vssa through a via outside the ring."""
+    x, y = column * PX, unit_y(row)
+    pcell(cell, "cmim", {"w": "6u", "l": "6u"}, x, y)
+    dx, dy = outward
+    cx, cy = x + 3 + dx * 3.9, y + 3 + dy * 3.9
+    segment(cell, "Metal5", x + 3 + dx * 3, y + 3 + dy * 3, cx + dx * 0.31, cy + dy * 0.31, 0.8)
+    square(cell, "TopVia1", cx, cy, 0.21)
+    segment(cell, "TopMetal1", x + 3, y + 3, cx + dx * 0.63, cy + dy * 0.63, 1.64)
+
+
+def draw_half_array(cell, bank):
+    columns = len(ARRAY[0].split())
+    for row, names in enumerate(ARRAY):
+        for column, group in enumerate(names.split()):
+            x, y = column * PX, unit_y(row)
+            if group == "g":
+                pcell(cell, "cmim", {"w": "6u", "l": f"{GUARD_L}u"}, x, y + 1.52)
+                pad_y = y + 4.5
+            else:
+                pcell(cell, "cmim", {"w": "6u", "l": "6u"}, x, y)
+                pad_y = y + 5.6
+
+            # bottom plate to its track
+            track = x + TRACK_X[2 - row]
+            square(cell, "Via4", x + 6.3, pad_y, 0.095)
+            box(cell, "Metal4", x + 6.155, pad_y - 0.25, x + 6.445, pad_y + 0.25)
+            square(cell, "Via3", x + 6.3, pad_y, 0.095)
+            box(cell, "Metal3", x + 6.155, pad_y - 0.1, track + 0.145, pad_y + 0.1)
+            square(cell, "Via2", track, pad_y, 0.095)
+            line = bank.line_y[group]
+            box(cell, "Metal2", track - 0.1, pad_y - 0.145, track + 0.1, line + 0.145)
+            square(cell, "Via2", track, line, 0.095)
+            bank.reach[group].append(track)
+
+    # top-plate straps and bus
+    for column, group in enumerate(ARRAY[2].split()):
+        x = column * PX
+        head = unit_y(2) + (3.0 if group == "g" else 6.9)
+        box(cell, "TopMetal1", x + 2.0, 1.0, x + 4.0, head)
+
+    ring = unit_y(3)
+
+    # dummy ring, its bottom plates joined in Metal5
+    for column in range(-1, columns + 1):
+        draw_dummy(cell, column, 3, (0, 1))
+        if column < columns:
+            box(cell, "Metal5", column * PX + 6.6, ring + 1, (column + 1) * PX - 0.6, ring + 5)
+    for column, side in [(-1, -1), (columns, 1)]:
+        for row in range(3):
+            draw_dummy(cell, column, row, (side, 0))
+            box(cell, "Metal5", column * PX + 1, unit_y(row) + 6.6, column * PX + 5, unit_y(row + 1) - 0.6)
+
+    # Metal5 shields either side of the top-plate bus
+    box(cell, "Metal5", -6.0, 0, columns * PX + 1.0, 0.3)
+    box(cell, "Metal5", -6.0, 2.85, columns * PX + 1.0, 3.25)
+    box(cell, "Metal5", columns * PX + 1, 0, columns * PX + 5, BASE)
+    return columns * PX
+
+
+# ----------------------------------------------------------------------------
+# Group switches along the array's upper edge
+# ----------------------------------------------------------------------------
+# One switch a column, clear of the column gaps where the array's tracks
+# rise to their group lines. railp, line1 and cline1 belong to this side
+# and railn, line5 and cline2 to the other, so in the mirror below the names
+# trade places.
+GROUP_LINES = ["vssa", "cs", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn", "line1",
+               "line5", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
+               "guard", "guardb", "vdda"]
+SLOTS = [(f"k{bit}", "railp", f"kb{bit}", f"kbb{bit}", "line1") for bit in range(5)]
+SLOTS += [("g", "railn", "guard", "guardb", "line5")]
+
+
+def draw_group_switches(cell, y):
+    """NMOS two to a column clear of the gaps, PMOS packed, all next to the runs."""
+    bank = Bank(cell, 0, y, GROUP_LINES, low_height=1.0)
+    for index, (bottom, rail, on, off, park) in enumerate(SLOTS):
+        column = 8 + index // 2
+        if index % 2 == 0:
+            bank.low_x = column * PX
+        bank.low(("n", 0.3, 0.13, bottom, on, rail))
+        if index % 2 == 1:
+            bank.low(("ptap", "vssa"))
+    bank.high_x = 64.6
+    for index, (bottom, rail, on, off, park) in enumerate(SLOTS):
+        if index % 2 == 0:
+            bank.high(("ntap", "vdda"))
+        bank.high(("p", 0.6, 0.13, bottom, off, rail))
+        bank.high(("p", 0.6, 0.13, bottom, on, park))
+    return bank
+
+
+def via3(cell, x, y):
+    square(cell, "Via3", x, y, 0.095)
+
+
+# ----------------------------------------------------------------------------
+# First-integrator switches and capacitors of one side
+# ----------------------------------------------------------------------------
+# Top-plate switches sit where the top-plate bus leaves the array, with the
+# clear, offset-storage and CMFB switches of the same side beside them, and
+# Cint1, Cl and the CMFB capacitors over them.
+SIDE_LINES = ["vssa", "topp", "sump", "vcm", "lsp", "intp", "y1p", "csap", "csbp", "cmfb", "vcmo",
+              "vbn", "tsum", "tvcm", "clr", "clrn", "cds", "cdsb", "rf", "rfb", "ph1", "ph1b", "ph2",
+              "ph2b", "idle", "idleb", "vdda"]
+CAP_LINES = ["sump", "intp", "lsp", "y1p", "cmfb", "csap", "csbp"]
+
+
+def draw_side(cell, x, y):
+    """Switches beside the top-plate bus; Cint1, Cl and CMFB caps above the OTA."""
+    bank = Bank(cell, x, y, SIDE_LINES, low_height=1.0)
+    bank.low(("n", 1, 0.13, "topp", "tsum", "sump"))
+    bank.low(("n", 1, 0.13, "topp", "tvcm", "vcm"))
+    bank.low(("ptap", "vssa"))
+    bank.align()
+    for a, b, on, off, w in [("sump", "vcm", "clr", "clrn", 0.5), ("lsp", "sump", "cds", "cdsb", 0.3),
+                             ("lsp", "vcm", "rf", "rfb", 0.3), ("intp", "y1p", "cdsb", "cds", 0.5),
+                             ("csap", "y1p", "ph1", "ph1b", 0.3), ("csap", "vcmo", "ph2", "ph2b", 0.3),
+                             ("csbp", "cmfb", "ph1", "ph1b", 0.3), ("csbp", "vbn", "ph2", "ph2b", 0.3),
+                             ("y1p", "vcmo", "idle", "idleb", 0.3)]:
+        bank.tgate(a, b, on, off, w)
+        if a in ("lsp", "csap", "y1p"):
+            bank.low(("ptap", "vssa"))
+            bank.high(("ntap", "vdda"))
+
+    caps = Bank(cell, CAP_X, CAP_Y - 0.9, CAP_LINES, low_height=0.0)
+    for device in [("cap", 6, 6, "sump", "intp")] * 4 + [("cap", 12, 12, "lsp", "y1p"),
+                                                         ("cap", 4, 4, "y1p", "cmfb"),
+                                                         ("cap", 2, 2, "csap", "csbp")]:
+        caps.high(device)
+    return bank, caps
+
+
+# ----------------------------------------------------------------------------
+# Reference lines
+# ----------------------------------------------------------------------------
+LINE_LINES = ["vssa", "bsp", "bsn", "railp", "railn", "line1", "line5", "cline1", "cline2", "linehi",
+              "ve1", "ve5", "ve5r", "ph1d", "ph1db", "ph2d", "ph2db", "pre", "preb", "run", "runb",
+              "pol", "polb", "vdda"]
+
+
+def draw_lines(cell, x, y):
+    bank = Bank(cell, x, y, LINE_LINES, low_height=1.0)
+    for a, b, on, off, w in [("linehi", "ve5r", "pre", "preb", 1), ("linehi", "ve5", "run", "runb", 1),
+                             ("line1", "ve1", "polb", "pol", 1), ("line1", "linehi", "pol", "polb", 1),
+                             ("line5", "linehi", "polb", "pol", 1), ("line5", "ve1", "pol", "polb", 1),
+                             ("cline1", "ve1", "polb", "pol", 0.3), ("cline2", "ve1", "pol", "polb", 0.3),
+                             ("railp", "line1", "ph1d", "ph1db", 1), ("railp", "line5", "ph2d", "ph2db", 1),
+                             ("railn", "line5", "ph1d", "ph1db", 1), ("railn", "line1", "ph2d", "ph2db", 1),
+                             ("bsp", "cline1", "ph1d", "ph1db", 0.3), ("bsp", "cline2", "ph2d", "ph2db", 0.3),
+                             ("bsn", "cline2", "ph1d", "ph1db", 0.3), ("bsn", "cline1", "ph2d", "ph2db", 0.3)]:
+        bank.tgate(a, b, on, off, w)
+        if a == "cline2" or (a == "railn" and on == "ph2d"):
+            bank.low(("ptap", "vssa"))
+            bank.high(("ntap", "vdda"))
+    bank.low(("n", 0.3, 0.13, "cline1", "pol", "vssa"))
+    bank.low(("n", 0.3, 0.13, "cline2", "polb", "vssa"))
+    bank.low(("ptap", "vssa"))
+    bank.high(("ntap", "vdda"))
+    return bank
+
+
+# ----------------------------------------------------------------------------
+# OTA, choppers and bias
+# ----------------------------------------------------------------------------
+# The chopper bank sits on the axis with each P line mirrored by its N line
+# about the axis. Its lines also carry the controls and bias lines from the
+# left edge to the runs that cross the axis beside the side banks.
+CHOPPER_LINES = ["vssa", "idle", "chop", "cds", "clr", "vcm", "outn", "vbn", "y1n", "gn", "intn",
+                 "sumn", "sump", "intp", "gp", "y1p", "cmfb", "outp", "vcmo", "clrn", "cdsb", "chopb",
+                 "idleb", "vdda"]
+CHOPPER_PITCH = 0.65
+OTA_LINES = ["vssa", "tail", "gp", "cmfb", "gn", "d1p", "outp", "d1n", "outn", "ibias1", "d3p",
+             "vbcp", "d3n", "vdda"]
+BIAS_LINES = ["vssa", "d1p", "outp", "d1n", "outn", "vbn", "vbcn", "vcm", "ibias1", "vcmo", "vbcp",
+              "vdda"]
+
+
+def draw_choppers(cell, x, y):
+    bank = Bank(cell, x, y, CHOPPER_LINES, low_height=0.5, pitch=CHOPPER_PITCH)
+    for a, b, on, off, w in [("sump", "gp", "chopb", "chop", 0.5), ("sumn", "gn", "chopb", "chop", 0.5),
+                             ("sump", "gn", "chop", "chopb", 0.5), ("sumn", "gp", "chop", "chopb", 0.5),
+                             ("outp", "y1p", "chopb", "chop", 0.5), ("outn", "y1n", "chopb", "chop", 0.5),
+                             ("outp", "y1n", "chop", "chopb", 0.5), ("outn", "y1p", "chop", "chopb", 0.5),
+                             ("cmfb", "vbn", "idle", "idleb", 0.3), ("intp", "intn", "cds", "cdsb", 0.3),
+                             ("y1p", "y1n", "clr", "clrn", 0.5)]:
+        bank.tgate(a, b, on, off, w)
+        if a in ("sumn", "outn") and on == "chop":
+            bank.low(("ptap", "vssa"))
+            bank.high(("ntap", "vdda"))
+    bank.low(("ptap", "vssa"))
+    bank.high(("ntap", "vdda"))
+    return bank
+
+
+def draw_ota(cell, x, y):
+    """Pair ABBA between the tail units, the loads around the cascodes."""
+    bank = Bank(cell, x, y, OTA_LINES, low_height=4.0)
+    tail = ("n", 1, 2, "tail", "cmfb", "vssa")
+    pair_p, pair_n = ("n", 4, 15, "d1p", "gp", "tail"), ("n", 4, 15, "d1n", "gn", "tail")
+    bank.low(("ptap", "vssa"))
+    for device in [tail] * 3 + [pair_p, pair_n, ("ptap", "vssa"), pair_n, pair_p] + [tail] * 3:
+        bank.low(device)
+    bank.low(("ptap", "vssa"))
+    load_p, load_n = ("p", 4, 10, "d3p", "ibias1", "vdda"), ("p", 4, 10, "d3n", "ibias1", "vdda")
+    bank.high(("ntap", "vdda"))
+    for device in [load_p, load_n, ("p", 4, 2, "outp", "vbcp", "d3p"), load_p, ("ntap", "vdda"),
+                   load_n, ("p", 4, 2, "outn", "vbcp", "d3n"), load_p, load_n]:
+        bank.high(device)
+    bank.high(("ntap", "vdda"))
+    return bank
+
+
+def draw_bias(cell, x, y):
+    """Cascodes ABBA and the bias diodes, the reference PMOS over them."""
+    bank = Bank(cell, x, y, BIAS_LINES, low_height=4.0)
+    cascode_p, cascode_n = ("n", 4, 15, "outp", "vbcn", "d1p"), ("n", 4, 15, "outn", "vbcn", "d1n")
+    bank.low(("ptap", "vssa"))
+    for device in [cascode_p, cascode_n, ("ptap", "vssa"), cascode_n, cascode_p, ("ptap", "vssa"),
+                   ("n", 1, 2, "vbn", "vbn", "vssa"),
+                   ("n", 1, 2, "vbcp", "vbn", "vssa"), ("n", 0.5, 20, "vcm", "vcm", "vssa")]:
+        bank.low(device)
+    bank.low(("ptap", "vssa"))
+    bank.high(("ntap", "vdda"))
+    for device in [("p", 4, 10, "vbn", "ibias1", "vdda"), ("p", 4, 10, "vcmo", "ibias1", "vdda"),
+                   ("ntap", "vdda"), ("p", 4, 10, "vcmo", "ibias1", "vdda"),
+                   ("p", 1, 20, "vbcp", "vbcp", "vdda")]:
+        bank.high(device)
+    bank.high(("ntap", "vdda"))
+    return bank
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# Left to right: bias resistors, OTA and choppers on the axis with Cint1 and
+# Cl above and below them, the side switches, the array with its group
+# switches, the runs to the lower half, and the reference lines under the
+# decoupling capacitors.
+SIDE_X, SIDE_Y = -48.0, 6.3
+ZONE = SIDE_X - 0.75                  # first run left of the side switches
+CAP_X, CAP_Y = -134.0, 30.0
+MIDDLE_X = -175.0
+LINE_X = 118.5
+SIDE_RUNS = ["vssa", "vdda", "topp", "cmfb", "vcm", "vcmo", "vbn", "idle", "idleb", "cds", "cdsb",
+             "clr", "clrn", "tsum", "tvcm", "rf", "rfb", "ph1", "ph1b", "ph2", "ph2b", "sump", "intp",
+             "y1p", "lsp", "csap", "csbp"]
+OWN = {"sump", "intp", "y1p", "lsp", "csap", "csbp", "topp"}
+run_x = {net: ZONE - RUN_PITCH * index for index, net in enumerate(SIDE_RUNS)}
+
+# upper half: array, group switches, side switches and capacitors
+group_bank = draw_group_switches(half, unit_y(3) + 7.6)
+array_right = draw_half_array(half, group_bank)
+side_bank, cap_bank = draw_side(half, SIDE_X, SIDE_Y)
+
+# top-plate bus from the array to its run, over the grounded shield
+box(half, "TopMetal1", run_x["topp"] - 0.63, 0.9, array_right - 4.8, 2.54)
+box(half, "Metal5", run_x["topp"] - 0.31, 1.59, run_x["topp"] + 0.31, 2.21)
+square(half, "TopVia1", run_x["topp"], 1.9, 0.21)
+square(half, "Via4", run_x["topp"], 1.9, 0.095)
+link(half, run_x["topp"], 1.9, side_bank.line_y["topp"], (False, False))
+side_bank.tie("topp", run_x["topp"])
+box(half, "Metal5", run_x["vssa"] - 0.25, 0, -6.0, 0.3)
+square(half, "Via4", run_x["vssa"], 0.0, 0.095)
+
+# vdda of the left half reaches the group switches over the side switches
+group_bank.reach["vdda"].append(run_x["vdda"])
+
+# runs of the side: shared nets cross the axis and meet their mirror there
+for net in SIDE_RUNS:
+    x = run_x[net]
+    if net in OWN:
+        continue
+    banks = [bank for bank in (side_bank, cap_bank) if net in bank.line_y]
+    banks += [group_bank] if net == "vdda" else []
+    ends = [bank.line_y[net] for bank in banks]
+    box(half, "Metal4", x - STUB / 2, -0.1, x + STUB / 2, max(ends + [8.0]) + 0.145)
+    for bank in banks:
+        bank.tie(net, x)
+for net in ["lsp", "csap", "csbp"]:
+    link(half, run_x[net], side_bank.line_y[net], cap_bank.line_y[net], (False, False))
+    side_bank.tie(net, run_x[net])
+    cap_bank.tie(net, run_x[net])
+
+# runs of the group switches to the lower half, beside the array
+corridor = {net: array_right + 1.2 + RUN_PITCH * index for index, net in enumerate(
+    ["vssa", "vdda", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
+     "guard", "guardb", "railp", "railn", "line1", "line5", "bsp", "bsn"])}
+CROSSED = {"railp": "railn", "railn": "railp", "line1": "line5", "line5": "line1"}
+square(half, "Via4", corridor["vssa"], 1.5, 0.095)
+for net, x in corridor.items():
+    if net in CROSSED or net not in group_bank.line_y:
+        continue
+    box(half, "Metal4", x - STUB / 2, -0.1, x + STUB / 2, group_bank.line_y[net] + 0.145)
+    group_bank.tie(net, x)
+
+# the two halves
+top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(0, 0)))
+top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M0, 0, 0)))
+
+# crossed runs: a side's own rail, line and Cs line are the other side's
+for net, other in CROSSED.items():
+    link(top, corridor[net], group_bank.line_y[net], -group_bank.line_y[other], (False, False))
+    group_bank.tie(net, corridor[net], top)
+    group_bank.tie(other, corridor[net], top, -1)
+
+# choppers on the axis, the OTA above and its bias below
+chopper_y = -(0.5 + 0.9 + CHOPPER_PITCH * (CHOPPER_LINES.index("sumn") + 0.5))
+left_edge = MIDDLE_X - 28.0
+choppers = draw_choppers(top, MIDDLE_X, chopper_y)
+ota = draw_ota(top, MIDDLE_X, choppers.high_y + 2.5)
+bias_height = 4.0 + 0.9 + PITCH * len(BIAS_LINES) + 0.75 + 4.8
+bias = draw_bias(top, MIDDLE_X, chopper_y - 1.5 - bias_height)
+for net in SIDE_RUNS:
+    if net not in OWN and net in choppers.line_y:
+        choppers.tie(net, run_x[net])
+for net, mirror in [("sump", "sumn"), ("intp", "intn"), ("y1p", "y1n")]:
+    for sign, name in [(1, net), (-1, mirror)]:
+        x = run_x[net]
+        link(top, x, choppers.line_y[name], sign * cap_bank.line_y[net], (False, False))
+        choppers.tie(name, x)
+        cap_bank.tie(net, x, top, sign)
+        side_bank.tie(net, x, top, sign)
+
+# bias resistors left of the OTA, upright across the axis
+RES_LINES = ["vssa", "vcmo", "vbcn", "vcm"]
+resistors = Bank(top, left_edge + 1.0, -44.0, RES_LINES, low_height=0.0)
+resistors.high(("res", 62.5, "vcmo", "vbcn", 2))
+resistors.high(("res", 72.5, "vbcn", "vcm", 4), gap=1.5)
+
+# vcm and vcmo decoupling over the resistors' upper end
+for index, net in enumerate(["vcm", "vcmo"]):
+    x = left_edge + 1.0 + index * 8.5
+    found, _ = cap(top, ("cap", 6, 6, net, "vssa"), x, 40.0)
+    for pin_net, pin_x, pin_y in found:
+        link(top, pin_x, pin_y, choppers.line_y[pin_net], (False, False))
+        choppers.tie(pin_net, pin_x)
+
+# runs between the middle banks, left of them
+MIDDLE_RUNS = ["vssa", "vdda", "gp", "gn", "outp", "outn", "cmfb", "vbn", "vcm", "vcmo", "d1p",
+               "d1n", "vbcp", "ibias1", "vbcn"]
+for index, net in enumerate(MIDDLE_RUNS):
+    x = MIDDLE_X - 0.75 - RUN_PITCH * index
+    banks = [bank for bank in (choppers, ota, bias, resistors) if net in bank.line_y]
+    ends = [bank.line_y[net] for bank in banks]
+    link(top, x, min(ends), max(ends), (False, False))
+    for bank in banks:
+        bank.tie(net, x)
+
+# reference lines on the axis, right of the runs
+lines = draw_lines(top, LINE_X, -(1.9 + PITCH * (LINE_LINES.index("bsp") + 0.5)))
+for net in ["vssa", "vdda", "railp", "railn", "line1", "line5", "bsp", "bsn"]:
+    lines.tie(net, corridor[net])
+
+# Cs bottom plates from their switches on the axis
+for net, sign in [("bsp", 1), ("bsn", -1)]:
+    link(top, corridor[net], lines.line_y[net], sign * group_bank.line_y["cs"], (False, False))
+    group_bank.tie("cs", corridor[net], top, sign)
+
+# decoupling, ve1 above the axis and ve5 below, over the lines
+for net, sign in [("ve1", 1), ("ve5", -1)]:
+    x, y = lines.high_x - 37.0, 12.0 if sign > 0 else -52.0
+    pcell(top, "cmim", {"w": "40u", "l": "40u"}, x, y)
+    pad_y = y - 0.6 - 0.56 if sign > 0 else y + 40.6 + 0.56
+    column = lines.high_x + (1.0 if sign > 0 else 1.5)
+    box(top, "Metal5", column - 0.31, pad_y - 0.31, column + 0.31, pad_y + 0.31)
+    square(top, "TopVia1", column, pad_y, 0.21)
+    box(top, "TopMetal1", column - 0.82, pad_y - 0.63 * sign, column + 0.82, y + 20)
+    square(top, "Via4", column, pad_y, 0.095)
+    link(top, column, pad_y, lines.line_y[net], (False, False))
+    lines.tie(net, column)
+    ground = x + 40.3
+    square(top, "Via4", ground, y + 20, 0.095)
+    link(top, ground, y + 20, lines.line_y["vssa"], (False, False))
+    lines.tie("vssa", ground)
+
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+def label(net, x, y, metal="Metal3.pin"):
+    box(top, metal, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(layer[metal]).insert(db.DText(net, db.DTrans(x, y)))
+
+
+for net in ["vdda", "vssa", "tsum", "tvcm", "rf", "rfb", "ph1", "ph1b", "ph2", "ph2b", "idle",
+            "idleb", "cds", "cdsb", "clr", "clrn"]:
+    label(net, run_x[net], 0, "Metal4.pin")
+for net in ["y1p", "y1n", "sump", "sumn", "chop", "chopb"]:
+    label(net, MIDDLE_X + 0.3, choppers.line_y[net])
+    choppers.reach[net].append(MIDDLE_X + 0.3)
+label("ibias1", MIDDLE_X - 0.75 - RUN_PITCH * MIDDLE_RUNS.index("ibias1"), 0, "Metal4.pin")
+for net in ["kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4", "guard",
+            "guardb"]:
+    label(net, corridor[net], 0, "Metal4.pin")
+for net in ["ve1", "ve5", "ve5r", "pre", "preb", "run", "runb", "pol", "polb", "ph1d", "ph1db",
+            "ph2d", "ph2db"]:
+    x = max(x for name, x, _, _ in lines.pins if name == net)
+    label(net, x, lines.line_y[net])
+
+for bank in (group_bank, side_bank, cap_bank, choppers, ota, bias, resistors, lines):
+    bank.finish()
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/int1.gds")
