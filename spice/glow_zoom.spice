@@ -34,38 +34,39 @@ xclk    vdda vddd vssa pbias clk
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Lengths taken from a floorplan with the array in the middle: bias and
-* sensing nets cross the array, outputs and controls run along one edge.
-cw_pbias  pbias  vssa 50f
-cw_ve1    ve1    vssa 30f
-cw_ve5    ve5    vssa 30f
-cw_ve5r   ve5r   vssa 30f
-cw_y1p    y1p    vssa 20f
-cw_y1n    y1n    vssa 20f
+* Runs between the blocks only. The wiring inside int1 comes from its
+* extraction, so a line that serves int1 alone keeps just the hop from
+* clkgen to int1's edge. The phases also run to int2 and the comparator.
+cw_pbias  pbias  vssa 30f
+cw_ve1    ve1    vssa 20f
+cw_ve5    ve5    vssa 20f
+cw_ve5r   ve5r   vssa 20f
+cw_y1p    y1p    vssa 10f
+cw_y1n    y1n    vssa 10f
 cw_y2p    y2p    vssa 10f
 cw_y2n    y2n    vssa 10f
-cw_ph1    ph1    vssa 30f
-cw_ph1b   ph1b   vssa 30f
-cw_ph2    ph2    vssa 30f
-cw_ph2b   ph2b   vssa 30f
-cw_ph1d   ph1d   vssa 30f
-cw_ph1db  ph1db  vssa 30f
-cw_ph2d   ph2d   vssa 20f
-cw_ph2db  ph2db  vssa 20f
+cw_ph1    ph1    vssa 20f
+cw_ph1b   ph1b   vssa 20f
+cw_ph2    ph2    vssa 20f
+cw_ph2b   ph2b   vssa 20f
+cw_ph1d   ph1d   vssa 20f
+cw_ph1db  ph1db  vssa 20f
+cw_ph2d   ph2d   vssa 15f
+cw_ph2db  ph2db  vssa 15f
 cw_pre    pre    vssa 10f
 cw_preb   preb   vssa 10f
 cw_run    run    vssa 10f
 cw_runb   runb   vssa 10f
 cw_clkctl clk_ctl vssa 10f
 cw_bs     bs     vssa 5f
-cw_kb4    kb4    vssa 20f
-cw_kb3    kb3    vssa 20f
-cw_kb2    kb2    vssa 20f
-cw_kb1    kb1    vssa 20f
-cw_kb0    kb0    vssa 20f
-cw_guard  guard  vssa 20f
-cw_pol    pol    vssa 20f
-cw_chop   chop   vssa 20f
+cw_kb4    kb4    vssa 10f
+cw_kb3    kb3    vssa 10f
+cw_kb2    kb2    vssa 10f
+cw_kb1    kb1    vssa 10f
+cw_kb0    kb0    vssa 10f
+cw_guard  guard  vssa 10f
+cw_pol    pol    vssa 10f
+cw_chop   chop   vssa 10f
 cw_rst2   rst2   vssa 10f
 cw_bypass bypass vssa 10f
 cw_kbb4   kbb4   vssa 10f

@@ -198,9 +198,9 @@ xkp2   topp  bkp2   int1_k4
 xkp3   topp  bkp3   int1_k8
 xkp4   topp  bkp4   int1_k16
 * A 6 x 3 um guard keeps the edge of a 6 x 6 um unit and reads Cg/Cs =
-* 0.504. 2.975 um puts area and edge together at Cs/2 within 0.001 over the
-* kit's capacitor corners.
-xgp    topp  bgp    int1_unit l=2.975u
+* 0.504. 2.96 um puts it at Cs/2 with its wiring in the drawn array, where
+* its top-plate strap crosses its bottom plate once and a unit's twice.
+xgp    topp  bgp    int1_unit l=2.96u
 xskp0  bkp0  railp  line1 kb0   kbb0   vdda vssa int1_sel
 xskp1  bkp1  railp  line1 kb1   kbb1   vdda vssa int1_sel
 xskp2  bkp2  railp  line1 kb2   kbb2   vdda vssa int1_sel
@@ -215,7 +215,7 @@ xkn1   topn  bkn1   int1_k2
 xkn2   topn  bkn2   int1_k4
 xkn3   topn  bkn3   int1_k8
 xkn4   topn  bkn4   int1_k16
-xgn    topn  bgn    int1_unit l=2.975u
+xgn    topn  bgn    int1_unit l=2.96u
 xskn0  bkn0  railn  line5 kb0   kbb0   vdda vssa int1_sel
 xskn1  bkn1  railn  line5 kb1   kbb1   vdda vssa int1_sel
 xskn2  bkn2  railn  line5 kb2   kbb2   vdda vssa int1_sel
