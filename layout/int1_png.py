@@ -21,4 +21,4 @@ view.max_hier()
 view.zoom_fit()
 
 # thin outlines only, so that the picture stays small
-view.save_image_with_options(sys.argv[2], 520, 960, 0, 0, 0, db.DBox(), False)
+view.save_image_with_options(sys.argv[2], 1200, 360, 0, 0, 0, db.DBox(), False)
