@@ -214,6 +214,8 @@ class Bank:
                 continue
             square(self.cell, "Via2", x, line, 0.095)
         for net, y in self.line_y.items():
+            if net.startswith("-"):
+                continue
             ends = self.reach[net] + [x for name, x, _, _ in self.pins if name == net]
             assert ends, f"line {net} has no pin or tie"
             box(self.cell, "Metal3", min(ends) - 0.3, y - LINE / 2, max(ends) + 0.3, y + LINE / 2)
@@ -365,10 +367,10 @@ def via3(cell, x, y):
 # Top-plate switches sit where the top-plate bus leaves the array, with the
 # clear, offset-storage and CMFB switches of the same side beside them, and
 # Cint1, Cl and the CMFB capacitors over them.
-SIDE_LINES = ["vssa", "topp", "sump", "vcm", "lsp", "intp", "y1p", "csap", "csbp", "cmfb", "vcmo",
-              "vbn", "tsum", "tvcm", "clr", "clrn", "cds", "cdsb", "rf", "rfb", "ph1", "ph1b", "ph2",
-              "ph2b", "idle", "idleb", "vdda"]
-CAP_LINES = ["sump", "intp", "lsp", "y1p", "cmfb", "csap", "csbp"]
+SIDE_LINES = ["vssa", "topp", "sump", "vcm", "csap", "-1", "lsp", "y1p", "intp", "-2", "csbp", "cmfb",
+              "vcmo", "vbn", "tsum", "tvcm", "clr", "clrn", "cds", "cdsb", "rf", "rfb", "ph1", "ph1b",
+              "ph2", "ph2b", "idle", "idleb", "-3", "intn", "y1n", "vdda"]
+CAP_LINES = ["csap", "csbp", "-1", "lsp", "y1p", "-2", "cmfb", "-3", "intp", "-4", "sump"]
 
 
 def draw_side(cell, x, y):
@@ -382,18 +384,23 @@ def draw_side(cell, x, y):
                              ("lsp", "vcm", "rf", "rfb", 0.3), ("intp", "y1p", "cdsb", "cds", 0.5),
                              ("csap", "y1p", "ph1", "ph1b", 0.3), ("csap", "vcmo", "ph2", "ph2b", 0.3),
                              ("csbp", "cmfb", "ph1", "ph1b", 0.3), ("csbp", "vbn", "ph2", "ph2b", 0.3),
-                             ("y1p", "vcmo", "idle", "idleb", 0.3)]:
+                             ("y1p", "vcmo", "idle", "idleb", 0.3), ("y1p", "y1n", "clr", "clrn", 0.3),
+                             ("intp", "intn", "cds", "cdsb", 0.3), ("cmfb", "vbn", "idle", "idleb", 0.3)]:
         bank.tgate(a, b, on, off, w)
         if a in ("lsp", "csap", "y1p"):
             bank.low(("ptap", "vssa"))
             bank.high(("ntap", "vdda"))
 
-    caps = Bank(cell, CAP_X, CAP_Y - 0.9, CAP_LINES, low_height=0.0)
-    for device in [("cap", 6, 6, "sump", "intp")] * 4 + [("cap", 12, 12, "lsp", "y1p"),
-                                                         ("cap", 4, 4, "y1p", "cmfb"),
-                                                         ("cap", 2, 2, "csap", "csbp")]:
-        caps.high(device)
-    return bank, caps
+    return bank
+
+
+def draw_caps(cell, x, y):
+    """Cl, the CMFB capacitors and Cint1 in one row over the side switches."""
+    bank = Bank(cell, x, y, CAP_LINES, low_height=0.0)
+    for device in [("cap", 2, 2, "csap", "csbp"), ("cap", 4, 4, "y1p", "cmfb"),
+                   ("cap", 24, 6, "lsp", "y1p")] + [("cap", 6, 6, "sump", "intp")] * 4:
+        bank.high(device)
+    return bank
 
 
 # ----------------------------------------------------------------------------
@@ -426,72 +433,59 @@ def draw_lines(cell, x, y):
 
 
 # ----------------------------------------------------------------------------
-# OTA, choppers and bias
+# OTA, choppers and bias of one side
 # ----------------------------------------------------------------------------
-# The chopper bank sits on the axis with each P line mirrored by its N line
-# about the axis. Its lines also carry the controls and bias lines from the
-# left edge to the runs that cross the axis beside the side banks.
-CHOPPER_LINES = ["vssa", "idle", "chop", "cds", "clr", "vcm", "outn", "vbn", "y1n", "gn", "intn",
-                 "sumn", "sump", "intp", "gp", "y1p", "cmfb", "outp", "vcmo", "clrn", "cdsb", "chopb",
-                 "idleb", "vdda"]
-CHOPPER_PITCH = 0.65
-OTA_LINES = ["vssa", "tail", "gp", "cmfb", "gn", "d1p", "outp", "d1n", "outn", "ibias1", "d3p",
-             "vbcp", "d3n", "vdda"]
-BIAS_LINES = ["vssa", "d1p", "outp", "d1n", "outn", "vbn", "vbcn", "vcm", "ibias1", "vcmo", "vbcp",
-              "vdda"]
+# Each half holds its side's chopper switches, input-pair and cascode halves,
+# loads and PMOS cascode, and half of the tail and bias devices, so that the
+# mirror gives P and N the same wiring. A chopper switch that crosses to the
+# other side ends on a line of that side's net (gn, outn), which a crossed
+# run on the axis joins to the other half's own line. Chopping removes the
+# offset that the pair's halves, one side above the axis and one below,
+# would take from a gradient.
+CHOPPER_LINES = ["vssa", "gn", "-1", "gp", "-2", "chop", "chopb", "sump", "-3", "outn", "-4",
+                 "outp", "-5", "y1p", "-6", "cmfb", "-7", "vbn", "-8", "vcm", "-9", "vcmo", "vdda"]
+PAIR_LINES = ["vssa", "-1", "tail", "-2", "cmfb", "-3", "gp", "-4", "d1p", "vbn", "-5", "vcm",
+              "vbcp", "vcmo", "-6", "ibias1", "-7", "vdda"]
+OTA_LINES = ["vssa", "-1", "vbcn", "d1p", "-2", "outp", "-3", "d3p", "-4", "ibias1", "-5", "vbcp",
+             "vdda"]
 
 
 def draw_choppers(cell, x, y):
-    bank = Bank(cell, x, y, CHOPPER_LINES, low_height=0.5, pitch=CHOPPER_PITCH)
-    for a, b, on, off, w in [("sump", "gp", "chopb", "chop", 0.5), ("sumn", "gn", "chopb", "chop", 0.5),
-                             ("sump", "gn", "chop", "chopb", 0.5), ("sumn", "gp", "chop", "chopb", 0.5),
-                             ("outp", "y1p", "chopb", "chop", 0.5), ("outn", "y1n", "chopb", "chop", 0.5),
-                             ("outp", "y1n", "chop", "chopb", 0.5), ("outn", "y1p", "chop", "chopb", 0.5),
-                             ("cmfb", "vbn", "idle", "idleb", 0.3), ("intp", "intn", "cds", "cdsb", 0.3),
-                             ("y1p", "y1n", "clr", "clrn", 0.5)]:
-        bank.tgate(a, b, on, off, w)
-        if a in ("sumn", "outn") and on == "chop":
-            bank.low(("ptap", "vssa"))
-            bank.high(("ntap", "vdda"))
+    bank = Bank(cell, x, y, CHOPPER_LINES, low_height=0.5)
     bank.low(("ptap", "vssa"))
     bank.high(("ntap", "vdda"))
+    for a, b, on, off in [("sump", "gp", "chopb", "chop"), ("sump", "gn", "chop", "chopb"),
+                          ("outp", "y1p", "chopb", "chop"), ("outn", "y1p", "chop", "chopb")]:
+        bank.tgate(a, b, on, off, 0.5)
+    bank.low(("ptap", "vssa"))
+    bank.high(("ntap", "vdda"))
+    return bank
+
+
+def draw_pair(cell, x, y):
+    """Tail units either side of the pair's halves, a half of each bias device."""
+    bank = Bank(cell, x, y, PAIR_LINES, low_height=4.0)
+    tail, pair = ("n", 1, 2, "tail", "cmfb", "vssa"), ("n", 4, 15, "d1p", "gp", "tail")
+    for device in [("ptap", "vssa"), tail, tail, pair, ("ptap", "vssa"), pair, tail, tail,
+                   ("ptap", "vssa"), ("n", 0.5, 2, "vbn", "vbn", "vssa"),
+                   ("n", 0.5, 2, "vbcp", "vbn", "vssa"), ("ptap", "vssa")]:
+        bank.low(device)
+    for device in [("ntap", "vdda"), ("p", 2, 10, "vbn", "ibias1", "vdda"),
+                   ("p", 4, 10, "vcmo", "ibias1", "vdda"), ("ntap", "vdda"),
+                   ("p", 0.5, 20, "vbcp", "vbcp", "vdda"), ("ntap", "vdda")]:
+        bank.high(device)
     return bank
 
 
 def draw_ota(cell, x, y):
-    """Pair ABBA between the tail units, the loads around the cascodes."""
+    """NMOS cascode halves under the loads and the PMOS cascode."""
     bank = Bank(cell, x, y, OTA_LINES, low_height=4.0)
-    tail = ("n", 1, 2, "tail", "cmfb", "vssa")
-    pair_p, pair_n = ("n", 4, 15, "d1p", "gp", "tail"), ("n", 4, 15, "d1n", "gn", "tail")
-    bank.low(("ptap", "vssa"))
-    for device in [tail] * 3 + [pair_p, pair_n, ("ptap", "vssa"), pair_n, pair_p] + [tail] * 3:
+    cascode, load = ("n", 4, 15, "outp", "vbcn", "d1p"), ("p", 4, 10, "d3p", "ibias1", "vdda")
+    for device in [("ptap", "vssa"), cascode, ("ptap", "vssa"), cascode, ("ptap", "vssa")]:
         bank.low(device)
-    bank.low(("ptap", "vssa"))
-    load_p, load_n = ("p", 4, 10, "d3p", "ibias1", "vdda"), ("p", 4, 10, "d3n", "ibias1", "vdda")
-    bank.high(("ntap", "vdda"))
-    for device in [load_p, load_n, ("p", 4, 2, "outp", "vbcp", "d3p"), load_p, ("ntap", "vdda"),
-                   load_n, ("p", 4, 2, "outn", "vbcp", "d3n"), load_p, load_n]:
+    for device in [("ntap", "vdda"), load, load, ("p", 4, 2, "outp", "vbcp", "d3p"), ("ntap", "vdda"),
+                   load, load, ("ntap", "vdda")]:
         bank.high(device)
-    bank.high(("ntap", "vdda"))
-    return bank
-
-
-def draw_bias(cell, x, y):
-    """Cascodes ABBA and the bias diodes, the reference PMOS over them."""
-    bank = Bank(cell, x, y, BIAS_LINES, low_height=4.0)
-    cascode_p, cascode_n = ("n", 4, 15, "outp", "vbcn", "d1p"), ("n", 4, 15, "outn", "vbcn", "d1n")
-    bank.low(("ptap", "vssa"))
-    for device in [cascode_p, cascode_n, ("ptap", "vssa"), cascode_n, cascode_p, ("ptap", "vssa"),
-                   ("n", 1, 2, "vbn", "vbn", "vssa"),
-                   ("n", 1, 2, "vbcp", "vbn", "vssa"), ("n", 0.5, 20, "vcm", "vcm", "vssa")]:
-        bank.low(device)
-    bank.low(("ptap", "vssa"))
-    bank.high(("ntap", "vdda"))
-    for device in [("p", 4, 10, "vbn", "ibias1", "vdda"), ("p", 4, 10, "vcmo", "ibias1", "vdda"),
-                   ("ntap", "vdda"), ("p", 4, 10, "vcmo", "ibias1", "vdda"),
-                   ("p", 1, 20, "vbcp", "vbcp", "vdda")]:
-        bank.high(device)
-    bank.high(("ntap", "vdda"))
     return bank
 
 
@@ -502,21 +496,30 @@ def draw_bias(cell, x, y):
 # Cl above and below them, the side switches, the array with its group
 # switches, the runs to the lower half, and the reference lines under the
 # decoupling capacitors.
-SIDE_X, SIDE_Y = -48.0, 6.3
+SIDE_X, SIDE_Y = -48.0, 12.0
 ZONE = SIDE_X - 0.75                  # first run left of the side switches
-CAP_X, CAP_Y = -134.0, 30.0
-MIDDLE_X = -175.0
 LINE_X = 118.5
 SIDE_RUNS = ["vssa", "vdda", "topp", "cmfb", "vcm", "vcmo", "vbn", "idle", "idleb", "cds", "cdsb",
-             "clr", "clrn", "tsum", "tvcm", "rf", "rfb", "ph1", "ph1b", "ph2", "ph2b", "sump", "intp",
-             "y1p", "lsp", "csap", "csbp"]
+             "clr", "clrn", "tsum", "tvcm", "rf", "rfb", "ph1", "ph1b", "ph2", "ph2b", "sump", "csap",
+             "intp", "csbp", "y1p", "lsp", "y1p<", "intp<", "y1n<", "intn<"]
 OWN = {"sump", "intp", "y1p", "lsp", "csap", "csbp", "topp"}
 run_x = {net: ZONE - RUN_PITCH * index for index, net in enumerate(SIDE_RUNS)}
+CHOPPER_RUNS = {net: run_x["intn<"] - 1.2 - RUN_PITCH * index
+                for index, net in enumerate(["gp<", "gn<", "outp<", "outn<", "chop", "chopb"])}
+CHOPPER_X = CHOPPER_RUNS["chopb"] - 14.5
+CAP_X = -90.0
+MIDDLE_RUNS = ["vssa", "vdda", "gp", "outp", "cmfb", "vbn", "vcm", "vcmo", "d1p", "tail", "vbcp",
+               "ibias1"]
+MIDDLE_OWN = {"gp", "outp", "d1p"}
+middle_run_x = {net: CHOPPER_X - 1.5 - RUN_PITCH * index for index, net in enumerate(MIDDLE_RUNS)}
+MIDDLE_X = middle_run_x["ibias1"] - 57.0
+left_edge = MIDDLE_X - 17.5
 
 # upper half: array, group switches, side switches and capacitors
 group_bank = draw_group_switches(half, unit_y(3) + 7.6)
 array_right = draw_half_array(half, group_bank)
-side_bank, cap_bank = draw_side(half, SIDE_X, SIDE_Y)
+side_bank = draw_side(half, SIDE_X, SIDE_Y)
+
 
 # top-plate bus from the array to its run, over the grounded shield
 box(half, "TopMetal1", run_x["topp"] - 0.63, 0.9, array_right - 4.8, 2.54)
@@ -531,21 +534,46 @@ square(half, "Via4", run_x["vssa"], 0.0, 0.095)
 # vdda of the left half reaches the group switches over the side switches
 group_bank.reach["vdda"].append(run_x["vdda"])
 
+# OTA, choppers and bias of the side, left of the side switches
+choppers = draw_choppers(half, CHOPPER_X, 0.7)
+pair = draw_pair(half, MIDDLE_X, max(choppers.line_y.values()) - 4.0)
+ota = draw_ota(half, MIDDLE_X, pair.high_y + 5.6)
+assert max(choppers.line_y.values()) < min(pair.line_y.values()) - 0.4
+middle = (choppers, pair, ota)
+cap_bank = draw_caps(half, CAP_X, side_bank.high_y + 2.6)
+assert max(side_bank.line_y.values()) < min(cap_bank.line_y.values()) - 0.5
+
 # runs of the side: shared nets cross the axis and meet their mirror there
 for net in SIDE_RUNS:
     x = run_x[net]
-    if net in OWN:
+    if net in OWN or net.endswith("<"):
         continue
-    banks = [bank for bank in (side_bank, cap_bank) if net in bank.line_y]
+    banks = [bank for bank in (side_bank, cap_bank, choppers) if net in bank.line_y]
     banks += [group_bank] if net == "vdda" else []
     ends = [bank.line_y[net] for bank in banks]
     box(half, "Metal4", x - STUB / 2, -0.1, x + STUB / 2, max(ends + [8.0]) + 0.145)
     for bank in banks:
         bank.tie(net, x)
-for net in ["lsp", "csap", "csbp"]:
-    link(half, run_x[net], side_bank.line_y[net], cap_bank.line_y[net], (False, False))
-    side_bank.tie(net, run_x[net])
-    cap_bank.tie(net, run_x[net])
+for net in ["sump", "intp", "y1p", "lsp", "csap", "csbp"]:
+    banks = [bank for bank in (choppers, side_bank, cap_bank) if net in bank.line_y]
+    ends = [bank.line_y[net] for bank in banks]
+    link(half, run_x[net], min(ends), max(ends), (False, False))
+    for bank in banks:
+        bank.tie(net, run_x[net])
+
+# the chopper controls cross the axis beside the choppers
+for net in ["chop", "chopb"]:
+    x = CHOPPER_RUNS[net]
+    box(half, "Metal4", x - STUB / 2, -0.1, x + STUB / 2, choppers.line_y[net] + 0.145)
+    choppers.tie(net, x)
+
+# runs between the middle banks; shared nets cross the axis
+for net, x in middle_run_x.items():
+    banks = [bank for bank in middle if net in bank.line_y]
+    ends = [bank.line_y[net] for bank in banks] + ([] if net in MIDDLE_OWN else [-0.1])
+    link(half, x, min(ends), max(ends), (False, False))
+    for bank in banks:
+        bank.tie(net, x)
 
 # runs of the group switches to the lower half, beside the array
 corridor = {net: array_right + 1.2 + RUN_PITCH * index for index, net in enumerate(
@@ -563,54 +591,44 @@ for net, x in corridor.items():
 top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(0, 0)))
 top.insert(db.DCellInstArray(half.cell_index(), db.DTrans(db.DTrans.M0, 0, 0)))
 
-# crossed runs: a side's own rail, line and Cs line are the other side's
+# crossed runs: a net of the other side in one half meets that side's own
+# line in the other half
+def cross(bank, net, other, x):
+    link(top, x, bank.line_y[net], -bank.line_y[other], (False, False))
+    bank.tie(net, x, top)
+    bank.tie(other, x, top, -1)
+
+
 for net, other in CROSSED.items():
-    link(top, corridor[net], group_bank.line_y[net], -group_bank.line_y[other], (False, False))
-    group_bank.tie(net, corridor[net], top)
-    group_bank.tie(other, corridor[net], top, -1)
+    cross(group_bank, net, other, corridor[net])
+for net, other in [("y1p", "y1n"), ("y1n", "y1p"), ("intp", "intn"), ("intn", "intp")]:
+    cross(side_bank, net, other, run_x[net + "<"])
+for net, other in [("gp", "gn"), ("gn", "gp"), ("outp", "outn"), ("outn", "outp")]:
+    cross(choppers, net, other, CHOPPER_RUNS[net + "<"])
 
-# choppers on the axis, the OTA above and its bias below
-chopper_y = -(0.5 + 0.9 + CHOPPER_PITCH * (CHOPPER_LINES.index("sumn") + 0.5))
-left_edge = MIDDLE_X - 28.0
-choppers = draw_choppers(top, MIDDLE_X, chopper_y)
-ota = draw_ota(top, MIDDLE_X, choppers.high_y + 2.5)
-bias_height = 4.0 + 0.9 + PITCH * len(BIAS_LINES) + 0.75 + 4.8
-bias = draw_bias(top, MIDDLE_X, chopper_y - 1.5 - bias_height)
-for net in SIDE_RUNS:
-    if net not in OWN and net in choppers.line_y:
-        choppers.tie(net, run_x[net])
-for net, mirror in [("sump", "sumn"), ("intp", "intn"), ("y1p", "y1n")]:
-    for sign, name in [(1, net), (-1, mirror)]:
-        x = run_x[net]
-        link(top, x, choppers.line_y[name], sign * cap_bank.line_y[net], (False, False))
-        choppers.tie(name, x)
-        cap_bank.tie(net, x, top, sign)
-        side_bank.tie(net, x, top, sign)
-
-# bias resistors left of the OTA, upright across the axis
-RES_LINES = ["vssa", "vcmo", "vbcn", "vcm"]
-resistors = Bank(top, left_edge + 1.0, -44.0, RES_LINES, low_height=0.0)
+# bias resistors and the vcm diode left of the OTA, upright across the axis
+RES_LINES = ["vssa", "vcm", "vbcn", "vcmo"]
+resistors = Bank(top, left_edge + 0.5, -52.5, RES_LINES, low_height=0.5)
+resistors.low(("n", 0.5, 20, "vcm", "vcm", "vssa"))
+resistors.low(("ptap", "vssa"))
 resistors.high(("res", 62.5, "vcmo", "vbcn", 2))
 resistors.high(("res", 72.5, "vbcn", "vcm", 4), gap=1.5)
 
-# vcm and vcmo decoupling over the resistors' upper end
+# runs from the resistors to both halves' bias lines, and the vcm and vcmo
+# decoupling over the resistors' upper end
+for index, net in enumerate(["vssa", "vcm", "vbcn", "vcmo"]):
+    x = MIDDLE_X - 0.75 - RUN_PITCH * index
+    bank = ota if net == "vbcn" else pair
+    link(top, x, resistors.line_y[net], bank.line_y[net], (False, False))
+    resistors.tie(net, x)
+    bank.tie(net, x, top)
+    bank.tie(net, x, top, -1)
 for index, net in enumerate(["vcm", "vcmo"]):
-    x = left_edge + 1.0 + index * 8.5
+    x = left_edge + 1.5 + index * 8.5
     found, _ = cap(top, ("cap", 6, 6, net, "vssa"), x, 40.0)
     for pin_net, pin_x, pin_y in found:
-        link(top, pin_x, pin_y, choppers.line_y[pin_net], (False, False))
-        choppers.tie(pin_net, pin_x)
-
-# runs between the middle banks, left of them
-MIDDLE_RUNS = ["vssa", "vdda", "gp", "gn", "outp", "outn", "cmfb", "vbn", "vcm", "vcmo", "d1p",
-               "d1n", "vbcp", "ibias1", "vbcn"]
-for index, net in enumerate(MIDDLE_RUNS):
-    x = MIDDLE_X - 0.75 - RUN_PITCH * index
-    banks = [bank for bank in (choppers, ota, bias, resistors) if net in bank.line_y]
-    ends = [bank.line_y[net] for bank in banks]
-    link(top, x, min(ends), max(ends), (False, False))
-    for bank in banks:
-        bank.tie(net, x)
+        link(top, pin_x, pin_y, pair.line_y[pin_net], (False, False))
+        pair.tie(pin_net, pin_x, top)
 
 # reference lines on the axis, right of the runs
 lines = draw_lines(top, LINE_X, -(1.9 + PITCH * (LINE_LINES.index("bsp") + 0.5)))
@@ -651,10 +669,12 @@ def label(net, x, y, metal="Metal3.pin"):
 for net in ["vdda", "vssa", "tsum", "tvcm", "rf", "rfb", "ph1", "ph1b", "ph2", "ph2b", "idle",
             "idleb", "cds", "cdsb", "clr", "clrn"]:
     label(net, run_x[net], 0, "Metal4.pin")
-for net in ["y1p", "y1n", "sump", "sumn", "chop", "chopb"]:
-    label(net, MIDDLE_X + 0.3, choppers.line_y[net])
-    choppers.reach[net].append(MIDDLE_X + 0.3)
-label("ibias1", MIDDLE_X - 0.75 - RUN_PITCH * MIDDLE_RUNS.index("ibias1"), 0, "Metal4.pin")
+for net, mirror in [("sump", "sumn"), ("y1p", "y1n")]:
+    label(net, run_x[net], side_bank.line_y[net], "Metal4.pin")
+    label(mirror, run_x[net], -side_bank.line_y[net], "Metal4.pin")
+for net in ["chop", "chopb"]:
+    label(net, max(x for name, x, _, _ in choppers.pins if name == net), choppers.line_y[net])
+label("ibias1", middle_run_x["ibias1"], pair.line_y["ibias1"], "Metal4.pin")
 for net in ["kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4", "guard",
             "guardb"]:
     label(net, corridor[net], 0, "Metal4.pin")
@@ -663,7 +683,7 @@ for net in ["ve1", "ve5", "ve5r", "pre", "preb", "run", "runb", "pol", "polb", "
     x = max(x for name, x, _, _ in lines.pins if name == net)
     label(net, x, lines.line_y[net])
 
-for bank in (group_bank, side_bank, cap_bank, choppers, ota, bias, resistors, lines):
+for bank in (group_bank, side_bank, cap_bank, choppers, ota, pair, resistors, lines):
     bank.finish()
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/int1.gds")

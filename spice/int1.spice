@@ -43,21 +43,27 @@ xm2n   outn  vbcn   d1n  vssa sg13_lv_nmos w=8u   l=15u ng=1 as=2.72p ad=2.72p p
 xm3p   outp  vbcp   d3p  vdda sg13_lv_pmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm3n   outn  vbcp   d3n  vdda sg13_lv_pmos w=4u   l=2u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* loads, three pbias units a side
+* loads, four pbias units a side
+* Four and not three, so that the loop still crosses 127 kHz at slow_cold
+* with the drawn wiring on y1 and the output nodes.
 xm4p1  d3p   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4p2  d3p   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4p3  d3p   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4p4  d3p   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4n1  d3n   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4n2  d3n   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm4n3  d3n   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4n4  d3n   ibias1 vdda vdda sg13_lv_pmos w=4u   l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* tail, six units of the reference under common-mode control
+* tail, eight units of the reference under common-mode control
 xm5a   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5b   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5c   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5d   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5e   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm5f   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5g   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5h   tail  cmfb   vssa vssa sg13_lv_nmos w=1u   l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Choppers
@@ -102,7 +108,7 @@ xss8   csbn  vbn    ph2   ph2b  vdda vssa int1_tg
 * fight the OTA, so they act only while idle.
 xsi1   y1p   vcmo   idle  idleb vdda vssa int1_tg
 xsi2   y1n   vcmo   idle  idleb vdda vssa int1_tg
-xsi3   cmfb  vbn    idle  idleb vdda vssa int1_tg
+xsi3   cmfb  vbn    idle  idleb vdda vssa int1_tg w=0.6u   ; drawn as one 0.3u half a side
 
 * ----------------------------------------------------------------------------
 * Integrator
@@ -126,20 +132,20 @@ xcf2   intn  y1n    cdsb  cds   vdda vssa int1_tg w=0.5u
 * store the offset at vcm, and the summing nodes keep the fine-step common
 * mode. Any step there when the fine step starts would reach vcm and drift
 * into ve1 through the sampling array for microseconds.
-xclp   lsp   y1p    cap_cmim w=12u l=12u
-xcln   lsn   y1n    cap_cmim w=12u l=12u
+xclp   lsp   y1p    cap_cmim w=24u l=6u    ; long and low, to fit its row
+xcln   lsn   y1n    cap_cmim w=24u l=6u
 xcl1   lsp   sump   cds   cdsb  vdda vssa int1_tg
 xcl2   lsn   sumn   cds   cdsb  vdda vssa int1_tg
 xcl3   lsp   vcm    rf    rfb   vdda vssa int1_tg
 xcl4   lsn   vcm    rf    rfb   vdda vssa int1_tg
-xcl5   intp  intn   cds   cdsb  vdda vssa int1_tg
+xcl5   intp  intn   cds   cdsb  vdda vssa int1_tg w=0.6u   ; drawn as one 0.3u half a side
 
 * clear in ph1 of the first fine cycle, and in both phases while idle
 * Idle holds no k, so the array would otherwise integrate V_BE every ph2
 * and leave y1 near its limit for the first coarse step.
 xr1    sump  vcm    clr   clrn  vdda vssa int1_tg w=0.5u
 xr2    sumn  vcm    clr   clrn  vdda vssa int1_tg w=0.5u
-xr3    y1p   y1n    clr   clrn  vdda vssa int1_tg w=0.5u
+xr3    y1p   y1n    clr   clrn  vdda vssa int1_tg w=0.6u   ; drawn as one 0.3u half a side
 
 * top plates, 1u for the 33.5 units behind them
 * NMOS alone, because a PMOS at vcm hardly conducts, and with one in each
