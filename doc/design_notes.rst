@@ -1486,6 +1486,347 @@ at each clock edge, in the cascade of the phase generator, and 65 to 105 at
 each timer crossing, about 550 accepted time points a cycle in all. Six
 inverters a side in place of four cost 5 % more Newton iterations.
 
+5.5 Switch decode in the clock generator
+----------------------------------------
+The drawn int1 is to hold only the OTA, the CMFB, the array, the switches
+and the bias (design review, finding L1). Its switch decode, minimum
+inverters and gates that drove up to 230 fF of extracted wire per line,
+moved into clkgen, which stays a schematic, so that the drawn block holds
+only analog devices and each line is driven by a gate sized for it. int1
+now takes cds, clr, idle,
+tvcm, tsum, rf and every complement (polb, chopb, guardb, kbb0 to kbb4,
+cdsb, clrn, idleb, rfb) as ports, and no longer takes vddd, ph1e, ph2e,
+late, coarse or rst1. The logic and its edge order are those of the old
+decode, with the top plates two gate delays after ph1e and ph2e and two
+ahead of the delayed phases. Three gates went. Both the wipe and idle imply
+coarse, so rf is the old rfp, and the NAND on coarse with the inverter after
+it gave way to one inverter for rfb. crs is one NOR of coarsei and rst1 in
+place of an inverter, a NAND and an inverter. The decode has 66 MOS devices
+against the 74 it had in int1. Each complement is taken from its
+true line, or the reverse, so the two edges reach a transmission gate one
+gate delay apart. kbb1 followed kb1 by 90 ps and chopb followed chop by
+90 ps at slow_cold, -40 C, 1.14 V, and by 70 ps and 60 ps at tt (same runs
+as the sequence table below, read to 10 ps).
+
+Each last stage is sized for the switch gates that its line drives in int1,
+an estimated 40 fF of wire across the drawn block (60 fF for pol, polb and
+the kb lines) and the run between the blocks, as in the table below. The
+switch gates add 1.43 fF per um of NMOS and 1.03 fF per um of PMOS, read
+from a development deck that steps a 10 um gate through vddd with its
+channel at 0.4 V (tt, 27 C, 1.2 V), so the wire sets most of each load. The
+schematic int1 carries none of that inner wire, so the runs below see
+lighter lines than the drawn block will. tvcm and tsum set the edge order,
+and pol and chop with their complements switch the wide gates in the
+reference and signal paths, so these get sg13g2_inv_4. The kb and guard
+lines change in ph1, when a group's bottom plate is parked on the line its
+rail takes, so they need no fast edge. The kb lines carry the most load and
+get sg13g2_inv_4, and their complements and both guard lines
+sg13g2_inv_2. clr comes straight from the kit's only three-input NAND,
+whose fall through the three-high stack is the slowest edge of the decode.
+It ends a clear and was not measured here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Driver
+     - Switch gate width in int1
+     - Wire in int1
+     - Load in int1
+     - Run between blocks
+   * - tvcm
+     - sg13g2_inv_4
+     - 2.0 um
+     - 40 fF
+     - 43 fF
+     - 10 fF
+   * - tsum
+     - sg13g2_inv_4
+     - 2.0 um
+     - 40 fF
+     - 43 fF
+     - 10 fF
+   * - cds
+     - sg13g2_inv_2
+     - 2.9 um
+     - 40 fF
+     - 43 fF
+     - 10 fF
+   * - cdsb
+     - sg13g2_nand2_2
+     - 2.8 um
+     - 40 fF
+     - 43 fF
+     - 10 fF
+   * - clr
+     - sg13g2_nand3_1
+     - 1.5 um
+     - 40 fF
+     - 42 fF
+     - 10 fF
+   * - clrn
+     - sg13g2_inv_2
+     - 3.0 um
+     - 40 fF
+     - 43 fF
+     - 10 fF
+   * - idle
+     - sg13g2_inv_2
+     - 0.9 um
+     - 40 fF
+     - 41 fF
+     - 10 fF
+   * - idleb
+     - sg13g2_nand2_2
+     - 1.8 um
+     - 40 fF
+     - 42 fF
+     - 10 fF
+   * - rf
+     - sg13g2_nand2_2
+     - 0.6 um
+     - 40 fF
+     - 41 fF
+     - 10 fF
+   * - rfb
+     - sg13g2_inv_2
+     - 1.2 um
+     - 40 fF
+     - 41 fF
+     - 10 fF
+   * - pol
+     - sg13g2_inv_4
+     - 7.2 um
+     - 60 fF
+     - 68 fF
+     - 20 fF
+   * - polb
+     - sg13g2_inv_4
+     - 7.2 um
+     - 60 fF
+     - 68 fF
+     - 10 fF
+   * - chop
+     - sg13g2_inv_4
+     - 6.0 um
+     - 40 fF
+     - 47 fF
+     - 20 fF
+   * - chopb
+     - sg13g2_inv_4
+     - 6.0 um
+     - 40 fF
+     - 47 fF
+     - 10 fF
+   * - guard
+     - sg13g2_inv_2
+     - 1.8 um
+     - 40 fF
+     - 42 fF
+     - 20 fF
+   * - guardb
+     - sg13g2_inv_2
+     - 1.2 um
+     - 40 fF
+     - 41 fF
+     - 10 fF
+   * - kb0 to kb4
+     - sg13g2_inv_4
+     - 1.8 um
+     - 60 fF
+     - 62 fF
+     - 20 fF
+   * - kbb0 to kbb4
+     - sg13g2_inv_2
+     - 1.2 um
+     - 60 fF
+     - 61 fF
+     - 10 fF
+
+The estimated wire loads of the top level hold only runs between blocks,
+so ph1e, ph2e, late, coarse and rst1 lost theirs and each new line has
+10 fF. The channel-routed layout of int1 lost its two decode rows and takes
+the new ports, and the LVS check of int1's configuration passes on it
+(development run of the worktree, 106,140 um2). Its DRC was not rerun.
+
+The sequence bench reads the same figures as before within 0.001 step of
+offset and 0.03 % of gain, as the table below shows. Each column is one run
+of int1_sequence at a 10 us period, slow_cold at -40 C and 1.14 V or tt at
+27 C and 1.2 V. "Before" is the bench on commit eb30e22, and "now" is a
+development copy of the worktree's bench that only saves more nodes and
+measures the edges after the transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold, before
+     - slow_cold, now
+     - tt, before
+     - tt, now
+   * - X_op
+     - 20.8205
+     - 20.8205
+     - 13.5096
+     - 13.5096
+   * - gain error, step A (%)
+     - -17.3178
+     - -17.3012
+     - -1.4568
+     - -1.4359
+   * - gain error, step B (%)
+     - -2.2980
+     - -2.3029
+     - -0.1992
+     - -0.2019
+   * - memory, step A (%)
+     - -5.7777
+     - -5.7743
+     - -0.6961
+     - -0.6925
+   * - memory, step B (%)
+     - -0.6837
+     - -0.6858
+     - -0.3205
+     - -0.3227
+   * - offset, step A (step)
+     - -0.2016
+     - -0.2010
+     - -0.0212
+     - -0.0209
+   * - offset, step B (step)
+     - 0.0365
+     - 0.0368
+     - -0.0012
+     - -0.0012
+   * - offset, first cycle of B (step)
+     - 0.0403
+     - 0.0413
+     - -0.0123
+     - -0.0122
+   * - Newton iterations of the sequence
+     - 53,497
+     - 56,008
+     - 51,610
+     - 54,360
+   * - Time points of the sequence
+     - 16,592
+     - 17,454
+     - 16,357
+     - 17,252
+
+At slow_cold, -40 C and 1.14 V the top plates open well before a bottom
+plate moves. Taking the top-plate gate at half of vddd as the moment it
+opens, the edges of cycles 2 to 8 fall as the table below gives, least
+over the cycles. The bottom plate is taken to move when Cs's bottom plate
+or railp has left its value by 50 mV. At the end of ph2, ph2d starts to
+fall (0.9 vddd) 463 ps after tsum crosses half of vddd. The previous
+netlist let the bottom plates go 47 ps to 93 ps before the top plates there
+(design review, T6), by a criterion that was not rerun here, so that
+finding stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge, after the top-plate gate at half
+     - End of ph1 (tvcm)
+     - End of ph2 (tsum)
+   * - Own delayed phase starts to fall (0.9 vddd)
+     - 642 ps
+     - 463 ps
+   * - Own delayed phase at half
+     - 746 ps
+     - 540 ps
+   * - Other delayed phase starts to rise (0.1 vddd)
+     - 1,544 ps
+     - 1,393 ps
+   * - Bottom plate has moved 50 mV
+     - 1,671 ps
+     - 1,574 ps
+
+The other benches that wire int1 or clkgen directly were run once at tt,
+27 C and 1.2 V, with the figures in the table below. ota1_ac holds the
+decoded lines at the levels the old decode gave in a fine ph2 with kb = 14,
+and reads the same figures as the bench on commit eb30e22.
+comparator_decision was not rerun on commit eb30e22, so its earlier figures
+come from section 3.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Now
+     - Before
+   * - ota1_ac
+     - DC gain
+     - 67.74 dB
+     - 67.74 dB
+   * - ota1_ac
+     - Phase margin
+     - 82.60 deg
+     - 82.60 deg
+   * - ota1_ac
+     - Loop crossing
+     - 203.1 kHz
+     - 203.1 kHz
+   * - ota1_ac
+     - int1 supply current
+     - 1.028 uA
+     - 1.028 uA
+   * - comparator_decision
+     - Wrong decisions
+     - 0 of 8
+     - 0 of 8 (commit c7ec815, section 3.5)
+   * - comparator_decision
+     - Decision time, worst
+     - 47.26 ns
+     - 47.3 ns (commit c7ec815, section 3.5)
+
+One whole conversion ran at tt, 27 C and 1.2 V (conversion bench at a
+10 us period, development run of the worktree on commit cfcf84c), with the
+figures in the table below against the CI run of commit 55545f4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Now
+     - CI run of commit 55545f4
+   * - n (X_op)
+     - 14 (13.5096)
+     - 14 (13.510)
+   * - X
+     - 13.5034
+     - 13.5034
+   * - x_error
+     - -0.0062
+     - -0.0062
+   * - Supply current
+     - 3.224 uA
+     - 3.212 uA
+   * - Newton iterations
+     - 289,521
+     - 267,345
+   * - Time points (rejected)
+     - 72,687 (17,086)
+     - not recorded
+   * - CPU
+     - 1,653 s, two runs at once
+     - 1,675 s to 1,861 s a point over 13 points, eight runs at once
+
+X and x_error are those of the CI run to four places, and the supply
+current is 0.012 uA higher. The conversion took 8.3 % more Newton
+iterations, still inside the 300,000 of conversion_cost, although the
+circuit has eight MOS devices fewer. The sequence bench at tt shows the
+same rise (51,610 to 54,360 iterations, 16,357 to 17,252 time points), and
+three development copies of it at tt looked for the cause. sg13g2_inv_2 in
+place of every sg13g2_inv_4 read 53,593, the old wire loads on ph1e, ph2e,
+late, coarse and rst1 put back read 54,132, and the old rf path read
+54,394. The stronger drivers thus explain about a third of the rise, and
+the rest was not traced. The old decode used minimum gates (0.3 um and
+0.6 um), so its edges were slower than those of any kit cell.
+
 6. Controller and co-simulation
 ===============================
 
@@ -2960,9 +3301,8 @@ Each pin drops a Metal2 stub to its track. A net that reaches more than one
 channel, and every port, climbs a Metal2 spine on the left edge, where the
 ports are labelled. From the bottom up the rows are the capacitor array,
 the Cint1, Cl and CMFB capacitors, the NMOS and PMOS switches, the OTA's
-NMOS and PMOS, the switch-decode NMOS and PMOS (n-well on vddd), and on top
-the rhigh chains, the bias capacitors and the two 40 um reference
-decoupling capacitors. Substrate and n-well taps are placed every 12 um.
+NMOS and PMOS, and on top the rhigh chains, the bias capacitors and the two
+40 um reference decoupling capacitors. Substrate and n-well taps are placed every 12 um.
 
 The sampling array is 8 rows by 9 columns of 6 um by 6 um cap_cmim units
 inside a ring of dummy units. The binary groups fill quads that are
