@@ -1475,9 +1475,9 @@ generator of kit gates (a cross-coupled NOR pair, each followed by four
 inverters), whose non-overlap is a few gate delays, and by two precharge
 timers, one per phase, each a ramp capacitor held high while its phase is
 low and discharged by a mirrored 25 nA sink, ending in a long inverter. The
-NOR outputs set int1's top plates through one gate pair there, and the
-delayed phases, four inverters after the NOR outputs, drive the bottom
-plates. int1's own phase decode went with it: the polarity swap exchanges
+NOR outputs set int1's top plates through one gate pair (in int1 then, and
+in clkgen since section 5.5), and the delayed phases, four inverters after
+the NOR outputs, drive the bottom plates. int1's own phase decode went with it: the polarity swap exchanges
 the reference lines instead of the phases, and a side's unselected units
 park on its ph1 line. The whole circuit went from 551 MOS devices to 453,
 and to 447 with the later changes of sections 7.7 and 7.12, and the time
