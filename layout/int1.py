@@ -368,7 +368,7 @@ def via3(cell, x, y):
 # clear, offset-storage and CMFB switches of the same side beside them, and
 # Cint1, Cl and the CMFB capacitors over them.
 SIDE_LINES = ["vssa", "topp", "sump", "vcm", "csap", "-1", "lsp", "y1p", "intp", "-2", "csbp", "cmfb",
-              "vcmo", "vbn", "tsum", "tvcm", "clr", "clrn", "cds", "cdsb", "rf", "rfb", "ph1", "ph1b",
+              "vcmo", "vbn", "-4", "tsum", "tvcm", "clr", "clrn", "cds", "cdsb", "rf", "rfb", "ph1", "ph1b",
               "ph2", "ph2b", "idle", "idleb", "-3", "intn", "y1n", "vdda"]
 CAP_LINES = ["csap", "csbp", "-1", "lsp", "y1p", "-2", "cmfb", "-3", "intp", "-4", "sump"]
 
@@ -577,8 +577,8 @@ for net, x in middle_run_x.items():
 
 # runs of the group switches to the lower half, beside the array
 corridor = {net: array_right + 1.2 + RUN_PITCH * index for index, net in enumerate(
-    ["vssa", "vdda", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
-     "guard", "guardb", "railp", "railn", "line1", "line5", "bsp", "bsn"])}
+    ["vssa", "railp", "railn", "vdda", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3",
+     "kb4", "kbb4", "guard", "guardb", "bsp", "bsn", "line1", "line5"])}
 CROSSED = {"railp": "railn", "railn": "railp", "line1": "line5", "line5": "line1"}
 square(half, "Via4", corridor["vssa"], 1.5, 0.095)
 for net, x in corridor.items():
