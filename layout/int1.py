@@ -577,8 +577,8 @@ for net, x in middle_run_x.items():
 
 # runs of the group switches to the lower half, beside the array
 corridor = {net: array_right + 1.2 + RUN_PITCH * index for index, net in enumerate(
-    ["vssa", "railp", "railn", "vdda", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3",
-     "kb4", "kbb4", "guard", "guardb", "bsp", "bsn", "line1", "line5"])}
+    ["railp", "vssa", "railn", "bsp", "line1", "bsn", "line5", "vdda", "kb0", "kbb0", "kb1", "kbb1",
+     "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4", "guard", "guardb"])}
 CROSSED = {"railp": "railn", "railn": "railp", "line1": "line5", "line5": "line1"}
 square(half, "Via4", corridor["vssa"], 1.5, 0.095)
 for net, x in corridor.items():
