@@ -1509,8 +1509,13 @@ gate delay apart. kbb1 followed kb1 by 90 ps and chopb followed chop by
 as the sequence table below, read to 10 ps).
 
 Each last stage is sized for the switch gates that its line drives in int1,
-an estimated 40 fF of wire across the drawn block (60 fF for pol, polb and
-the kb lines) and the run between the blocks, as in the table below. The
+the wire across the drawn block and the run between the blocks, as in the
+table below. The drivers were sized for 40 fF of wire (60 fF for pol, polb
+and the kb lines) before the block was redrawn. The table gives the wire
+that the extraction of the drawn int1 then read (section 10), the sum of
+each line's extracted capacitors. It came to 17 fF to 55 fF, at most 15 fF
+above the estimates and well below them on pol, polb and the kb lines, so
+no driver changed. The
 switch gates add 1.43 fF per um of NMOS and 1.03 fF per um of PMOS, read
 from a development deck that steps a 10 um gate through vddd with its
 channel at 0.4 V (tt, 27 C, 1.2 V), so the wire sets most of each load. The
@@ -1537,26 +1542,26 @@ It ends a clear and was not measured here.
    * - tvcm
      - sg13g2_inv_4
      - 2.0 um
-     - 40 fF
-     - 43 fF
+     - 21 fF
+     - 24 fF
      - 10 fF
    * - tsum
      - sg13g2_inv_4
      - 2.0 um
-     - 40 fF
-     - 43 fF
+     - 17 fF
+     - 20 fF
      - 10 fF
    * - cds
      - sg13g2_inv_2
      - 2.9 um
-     - 40 fF
-     - 43 fF
+     - 55 fF
+     - 58 fF
      - 10 fF
    * - cdsb
      - sg13g2_nand2_2
      - 2.8 um
-     - 40 fF
-     - 43 fF
+     - 49 fF
+     - 52 fF
      - 10 fF
    * - clr
      - sg13g2_nand3_1
@@ -1567,68 +1572,68 @@ It ends a clear and was not measured here.
    * - clrn
      - sg13g2_inv_2
      - 3.0 um
-     - 40 fF
-     - 43 fF
+     - 49 fF
+     - 52 fF
      - 10 fF
    * - idle
      - sg13g2_inv_2
      - 0.9 um
-     - 40 fF
-     - 41 fF
+     - 50 fF
+     - 51 fF
      - 10 fF
    * - idleb
      - sg13g2_nand2_2
      - 1.8 um
+     - 38 fF
      - 40 fF
-     - 42 fF
      - 10 fF
    * - rf
      - sg13g2_nand2_2
      - 0.6 um
-     - 40 fF
-     - 41 fF
+     - 30 fF
+     - 31 fF
      - 10 fF
    * - rfb
      - sg13g2_inv_2
      - 1.2 um
-     - 40 fF
-     - 41 fF
+     - 31 fF
+     - 32 fF
      - 10 fF
    * - pol
      - sg13g2_inv_4
      - 7.2 um
-     - 60 fF
-     - 68 fF
+     - 19 fF
+     - 27 fF
      - 20 fF
    * - polb
      - sg13g2_inv_4
      - 7.2 um
-     - 60 fF
-     - 68 fF
+     - 24 fF
+     - 32 fF
      - 10 fF
    * - chop
      - sg13g2_inv_4
      - 6.0 um
-     - 40 fF
-     - 47 fF
+     - 21 fF
+     - 28 fF
      - 20 fF
    * - chopb
      - sg13g2_inv_4
      - 6.0 um
-     - 40 fF
-     - 47 fF
+     - 23 fF
+     - 30 fF
      - 10 fF
    * - guard
      - sg13g2_inv_2
      - 1.8 um
-     - 40 fF
-     - 42 fF
+     - 37 fF
+     - 39 fF
      - 20 fF
    * - guardb
      - sg13g2_inv_2
      - 1.2 um
-     - 40 fF
-     - 41 fF
+     - 26 fF
+     - 27 fF
      - 10 fF
    * - kb0 to kb4
      - sg13g2_inv_4
@@ -3295,59 +3300,162 @@ ptat_startup --corner tt,slow_cold,fast_hot`) gave the figures below, within
 ===========================
 
 int1 is drawn by layout/int1.py from the kit's PCells and written to
-build/gds/int1.gds by `make layout`. Devices stand in rows, and every row
-sits above its own Metal3 channel with one track for each net of the row.
-Each pin drops a Metal2 stub to its track. A net that reaches more than one
-channel, and every port, climbs a Metal2 spine on the left edge, where the
-ports are labelled. From the bottom up the rows are the capacitor array,
-the Cint1, Cl and CMFB capacitors, the NMOS and PMOS switches, the OTA's
-NMOS and PMOS, and on top the rhigh chains, the bias capacitors and the two
-40 um reference decoupling capacitors. Substrate and n-well taps are placed every 12 um.
+build/gds/int1.gds by `make layout`. The first drawing stood every device in
+rows above channels with one Metal3 track for each net of the row, and ran
+every net that left a row up its own Metal2 spine (design review, finding
+L1). It covered 123,924 um2 and carried 7,862 fF of wiring, and a
+conversion on it missed n and X. It was replaced by the floorplan below.
 
-The sampling array is 8 rows by 9 columns of 6 um by 6 um cap_cmim units
-inside a ring of dummy units. The binary groups fill quads that are
-symmetric about the centre both by point and by mirror, with the P side on
-one diagonal and the N side on the other, and the groups of different weight
-are interleaved across the quads. Every group of either side therefore has
-its centroid at the array's centre. Cs, the unit group and the half-size
-guard units pair up along the centre column, and one corner quad holds
-dummies. The dummies have both plates on vssa. The input pair and the NMOS
-cascodes are each drawn as two halves of w = 2 um placed ABBA, and the rhigh
-resistors as series segments of 2 x 62.5 um and 4 x 72.5 um. LVS merges the
-halves and the segments, so spice/int1.spice needed no change.
+The block is drawn as an upper half, the P side, and its mirror about the
+horizontal axis, the N side, so that every differential path has the same
+wiring on both sides by construction. From left to right a half holds the
+bias resistors with the vcm diode, the OTA, the side's switches with the
+capacitors over them, the sampling array with its group switches on its
+outer edge, the runs to the other half, and the reference-line switches
+under the two 40 um decoupling capacitors. Devices stand in banks, a row of
+NMOS below a short channel of Metal3 lines and a row of PMOS or capacitors
+above it. The script names each bank's lines in order, and each line runs
+only from its first pin to its last tie. Shared nets cross the axis on
+Metal4 runs beside each bank. A switch that joins its own side to the other
+(the crossed input and output choppers, the y1 clear, the Cint1 short) ends
+on a line of the other side's net, and a crossed run on the axis joins that
+line to the other half's own. The clear, short and idle switches between
+the sides are drawn as one 0.3 um half in each half, so spice/int1.spice now
+gives them 0.6 um. Cl is drawn 24 um by 6 um instead of 12 um square, for the
+height of its row.
+
+The OTA sits beside the choppers on the axis. Each half holds its side's
+input-pair and cascode halves, its four loads and PMOS cascode, four of the
+eight tail units and one half of every bias device. The pair's halves of one
+side sit above the axis and those of the other below it, which a gradient
+would turn into an offset that the choppers remove.
 
 .. figure:: int1_layout.png
 
-   int1 as drawn, array at the bottom and spines on the left, rendered from
-   build/gds/int1.gds by `make layout-png`.
+   int1 as drawn, P side above the axis, rendered from build/gds/int1.gds by
+   `make layout-png`.
 
-10.1 Results
-------------
+10.1 Sampling array
+-------------------
 
-The figures below come from `signoff run signoff/int1.toml` (SIGNOFF PASS,
-DRC, LVS, extraction, the ota1_dc_gain row and the planted fault) and from
-`signoff sim signoff/int1.toml ota1_ac` at each corner, with and without
-`--schematic`. The extracted netlist is Magic's, with wiring capacitance
-and no wiring resistance.
+Each side's 33 units fill three rows of eleven, and the dummy ring and a
+bus row on the axis surround them. The groups pair point-symmetrically about
+Cs in the middle of the middle row, with k0 below it and the guard above it.
+The table below gives the P side from its outer row to the row next to the
+axis. The N side is its mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Columns 0 to 10
+   * - outer
+     - k3 k4 k3 k4 k2 guard k4 k4 k3 k4 k4
+   * - middle
+     - k4 k3 k4 k2 k1 Cs k1 k2 k4 k3 k4
+   * - axis
+     - k4 k4 k3 k4 k4 k0 k2 k4 k3 k4 k3
+
+The top plates of each column share one TopMetal1 strap down to the side's
+top-plate bus on the axis, so every unit sees the strap cross its bottom
+plate twice and the guard, at the head of its column, once. Twice the
+guard's wire then equals one unit's. The guard is 6 um by 2.96 um in
+place of 2.975 um, which puts twice its capacitance, wire included, at a
+unit's. Each bottom plate drops into a Metal2 track in the column gap to its
+right and runs out to its group's line beyond the dummy ring. Two grounded
+Metal5 strips lie either side of each top-plate bus. Without the outer one
+the bus added 0.13 fF to each unit of the row beside it, and k0 read 0.24 %
+above Cs.
+
+The table below gives the top-to-bottom capacitance per unit, from
+`make layout-caps` at the commit of this section (signoff extract, then
+layout/array_caps.py, the kit's typical MIM values). Both sides read the
+same to the last digit. No bottom plate couples onto the other side's top
+plate at all (cross_coupling_pct = 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - Wire per unit
+     - Per unit, wire included
+     - Against Cs
+   * - Cs
+     - 1
+     - 0.634 fF
+     - 55.594 fF
+     - 0
+   * - k0
+     - 1
+     - 0.682 fF
+     - 55.641 fF
+     - +0.086 %
+   * - k1
+     - 2
+     - 0.619 fF
+     - 55.579 fF
+     - -0.027 %
+   * - k2
+     - 4
+     - 0.622 fF
+     - 55.582 fF
+     - -0.021 %
+   * - k3
+     - 8
+     - 0.612 fF
+     - 55.572 fF
+     - -0.039 %
+   * - k4
+     - 16
+     - 0.619 fF
+     - 55.579 fF
+     - -0.026 %
+   * - guard, twice its own
+     - 0.5
+     - 0.862 fF
+     - 55.575 fF
+     - -0.034 %
+
+The guard's match relies on its wire, which does not scale with the MIM
+corners. At cap_wcs and cap_bcs (area 10 % off, edge fixed) it reads about
+-0.15 % and +0.11 % against Cs, an estimate of the layout review, not a run.
+Cg/Cs stays within 0.001 of 0.5 there.
+
+10.2 Wiring and budgets
+-----------------------
+
+The figures below come from `signoff run signoff/int1.toml --only
+drc,lvs,pex,spec` at the commit of this section. The kit's density and
+antenna rules were not run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Budget
      - Value
-   * - int1.area_um2 (261.5 um by 473.9 um)
-     - 123,924 um2
+   * - int1.area_um2 (341.5 um by 106.1 um)
+     - 40,000 um2
+     - 36,221 um2
    * - int1.wiring_fF
-     - 7,862 fF
-   * - DRC, kit deck, density and antenna rules not run
-     - 0 errors
-   * - LVS
-     - 307 devices and 36 ports match
-   * - Planted fault gp_via_missing (Via2 of the gp spine left out)
-     - caught by LVS
+     - 2,500 fF
+     - 2,464 fF
+   * - Capacitors between two nets in the extraction
+     -
+     - 1,294 (4,015 in the first drawing)
+   * - array_ratio_error_pct
+     - 0.1 %
+     - 0.086 %
+   * - cross_coupling_pct
+     - 0.1 %
+     - 0
+   * - pn_wiring_mismatch_pct
+     - 10 %
+     - 2.5 %
 
-The summing, top-plate and output nets carry the wiring below, summed over
-the extracted netlist's capacitors of each net.
+The P and N wiring of the nets below is the sum of the extracted capacitors
+of each net, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -3355,23 +3463,52 @@ the extracted netlist's capacitors of each net.
    * - Net
      - P side
      - N side
-   * - topp, topn
-     - 143 fF
-     - 126 fF
    * - sump, sumn
-     - 83 fF
-     - 62 fF
-   * - gp, gn
-     - 44 fF
-     - 28 fF
+     - 44.95 fF
+     - 44.95 fF
+   * - topp, topn
+     - 61.13 fF
+     - 61.13 fF
    * - y1p, y1n
-     - 110 fF
-     - 75 fF
+     - 89.14 fF
+     - 90.56 fF
+   * - bsp, bsn
+     - 56.01 fF
+     - 54.62 fF
+   * - bkp4, bkn4
+     - 120.91 fF
+     - 120.91 fF
 
-The ota1_ac bench gives the figures below on the extracted int1 and on the
-schematic. Only the DC gain is a row of signoff/int1.toml. The phase margin
-and the swing rows are judged in glow_zoom.toml, which does not load the
-extracted int1 yet.
+10.3 Loop crossing on the drawn int1
+------------------------------------
+
+ota1_ac on the extracted int1 first read a loop crossing of 105.2 kHz at
+slow_cold against 139.4 kHz on the schematic, below the project's 127 kHz
+row. Bench-only copies of that deck with groups of extracted capacitors
+deleted showed where it went. With no wiring at all the extracted devices
+read 158.6 kHz, and the wiring on y1, the OTA outputs and Cint1's output
+plates cost most of the difference. The attempts are below, each an ota1_ac
+run at slow_cold on a development state of layout/int1.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Loop crossing, slow_cold
+   * - Single-row chopper, OTA and bias banks on the axis, as first redrawn
+     - 105.2 kHz
+   * - 1. Choppers next to the side runs, port labels off the far ends of y1 and sum lines
+     - 106.1 kHz
+   * - 2. NMOS cascodes in the loads' bank, P and N output lines kept apart
+     - 109.6 kHz
+   * - 3. OTA, choppers and bias mirrored into the halves, capacitors over the side switches
+     - 120.6 kHz
+   * - 4. Four load units a side and eight tail units (three and six before)
+     - 143.4 kHz
+
+Attempt 4 changes the circuit. OTA1 draws 1.23 uA at tt in place of 1.03 uA,
+and its gain and phase margin stay above their rows at every corner, as in
+the table below (ota1_ac at the commit of this section).
 
 .. list-table::
    :header-rows: 1
@@ -3379,98 +3516,55 @@ extracted int1 yet.
    * - Corner
      - DC gain, extracted
      - DC gain, schematic
-     - Loop crossover, extracted
-     - Loop crossover, schematic
+     - Loop crossing, extracted
+     - Loop crossing, schematic
      - Phase margin, extracted
    * - tt
-     - 68.07 dB
-     - 67.78 dB
-     - 102.9 kHz
-     - 140.1 kHz
-     - 86.0 deg
+     - 67.52 dB
+     - 67.66 dB
+     - 181.1 kHz
+     - 244.3 kHz
+     - 83.9 deg
    * - slow_cold
-     - 70.35 dB
-     - 70.11 dB
-     - 71.8 kHz
-     - 96.6 kHz
-     - 86.6 deg
+     - 66.37 dB
+     - 70.10 dB
+     - 143.3 kHz
+     - 171.5 kHz
+     - 84.6 deg
    * - fast_hot
-     - 62.62 dB
-     - 61.94 dB
-     - 139.4 kHz
-     - 192.7 kHz
-     - 85.6 deg
+     - 65.82 dB
+     - 60.48 dB
+     - 233.3 kHz
+     - 321.8 kHz
+     - 82.8 deg
 
-The wiring lowers the loop crossover to about 0.74 of the schematic's. At
-slow_cold the time constant is then 2.2 us, so 4.9 us of ph2 is 2.2 time
-constants against the 3 of the plan's settling budget. The conversion and
-swing rows with the extracted int1 were not run.
-
-10.2 Failures met
+10.4 Failures met
 -----------------
 
-DRC found 136 Metal1 areas under 0.09 um2 (M1.d). The 0.29 um square via
-pads on the 0.3 um sources and drains of the switches and gates were too
-small. The pads are now 0.33 um tall.
+The first mirrored cell shorted ve1 to ve5, vdda to cdsb and ibias1 to rf.
+The two decoupling capacitors' runs shared one x, and the bias bank's lines
+ran on into the side runs at the height of the mirrored side lines. Lines
+now end at their last pin or tie, and banks whose lines reach the same runs
+keep apart in height, which the script asserts.
 
-DRC found 13 Metal2 areas under 0.144 um2 (M2.d). A port whose net has a
-track in one channel only got a spine of a single via pad. Every spine is
-now at least 0.6 um long.
+The lower half's group switches sat in a well that reached vdda only
+through the runs on the right, which met the left half's vdda nowhere. A
+vdda line over the side switches joins them.
 
-The ota1_dc_gain row failed with 'ptat_gen, bipolar_core, int2, comparator
-has no layout yet; met on the schematic', because the first configuration
-listed the bench's other cells as cells without a layout. They are now
-loaded as schematics through [spice] include, so that the row judges the
-extracted int1 alone, as glow_zoom.toml does once int1 has its layout key.
-The first such run stopped with 'unknown subckt sg13g2_and2_1' until the
-kit's standard-cell netlist, which int2 and comparator use, was included
-too.
+Shared nets of the mirrored OTA (tail, vbcp, ibias1) and the chopper
+controls first stayed within each half, and LVS found two of each. Their
+runs now cross the axis, where the two halves' runs meet.
 
-The first routing took the tracks and spines in alphabetical order. It gave
-433 fF on topp and 257 fF on y1p, and the loop crossover fell from 140.1 kHz
-to 57.8 kHz at tt and from 96.6 kHz to 41.8 kHz at slow_cold. A copy of the
-slow_cold deck with every wiring capacitor removed read 96.4 kHz, so the
-drop came from the wiring alone. The changes below were made in turn, each
-checked with `signoff extract` and the ota1_ac bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - topp
-     - y1p
-     - Crossover, tt
-     - Crossover, slow_cold
-   * - First routing
-     - 433 fF
-     - 257 fF
-     - 57.8 kHz
-     - 41.8 kHz
-   * - Free track beside each summing, top-plate and output net
-     - 253 fF
-     - 230 fF
-     - not run
-     - not run
-   * - Those nets on the tracks and spines nearest the devices
-     - 179 fF
-     - 124 fF
-     - 73.5 kHz
-     - 52.6 kHz
-   * - Array at the bottom, decoupling capacitors moved to the top row
-     - 149 fF
-     - 111 fF
-     - 80.8 kHz
-     - 57.5 kHz
-   * - P-side nets kept apart from N-side nets
-     - 143 fF
-     - 110 fF
-     - 102.9 kHz
-     - 71.8 kHz
-
-The rest comes mostly from the array, where every row has its own topp and
-topn tracks and the spines run the array's full height. Top plates joined in
-TopMetal1 over a denser array would remove most of it, and that is left for
-the next cut.
+The wiring came to 5,218 fF at first, against 2,500 fF. Most of it was
+coupling between long parallel lines and runs, since the extraction
+couples a wire to its neighbours up to 8 um away. Lines trimmed to their
+ties gave 3,361 fF. The rail and Cs switches moved to the reference-line
+bank and the group switches next to the runs gave 2,985 fF. Runs at 0.9 um
+pitch gave 2,758 fF, and the Metal4 shield over the column-gap tracks was
+dropped (its ground coupling cost 84 fF, and the array ratio stayed within
+0.1 % without it), which gave 2,674 fF. Line orders that keep long lines
+apart, spacers between output lines, and the mirrored OTA then gave the
+figure above.
 
 11. Crossed corners
 ===================

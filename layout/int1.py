@@ -242,8 +242,7 @@ def link(cell, x, y1, y2, vias=(True, True)):
 # down to the top-plate bus on the axis, so that every unit sees the strap
 # cross its bottom plate twice; the guard, a half unit at the head of its
 # column, sees it once. Bottom plates drop into Metal2 tracks in the column
-# gap to their right, under a grounded Metal4 shield, and run up to the group
-# lines above the dummy ring.
+# gap to their right and run up to the group lines above the dummy ring.
 PX, PY, BASE = 8.8, 8.2, 4.1
 ARRAY = ["k4 k4 k3 k4 k4 k0 k2 k4 k3 k4 k3",
          "k4 k3 k4 k2 k1 cs k1 k2 k4 k3 k4",
@@ -327,10 +326,10 @@ def draw_half_array(cell, bank):
 # ----------------------------------------------------------------------------
 # Group switches along the array's upper edge
 # ----------------------------------------------------------------------------
-# One switch a column, clear of the column gaps where the array's tracks
-# rise to their group lines. railp, line1 and cline1 belong to this side
-# and railn, line5 and cline2 to the other, so in the mirror below the names
-# trade places.
+# The switches sit at the end next to the runs, their NMOS clear of the
+# column gaps where the array's tracks rise to their group lines. railp and
+# line1 belong to this side and railn and line5 to the other, so in the
+# mirror below the names trade places.
 GROUP_LINES = ["vssa", "cs", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn", "line1",
                "line5", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
                "guard", "guardb", "vdda"]
@@ -374,7 +373,7 @@ CAP_LINES = ["csap", "csbp", "-1", "lsp", "y1p", "-2", "cmfb", "-3", "intp", "-4
 
 
 def draw_side(cell, x, y):
-    """Switches beside the top-plate bus; Cint1, Cl and CMFB caps above the OTA."""
+    """Top-plate, clear, offset-storage and CMFB switches of the side."""
     bank = Bank(cell, x, y, SIDE_LINES, low_height=1.0)
     bank.low(("n", 1, 0.13, "topp", "tsum", "sump"))
     bank.low(("n", 1, 0.13, "topp", "tvcm", "vcm"))
@@ -492,8 +491,8 @@ def draw_ota(cell, x, y):
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Left to right: bias resistors, OTA and choppers on the axis with Cint1 and
-# Cl above and below them, the side switches, the array with its group
+# Left to right: bias resistors, the OTA and choppers, the side switches with
+# Cint1, Cl and the CMFB capacitors over them, the array with its group
 # switches, the runs to the lower half, and the reference lines under the
 # decoupling capacitors.
 SIDE_X, SIDE_Y = -48.0, 12.0
@@ -521,7 +520,7 @@ array_right = draw_half_array(half, group_bank)
 side_bank = draw_side(half, SIDE_X, SIDE_Y)
 
 
-# top-plate bus from the array to its run, over the grounded shield
+# top-plate bus from the array to its run, between grounded Metal5 strips
 box(half, "TopMetal1", run_x["topp"] - 0.63, 0.9, array_right - 4.8, 2.54)
 box(half, "Metal5", run_x["topp"] - 0.31, 1.59, run_x["topp"] + 0.31, 2.21)
 square(half, "TopVia1", run_x["topp"], 1.9, 0.21)

@@ -87,14 +87,14 @@ xlate  late    ph1b    doneb1 vddd vssa  sg13g2_nor2_1
 * ----------------------------------------------------------------------------
 * The controller puts out every control inverted, so that its all-zero state
 * at the operating point reads as idle (coarse, rst1, rst2 and bypass high).
-xdkb4  kb4     kbi4    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 62 fF in int1, 20 fF run
-xdkb3  kb3     kbi3    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 62 fF in int1, 20 fF run
-xdkb2  kb2     kbi2    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 62 fF in int1, 20 fF run
-xdkb1  kb1     kbi1    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 62 fF in int1, 20 fF run
-xdkb0  kb0     kbi0    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 62 fF in int1, 20 fF run
-xdgrd  guard   guardi  vddd  vssa  sg13g2_inv_2                          ; 1.8 um gates, 42 fF in int1, 20 fF run
-xdpol  pol     poli    vddd  vssa  sg13g2_inv_4                          ; 7.2 um gates, 68 fF in int1, 20 fF run
-xdchp  chop    chopi   vddd  vssa  sg13g2_inv_4                          ; 6.0 um gates, 47 fF in int1, 20 fF run
+xdkb4  kb4     kbi4    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 40 fF in int1, 20 fF run
+xdkb3  kb3     kbi3    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 43 fF in int1, 20 fF run
+xdkb2  kb2     kbi2    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 44 fF in int1, 20 fF run
+xdkb1  kb1     kbi1    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 46 fF in int1, 20 fF run
+xdkb0  kb0     kbi0    vddd  vssa  sg13g2_inv_4                          ; 1.8 um gates, 43 fF in int1, 20 fF run
+xdgrd  guard   guardi  vddd  vssa  sg13g2_inv_2                          ; 1.8 um gates, 39 fF in int1, 20 fF run
+xdpol  pol     poli    vddd  vssa  sg13g2_inv_4                          ; 7.2 um gates, 27 fF in int1, 20 fF run
+xdchp  chop    chopi   vddd  vssa  sg13g2_inv_4                          ; 6.0 um gates, 28 fF in int1, 20 fF run
 xdcrs  coarse  coarsei vddd  vssa  sg13g2_inv_1
 xdrs1  rst1    rst1i   vddd  vssa  sg13g2_inv_1
 xdrs2  rst2    rst2i   vddd  vssa  sg13g2_inv_1
@@ -110,35 +110,35 @@ xdbyp  bypass  bypassi vddd  vssa  sg13g2_inv_1
 * delay apart.
 
 * complements
-xckb4  kbb4    kb4     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 61 fF in int1, 10 fF run
-xckb3  kbb3    kb3     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 61 fF in int1, 10 fF run
-xckb2  kbb2    kb2     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 61 fF in int1, 10 fF run
-xckb1  kbb1    kb1     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 61 fF in int1, 10 fF run
-xckb0  kbb0    kb0     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 61 fF in int1, 10 fF run
-xcgrd  guardb  guard   vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 41 fF in int1, 10 fF run
-xcpol  polb    pol     vddd  vssa  sg13g2_inv_4                          ; 7.2 um gates, 68 fF in int1, 10 fF run
-xcchp  chopb   chop    vddd  vssa  sg13g2_inv_4                          ; 6.0 um gates, 47 fF in int1, 10 fF run
+xckb4  kbb4    kb4     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 35 fF in int1, 10 fF run
+xckb3  kbb3    kb3     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 37 fF in int1, 10 fF run
+xckb2  kbb2    kb2     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 39 fF in int1, 10 fF run
+xckb1  kbb1    kb1     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 41 fF in int1, 10 fF run
+xckb0  kbb0    kb0     vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 44 fF in int1, 10 fF run
+xcgrd  guardb  guard   vddd  vssa  sg13g2_inv_2                          ; 1.2 um gates, 27 fF in int1, 10 fF run
+xcpol  polb    pol     vddd  vssa  sg13g2_inv_4                          ; 7.2 um gates, 32 fF in int1, 10 fF run
+xcchp  chopb   chop    vddd  vssa  sg13g2_inv_4                          ; 6.0 um gates, 30 fF in int1, 10 fF run
 
 * ph1 actions wait for late, the end of the ph1 precharge, while the controls
 * are still settling
 xcrs   crs     coarsei rst1    vddd  vssa  sg13g2_nor2_1
-xcdsb  cdsb    late    crs     vddd  vssa  sg13g2_nand2_2                ; 2.8 um gates, 43 fF in int1, 10 fF run
-xcds   cds     cdsb            vddd  vssa  sg13g2_inv_2                  ; 2.9 um gates, 43 fF in int1, 10 fF run
+xcdsb  cdsb    late    crs     vddd  vssa  sg13g2_nand2_2                ; 2.8 um gates, 52 fF in int1, 10 fF run
+xcds   cds     cdsb            vddd  vssa  sg13g2_inv_2                  ; 2.9 um gates, 58 fF in int1, 10 fF run
 xclrb  clrb    late    rst1    vddd  vssa  sg13g2_nand2_1
-xidleb idleb   coarse  rst1    vddd  vssa  sg13g2_nand2_2                ; 1.8 um gates, 42 fF in int1, 10 fF run
-xidle  idle    idleb           vddd  vssa  sg13g2_inv_2                  ; 0.9 um gates, 41 fF in int1, 10 fF run
+xidleb idleb   coarse  rst1    vddd  vssa  sg13g2_nand2_2                ; 1.8 um gates, 40 fF in int1, 10 fF run
+xidle  idle    idleb           vddd  vssa  sg13g2_inv_2                  ; 0.9 um gates, 51 fF in int1, 10 fF run
 
 * clr comes straight from the kit's only three-input NAND, so a clear ends
 * with a slow fall through its three-high stack.
 xclr   clr     clrb    idleb   wipeb vddd vssa sg13g2_nand3_1            ; 1.5 um gates, 42 fF in int1, 10 fF run
-xclrn  clrn    clr             vddd  vssa  sg13g2_inv_2                  ; 3.0 um gates, 43 fF in int1, 10 fF run
+xclrn  clrn    clr             vddd  vssa  sg13g2_inv_2                  ; 3.0 um gates, 52 fF in int1, 10 fF run
 
 * top plates on vcm in ph1, except during the offset storage, set from the
 * early phases two gate delays ahead of the bottom plates
 xtvcmb tvcmb   ph1e    cdsb    vddd  vssa  sg13g2_nand2_1
-xtvcm  tvcm    tvcmb           vddd  vssa  sg13g2_inv_4                  ; 2.0 um gates, 43 fF in int1, 10 fF run
+xtvcm  tvcm    tvcmb           vddd  vssa  sg13g2_inv_4                  ; 2.0 um gates, 24 fF in int1, 10 fF run
 xtsumb tsumb   ph2e    cds     vddd  vssa  sg13g2_nor2_1
-xtsum  tsum    tsumb           vddd  vssa  sg13g2_inv_4                  ; 2.0 um gates, 43 fF in int1, 10 fF run
+xtsum  tsum    tsumb           vddd  vssa  sg13g2_inv_4                  ; 2.0 um gates, 20 fF in int1, 10 fF run
 
 * coarse wipe, in the ph1 precharge of every coarse cycle
 * The comparator holds its sample from ph2, so the trial's charge is cleared
@@ -151,7 +151,7 @@ xwipeb wipeb   crs     tvcm    vddd  vssa  sg13g2_nand2_1
 * Refreshed in coarse ph2 as well, it slowed the trial's transfer and left
 * 0.05 step of it outstanding at the strobe. Both the wipe and idle imply
 * coarse, so rf needs no gate on coarse.
-xrf    rf      idleb   wipeb   vddd  vssa  sg13g2_nand2_2                ; 0.6 um gates, 41 fF in int1, 10 fF run
-xrfb   rfb     rf              vddd  vssa  sg13g2_inv_2                  ; 1.2 um gates, 41 fF in int1, 10 fF run
+xrf    rf      idleb   wipeb   vddd  vssa  sg13g2_nand2_2                ; 0.6 um gates, 31 fF in int1, 10 fF run
+xrfb   rfb     rf              vddd  vssa  sg13g2_inv_2                  ; 1.2 um gates, 32 fF in int1, 10 fF run
 
 .ends clkgen
