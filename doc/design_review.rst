@@ -411,8 +411,15 @@ them. L1 belongs to the redrawn int1, which follows the corner repairs.
        of wiring, and a conversion on its extraction read x_error -0.508 at
        tt.
      - serious
-     - The redrawn int1, which follows the corner repairs.
-     - int1_extracted, pending.
+     - Redrawn as a floorplan: a P half and its mirror, the array with
+       column straps and its switches on its edge, the OTA and choppers
+       mirrored on the axis, lines only as long as their pins and runs, and
+       the switch decode moved into clkgen (design notes, sections 5.5 and
+       10). 36,221 um2 and 2,464 fF, and the array's per-unit capacitances
+       within 0.086 % of Cs.
+     - int1.toml: DRC, LVS, the area and wiring goals and the array_ratio,
+       array_cross_coupling and array_pn_wiring rows. glow_zoom.toml: every
+       bench on the extracted int1, among them the 13 conversion points.
    * - M1
      - The front end alone took 0.941 C of the 1.0 C temperature budget at
        slow_cold, because each npn13G2 instance carries its own emitter-area
@@ -496,3 +503,120 @@ keeps 2.4 dB over the 60 dB limit), and ve5 against ve5r at the operating
 point. It did not check whole conversions, mismatch, the extracted int1,
 the sequence bench at fast_hot or at slow_cold 1.32 V on the merged
 netlist, int2's own settling, or the mechanism of S1.
+
+
+6. Review of the redrawn int1
+=============================
+
+The redrawn int1 was given to a reviewer who had no part in the layout,
+before any conversion ran on its extraction. The reviewer read the script,
+the netlist and the measurement script at commit 6967cb4, built the layout,
+ran `signoff extract` and `signoff run signoff/int1.toml --only
+drc,lvs,pex,spec`, and compared the extracted capacitances net by net with
+scripts of its own. It ran no simulation, so every kick below in mV is a
+hand estimate from the extracted capacitances at 1.2 V on a 55 fF Cs. The
+layout changed after the review. The figures in the Fix column come from
+the reviewer's scripts run again on the extraction of commit 6e1269b, a
+development run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input chopper was drawn as one row of transmission gates, and gp
+       coupled 0.31 fF to chop and 0.47 fF to chopb where gn coupled 1.76 fF
+       and 1.06 fF, 1.04 fC a chop edge of residual offset (18.9 mV on Cs).
+     - serious
+     - The OTA, its choppers and its bias are mirrored into the two halves,
+       with the crossed chopper switches ending on runs across the axis
+       (design notes, section 10). gp and gn now couple 1.633 fF to chop and
+       0.320 fF to chopb each.
+     - The per-net comparison of P with mirrored N; x_typical and x_corners
+       on the extracted int1.
+   * - R2
+     - y1p coupled 14.50 fF to cmfb and y1n 3.60 fF, and y1n 11.02 fF to vbn
+       against 0.21 fF on y1p, because the chopper bus paired bias lines of
+       one side with output lines of the other.
+     - serious
+     - As R1. y1p and y1n now couple 2.90 fF and 2.89 fF to cmfb and 0.32 fF
+       each to vbn.
+     - As R1; int1_swing at 12 points.
+   * - R3
+     - The OTA rows were not mirrored: gp coupled 11.99 fF to tail and gn
+       0.45 fF, gn 10.03 fF to d1p, and outp and outn carried 55.3 fF and
+       64.0 fF.
+     - serious
+     - As R1. gp and gn now couple 0.52 fF each to tail and 2.37 fF each to
+       their own d1, and outp and outn carry 25.6 fF and 25.7 fF.
+     - As R1.
+   * - R4
+     - Bias lines ran beside clocks: vcm beside clr (9.51 fF), vcmo beside
+       clrn (9.23 fF), vbn beside tsum (2.93 fF) and idle (2.05 fF).
+     - minor
+     - The mirrored banks and a spacer after vbn in the side bank: vcm and
+       clr 0.29 fF, vcmo and clrn 0.12 fF, vbn and tsum 0.98 fF. vbn and
+       idle read 3.27 fF, which moves vbn only where a conversion starts.
+     - x_corners and int1_swing on the extracted int1.
+   * - R5
+     - sump beside the ph2b run (1.45 fF a side, common), the two top-plate
+       buses 10.87 fF apart, sump and sumn 11.13 fF, sump and intp 24.3 fF
+       (11 % on Cint1's 220 fF).
+     - minor
+     - sump and sumn now 0.03 fF, sump and intp 5.35 fF (2.4 %). The buses
+       are unchanged at 10.87 fF, and sump beside ph2b 1.59 fF a side, equal
+       on both sides.
+     - As R1.
+   * - R6
+     - In the runs, railp lay beside guardb (6.09 fF against 0.08 fF for
+       railn), 7.2 fC a guard edge on the rails.
+     - minor
+     - The runs' order puts the rails beside vssa and the lines: the guard
+       edge now puts 0.004 fC of difference on the rails. railn beside line1
+       (13.77 fF) against railp beside line5 (5.27 fF) remains, in the
+       reference-line bank, between driven nets.
+     - int1_sequence and x_corners on the extracted int1.
+   * - R7
+     - The guard's match relies on its wire, which does not scale with the
+       MIM corners: about -0.15 % and +0.11 % against Cs at cap_wcs and
+       cap_bcs, where the array_ratio row is read at typical only. The
+       script's comment named a Metal4 shield over the column-gap tracks
+       that is not drawn.
+     - note
+     - Not changed. Cg/Cs stays within 0.001 of 0.5 at those corners
+       (design notes, section 10.1). The comment now says what is drawn.
+     - array_ratio at typical; x_corners.
+   * - R8
+     - Area at 96 % and wiring at 99.8 % of their budgets, and the wire on
+       the decode's lines above the estimates that sized their drivers.
+     - minor
+     - 36,221 um2 and 2,464 fF now. The drivers' comments and the design
+       notes (section 5.5) give the extracted loads, 17 fF to 55 fF, at most
+       15 fF above the estimates, and no driver changed.
+     - The area and wiring goals of int1.toml; int1_sequence at slow_cold,
+       -40 C, 1.14 V on the extracted int1 for the edge order.
+   * - R9
+     - Six floating metal pieces at the lower ends of the rhigh segments,
+       up to 8.7 fF to vssa.
+     - note
+     - Not changed. They carry no signal.
+     - none
+   * - R10
+     - array_pn_wiring compares each net's total only, and could not see R1
+       to R3.
+     - note
+     - Not changed. The mirror makes each P net's neighbours those of its N
+       net, which the comparison above read net by net.
+     - The per-net comparison of P with mirrored N, a development run.
+
+The reviewer found sound: the array's per-unit ratios, the absence of any
+coupling from a bottom plate onto the other side's top plate, the P/N match
+of the array's wiring, wells and taps (every NMOS within 17.5 um of a ptap
+and every PMOS within 16.4 um of an ntap), and the ve1 decoupling capacitor
+over the reference-line PMOS, whose grounded plate shields them.
+
