@@ -314,10 +314,14 @@ findings are listed below, with what was done about each.
        way down, so the bottom plates let go 47 ps to 93 ps before the top
        plates at the end of ph2.
      - minor
-     - Not changed. The top-plate switches are now NMOS alone, for the
-       reason of design notes, section 7.12, which leaves the order as it
-       was.
-     - x_typical at tt; open for the corners.
+     - The switch decode moved into clkgen with sized drivers (design
+       notes, section 5.5). At slow_cold, -40 C, 1.14 V the top-plate gate
+       now crosses half of vddd 463 ps before ph2d starts to fall on the
+       schematic int1 and 937 ps before it on the extracted one, and the
+       bottom plates move 50 mV 1.4 ns and 2.6 ns after it. The end of ph1
+       keeps 642 ps and 1,091 ps.
+     - Development copies of int1_sequence at slow_cold, -40 C, 1.14 V,
+       cycles 2 to 8, on the schematic and the extracted int1; x_corners.
    * - T7
      - The two timers draw 216 nA at tt, about 1 pC a crossing in the kit
        inverter after the long one, so the clock generator takes 0.36 uA

@@ -330,7 +330,7 @@ def draw_half_array(cell, bank):
 # column gaps where the array's tracks rise to their group lines. railp and
 # line1 belong to this side and railn and line5 to the other, so in the
 # mirror below the names trade places.
-GROUP_LINES = ["cs", "vssa", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn", "line1",
+GROUP_LINES = ["vssa", "cs", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn", "line1",
                "line5", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
                "guard", "guardb", "vdda"]
 SLOTS = [(f"k{bit}", "railp", f"kb{bit}", f"kbb{bit}", "line1") for bit in range(5)]
@@ -405,7 +405,7 @@ def draw_caps(cell, x, y):
 # ----------------------------------------------------------------------------
 # Reference lines
 # ----------------------------------------------------------------------------
-LINE_LINES = ["bsp", "vssa", "bsn", "-1", "railp", "railn", "line1", "line5", "cline1", "cline2", "linehi",
+LINE_LINES = ["vssa", "bsp", "bsn", "railp", "railn", "line1", "line5", "cline1", "cline2", "linehi",
               "ve1", "ve5", "ve5r", "ph1d", "ph1db", "ph2d", "ph2db", "pre", "preb", "run", "runb",
               "pol", "polb", "vdda"]
 
@@ -415,11 +415,11 @@ def draw_lines(cell, x, y):
     for a, b, on, off, w in [("linehi", "ve5r", "pre", "preb", 1), ("linehi", "ve5", "run", "runb", 1),
                              ("line1", "ve1", "polb", "pol", 1), ("line1", "linehi", "pol", "polb", 1),
                              ("line5", "linehi", "polb", "pol", 1), ("line5", "ve1", "pol", "polb", 1),
-                             ("cline1", "ve1", "polb", "pol", 1), ("cline2", "ve1", "pol", "polb", 1),
+                             ("cline1", "ve1", "polb", "pol", 0.3), ("cline2", "ve1", "pol", "polb", 0.3),
                              ("railp", "line1", "ph1d", "ph1db", 1), ("railp", "line5", "ph2d", "ph2db", 1),
                              ("railn", "line5", "ph1d", "ph1db", 1), ("railn", "line1", "ph2d", "ph2db", 1),
-                             ("bsp", "cline1", "ph1d", "ph1db", 1), ("bsp", "cline2", "ph2d", "ph2db", 1),
-                             ("bsn", "cline2", "ph1d", "ph1db", 1), ("bsn", "cline1", "ph2d", "ph2db", 1)]:
+                             ("bsp", "cline1", "ph1d", "ph1db", 0.3), ("bsp", "cline2", "ph2d", "ph2db", 0.3),
+                             ("bsn", "cline2", "ph1d", "ph1db", 0.3), ("bsn", "cline1", "ph2d", "ph2db", 0.3)]:
         bank.tgate(a, b, on, off, w)
         if a == "cline2" or (a == "railn" and on == "ph2d"):
             bank.low(("ptap", "vssa"))
@@ -576,8 +576,8 @@ for net, x in middle_run_x.items():
 
 # runs of the group switches to the lower half, beside the array
 corridor = {net: array_right + 1.2 + RUN_PITCH * index for index, net in enumerate(
-    ["bsp", "vssa", "railp", "railn", "line1", "line5", "vdda", "bsn", "-", "kb0", "kbb0", "kb1",
-     "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4", "guard", "guardb"])}
+    ["railp", "vssa", "railn", "bsp", "line1", "bsn", "line5", "vdda", "kb0", "kbb0", "kb1", "kbb1",
+     "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4", "guard", "guardb"])}
 CROSSED = {"railp": "railn", "railn": "railp", "line1": "line5", "line5": "line1"}
 square(half, "Via4", corridor["vssa"], 1.5, 0.095)
 for net, x in corridor.items():

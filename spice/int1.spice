@@ -178,9 +178,9 @@ xl11   line1  ve1    polb  pol   vdda vssa int1_tg w=1u
 xl12   line1  linehi pol   polb  vdda vssa int1_tg w=1u
 xl51   line5  linehi polb  pol   vdda vssa int1_tg w=1u
 xl52   line5  ve1    pol   polb  vdda vssa int1_tg w=1u
-xq11   cline1 ve1    polb  pol   vdda vssa int1_tg w=1u
+xq11   cline1 ve1    polb  pol   vdda vssa int1_tg
 xq12   cline1 pol    vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xq21   cline2 ve1    pol   polb  vdda vssa int1_tg w=1u
+xq21   cline2 ve1    pol   polb  vdda vssa int1_tg
 xq22   cline2 polb   vssa  vssa  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * rails and Cs bottom plates on the delayed phases, 1u for 31 units
@@ -188,13 +188,10 @@ xrp1   railp  line1  ph1d  ph1db vdda vssa int1_tg w=1u
 xrp2   railp  line5  ph2d  ph2db vdda vssa int1_tg w=1u
 xrn1   railn  line5  ph1d  ph1db vdda vssa int1_tg w=1u
 xrn2   railn  line1  ph2d  ph2db vdda vssa int1_tg w=1u
-* The Cs bottom plates and their lines take 1u too. The drawn Cs bottom plate
-* carries about as much wire as Cs itself, and through 0.3u switches its
-* V_BE sample was short by 0.4 step at slow_cold.
-xsp1   bsp    cline1 ph1d  ph1db vdda vssa int1_tg w=1u
-xsp2   bsp    cline2 ph2d  ph2db vdda vssa int1_tg w=1u
-xsn1   bsn    cline2 ph1d  ph1db vdda vssa int1_tg w=1u
-xsn2   bsn    cline1 ph2d  ph2db vdda vssa int1_tg w=1u
+xsp1   bsp    cline1 ph1d  ph1db vdda vssa int1_tg
+xsp2   bsp    cline2 ph2d  ph2db vdda vssa int1_tg
+xsn1   bsn    cline2 ph1d  ph1db vdda vssa int1_tg
+xsn2   bsn    cline1 ph2d  ph2db vdda vssa int1_tg
 
 * P side: Cs, k units in binary groups, guard on the opposite rail
 * A group's units share one bottom plate and one switch pair: on the rail
