@@ -3566,6 +3566,167 @@ dropped (its ground coupling cost 84 fF, and the array ratio stayed within
 apart, spacers between output lines, and the mirrored OTA then gave the
 figure above.
 
+10.5 Conversions on the drawn int1
+----------------------------------
+
+glow_zoom.toml gives int1 its layout key, so every bench simulates the
+extracted int1. The table below gives the 13 conversion points, from
+`signoff sim signoff/glow_zoom.toml conversion -j 8` on a clean worktree of
+commit 6e1269b, whose netlists and drawing are those of this section's
+commit (a development run, eight points at a time with up to three short
+benches beside them). The schematic figures are those of the CI run of
+commit 55545f4, with three OTA1 load units a side. n is right at every
+point. X reads low at every cold point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - X_op
+     - x_error, extracted
+     - x_error, schematic
+     - Newton iterations
+     - CPU s
+   * - tt, 27 C, 1.2 V
+     - 13.510
+     - -0.0436
+     - -0.0062
+     - 273,751
+     - 2,100
+   * - tt, -40 C, 1.14 V
+     - 20.772
+     - -0.2003
+     - -0.0137
+     - 285,194
+     - 2,313
+   * - tt, -40 C, 1.32 V
+     - 20.770
+     - -0.1971
+     - -0.0106
+     - 273,957
+     - 2,109
+   * - tt, 85 C, 1.14 V
+     - 9.420
+     - -0.0129
+     - -0.0132
+     - 273,953
+     - 2,089
+   * - tt, 85 C, 1.32 V
+     - 9.423
+     - -0.0141
+     - -0.0134
+     - 276,404
+     - 2,135
+   * - slow_cold, -40 C, 1.14 V
+     - 20.821
+     - -0.4387
+     - +0.0086
+     - 279,481
+     - 2,204
+   * - slow_cold, -40 C, 1.32 V
+     - 20.819
+     - -0.4321
+     - +0.0166
+     - 283,387
+     - 2,279
+   * - slow_cold, 85 C, 1.14 V
+     - 9.477
+     - -0.0102
+     - -0.0093
+     - 269,302
+     - 2,048
+   * - slow_cold, 85 C, 1.32 V
+     - 9.480
+     - -0.0070
+     - -0.0096
+     - 260,993
+     - 2,021
+   * - fast_hot, -40 C, 1.14 V
+     - 20.805
+     - -0.0559
+     - -0.0146
+     - 284,017
+     - 2,068
+   * - fast_hot, -40 C, 1.32 V
+     - 20.803
+     - -0.0558
+     - -0.0130
+     - 280,213
+     - 2,076
+   * - fast_hot, 85 C, 1.14 V
+     - 9.419
+     - -0.0083
+     - -0.0090
+     - 275,964
+     - 2,051
+   * - fast_hot, 85 C, 1.32 V
+     - 9.422
+     - -0.0088
+     - -0.0095
+     - 277,227
+     - 2,032
+
+The iterations stay within the 300,000 of the cost rows, and a point costs
+about 1.2 times the schematic's CPU, which the extraction's 1,294
+capacitors between nets explain. The supply current at tt reads 3.469 uA
+(3.212 uA on the schematic), 0.2 uA of it for OTA1's fourth load units.
+
+The sequence bench (a development copy that saves more nodes) at
+slow_cold, -40 C, 1.14 V showed the cause. On the extracted int1 its
+step-B offset part read -0.43 step against +0.035 on the schematic. The
+same deck was run again with groups of extracted capacitors deleted from
+the int1 netlist, as in the table below. The V_BE sample on Cs falls
+short. Its bottom plate ran from the array over the group switches and the
+runs to its switches in the reference-line bank, 56 fF of wire that
+coupled 35 fF to moving nets (the N side's Cs bottom plate, k4's lines, the
+rails and the reference lines). Neither stronger park switches nor wider Cs
+switches changed the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted capacitors deleted
+     - Step-B offset part
+   * - none
+     - -0.432 step
+   * - all
+     - -0.003 step
+   * - on the reference lines, rails and bottom plates
+     - +0.018 step
+   * - on the summing, gate, output and top-plate nets
+     - -0.412 step
+   * - between bottom plates only
+     - -0.230 step
+   * - between bottom plates and the lines and rails only
+     - -0.237 step
+   * - between Cs bottom plates and every net but vssa and the top plates
+     - +0.003 step
+   * - between the k groups' bottom plates and other nets
+     - -0.471 step
+   * - none, park PMOS four times wider
+     - -0.433 step
+   * - none, Cs and Cs-line switches 1 um
+     - -0.474 step
+
+The attempts at x_typical and x_corners on the drawn int1 were these.
+
+1. The drawing of this section: x_error -0.439 at slow_cold, -40 C,
+   1.14 V, and -0.0436 at tt (the table above).
+2. Cs bottom plates on 1 um switches, with vssa and vdda beside their
+   lines and runs (commit 1d005c2): the sequence bench read -0.28 step,
+   and the conversion at slow_cold, -40 C, 1.14 V stopped at 33.17 us with
+   'timestep too small' at the PTAT generator's npn13G2. The change was
+   taken back.
+3. The Cs switches moved beside the array into the group-switch banks, so
+   that the Cs bottom plate carries 20 fF of wire, a development copy: the
+   sequence bench read -0.088 step. That drawing had 2,700 fF of wiring
+   against the 2,500 fF budget and two DRC errors, and no conversion ran
+   on it.
+
+x_typical and x_corners stay in signoff/pending with these figures. The
+third attempt shows the way: the Cs bottom plate's switches beside its
+unit, with the wiring budget met by moving other lines.
+
 11. Crossed corners
 ===================
 
