@@ -3501,8 +3501,10 @@ run at slow_cold on a development state of layout/int1.py.
      - 106.1 kHz
    * - 2. NMOS cascodes in the loads' bank, P and N output lines kept apart
      - 109.6 kHz
-   * - 3. OTA, choppers and bias mirrored into the halves, capacitors over the side switches
+   * - 3. OTA, choppers and bias mirrored into the halves
      - 120.6 kHz
+   * - 3a. Spacers beside the output lines, capacitors moved over the side switches
+     - 119.1 kHz
    * - 4. Four load units a side and eight tail units (three and six before)
      - 143.4 kHz
 
@@ -3723,7 +3725,11 @@ The attempts at x_typical and x_corners on the drawn int1 were these.
    against the 2,500 fF budget and two DRC errors, and no conversion ran
    on it.
 
-x_typical and x_corners stay in signoff/pending with these figures. The
+The clean-clone CI run of commit 8810de9 read the same figures at all 13
+points, with the same iteration counts, in 72 min 9 s on 8 cores, each
+point taking 1,907 s to 2,160 s of CPU. x_typical, x_corners and the
+coarse bit beside its threshold (1 wrong at tt, -38.3 C, 1.32 V) stay in
+signoff/pending with these figures. The
 third attempt shows the way: the Cs bottom plate's switches beside its
 unit, with the wiring budget met by moving other lines.
 

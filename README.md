@@ -33,30 +33,31 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 ## 2. Results
 
 The table below comes from one clean-clone run of `.ci/run` on commit
-55545f4, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
-exit 0) and on `signoff/int1.toml` (SIGNOFF PASS). In glow_zoom.toml every block is
-simulated from its schematic with estimated wire loads and no mismatch,
+8810de9, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
+exit 0) and on `signoff/int1.toml` (SIGNOFF PASS). In glow_zoom.toml int1 is
+simulated from its extracted layout and every other block from its
+schematic with estimated wire loads between the blocks, with no mismatch,
 over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives, -40 C,
 1.14 V) and fast_hot (ff, bcs passives, 85 C, 1.32 V). Each conversion row
 is run at tt alone or at the four ends of temperature and supply at each
 corner, 13 points in all. temperature_error comes from the model bench,
 which runs the front end and the comparator on transistors with 20
-fixed-seed mismatch samples a corner through the loop model. The int1 row
-of int1.toml is on its extracted layout. Every row that failed is listed in
-`signoff/pending`. The column "From" says whether a figure comes from the
-schematic, the extracted layout or the model.
+fixed-seed mismatch samples a corner through the loop model, and does not
+use int1. Every row that failed is listed in `signoff/pending`. The column
+"From" says whether a figure comes from the schematic, the extracted layout
+or the model.
 
 | Row | Limit | Result | At | From | Status |
 |---|---|---|---|---|---|
-| n_typical | 0 steps | 0 (n = 14 for X_op = 13.510) | tt | schematic | met |
-| x_typical | +-0.02 | -0.0062 (X = 13.5034, X_op = 13.510) | tt | schematic | met |
-| supply_current | 4.0 uA | 3.212 uA | tt | schematic | met |
-| n_corners | 0 steps | 0 at every point | 12 points | schematic | met |
-| x_corners | +-0.05 | -0.0146 to +0.0166 | 12 points | schematic | met |
-| int1_swing | 150 mV | 38.5 mV to 73.2 mV | 12 points | schematic | met |
-| ota1_dc_gain | >= 60 dB | 62.6 dB | fast_hot | schematic | met |
-| ota1_dc_gain, int1.toml | >= 60 dB | 63.2 dB | fast_hot | extracted | met |
-| ota1_phase_margin | >= 60 deg | 81.0 deg | fast_hot | schematic | met |
+| n_typical | 0 steps | 0 (n = 13 for X_op = 13.510) | tt | extracted int1 | met |
+| x_typical | +-0.02 | -0.0436 (X = 13.466, X_op = 13.510) | tt | extracted int1 | missed, pending |
+| supply_current | 4.0 uA | 3.469 uA | tt | extracted int1 | met |
+| n_corners | 0 steps | 0 at every point | 12 points | extracted int1 | met |
+| x_corners | +-0.05 | -0.439 to -0.007 | 12 points | extracted int1 | missed, pending |
+| int1_swing | 150 mV | 26.3 mV to 59.3 mV | 12 points | extracted int1 | met |
+| ota1_dc_gain | >= 60 dB | 65.8 dB | fast_hot | extracted int1 | met |
+| ota1_dc_gain, int1.toml | >= 60 dB | 65.8 dB | fast_hot | extracted int1 | met |
+| ota1_phase_margin | >= 60 deg | 82.8 deg | fast_hot | extracted int1 | met |
 | ota2_phase_margin | >= 60 deg | 77.5 deg | slow_cold | schematic | met |
 | ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | schematic | met |
 | ptat_startup | <= 500 us | 32.0 us | slow_cold | schematic | met |
@@ -64,40 +65,48 @@ schematic, the extracted layout or the model.
 | model_agreement | +-0.02 | not built | tt | | pending |
 | resolution (stretch) | 0.15 C rms | not built | tt | | printed only |
 | controller bench, reset, route, setup, hold | | not built | | | pending |
-| ota1_f_cross (project) | >= 127 kHz | 139.4 kHz | slow_cold | schematic | met |
-| comparator_decisions (project) | 0 wrong | 0 wrong | 3 corners | schematic | met |
-| coarse_bit_error (project) | 0 wrong | 0 wrong | tt, 1.32 V, -37.7 C and -38.3 C | schematic | met |
-| conversion_cost (project) | 300,000 | 259,120 to 276,582 | 12 points | schematic | met |
-| conversion_cost_typical (project) | 300,000 | 267,345 | tt | schematic | met |
+| ota1_f_cross (project) | >= 127 kHz | 143.3 kHz | slow_cold | extracted int1 | met |
+| comparator_decisions (project) | 0 wrong | 0 wrong | 3 corners | extracted int1 | met |
+| coarse_bit_error (project) | 0 wrong | 1 wrong at -38.3 C | tt, 1.32 V, -37.7 C and -38.3 C | extracted int1 | missed, pending |
+| conversion_cost (project) | 300,000 | 260,993 to 285,194 | 12 points | extracted int1 | met |
+| conversion_cost_typical (project) | 300,000 | 273,751 | tt | extracted int1 | met |
+| int1 area, int1.toml goal | 40,000 um2 | 36,221 um2 | | layout | met |
+| int1 wiring, int1.toml goal | 2,500 fF | 2,464 fF | | extracted int1 | met |
+| array_ratio (project, int1.toml) | 0.1 % | 0.086 % | | extracted int1 | met |
+| array_cross_coupling (project, int1.toml) | 0.1 % | 0 | | extracted int1 | met |
+| array_pn_wiring (project, int1.toml) | 10 % | 2.5 % | | extracted int1 | met |
 
-All 13 conversion points ran to the end, with n_error 0 at every point.
-X_op is 13.51 at tt and 20.77 to 20.82 at -40 C. x_error lies within
--0.0146 to +0.0166 at the 12 corner points (design notes, section 7.22),
-where the slow_cold points at -40 C read +0.055 and +0.066 before the
-repairs of the corners. OTA1 crosses unity at 139 kHz at slow_cold, about
-four time constants in ph2 (section 4.7), Cl floats in every ph2, each
-coarse trial is wiped before its offset storage (section 4.9), and pol
-changes one cycle ahead of step B (section 4.10). The sequence bench still
-reads a fine-step offset of +0.037 to +0.045 step at slow_cold, -40 C
-(design review, S1), so x_corners has less margin there than the
-conversions show, and that figure is listed in `signoff/pending`. Its cause
-is the k units' kick on ve5r and ve1's slow recovery (section 4.13). The
-drawn int1 is clean in DRC and LVS and covers 125,806 um2. The conversion
-benches still simulate its schematic.
+All 13 conversion points ran to the end on the extracted int1, with n right
+at every point. X reads low at every cold point: -0.439 and -0.432 at
+slow_cold, -40 C, -0.200 and -0.197 at tt, -40 C, and -0.056 at fast_hot,
+-40 C, while the 85 C points read -0.007 to -0.014. On the schematic int1 the
+same rows read -0.0146 to +0.0166 (CI run of commit 55545f4). The cause is
+the drawn wire of the Cs bottom plate, which couples onto moving nets and
+leaves the V_BE sample short (design notes, section 10.5). Of three
+attempts, moving the Cs switches beside the array came nearest in the
+sequence bench, but that drawing is not yet within the wiring budget, so
+x_typical, x_corners and the coarse bit beside its threshold stay pending.
+
+int1 is redrawn as a floorplan of a P half and its mirror (design notes,
+section 10; design review, L1). It covers 36,221 um2 with 2,464 fF of
+wiring, against 123,924 um2 and 7,862 fF before, and its extraction holds
+1,294 capacitors between nets against 4,015. The array's top-to-bottom
+capacitance per unit agrees within 0.086 % between Cs, every group and the
+guard, no bottom plate couples onto the other side's top plate, and the P
+and N wiring agree within 2.5 %. OTA1 runs on four load units a side, so
+that its loop still crosses 127 kHz at slow_cold with the drawn wiring
+(143.3 kHz, against 119.1 kHz with three on the drawing before). The switch decode moved into clkgen
+(design notes, section 5.5).
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. The 12 corner points took 259,120 to
-276,582 Newton iterations each and tt 267,345, the trip-delay run
-included, so conversion_cost and
+bench beside its CPU time. The 12 corner points took 260,993 to 285,194
+Newton iterations each and tt 273,751, so conversion_cost and
 conversion_cost_typical are met. The deck runs at the default charge
 tolerance of 1e-14 C, with step-limit corners 20 ns apart at the timer
-trips and in each decision, steps of up to 100 ns and xtrtol 10
-(section 7.22). Against references at reltol 1e-5 it read the same X at
-tt and 0.0015 lower at slow_cold, -40 C, 1.14 V. The comparator still takes
-about 45 ns to decide, because three rounds of sizings found none within
-5 ns that held its offset at every corner (design review, V4), and that is
-listed. Each point took 1,675 s to 1,861 s of CPU with eight runs
-sharing the cores, and the CI run took 67 min 55 s on 8 cores, against the 30
+trips and in each decision, steps of up to 100 ns and xtrtol 10 (section
+7.22). The comparator still takes about 45 ns to decide (design review,
+V4), and that is listed. Each point took 1,907 s to 2,160 s of CPU with eight runs
+sharing the cores, and the CI run took 72 min 9 s on 8 cores, against the 30
 minutes aimed at, which is listed too.
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
@@ -153,15 +162,16 @@ Other targets, outside CI:
 | `make layout` | draws int1 into build/gds/int1.gds with the kit's PCells |
 | `make layout-png` | renders doc/int1_layout.png from that GDS |
 | `make layout-caps` | extracts int1 and prints the sampling array's per-unit capacitances, cross coupling and P/N wiring |
-| `make signoff-int1` | DRC, LVS, extraction and the ota1_dc_gain row of the drawn int1 |
+| `make signoff-int1` | DRC, LVS, extraction, the budgets and the rows of the drawn int1 |
 | `make model-constants` | fits A, B and the second-order term to the nominal tt die and writes model/trim_constants.toml |
 | `make crossed` | each block's shortest bench at the crossed corners (design notes, section 11) |
 
-`signoff/int1.toml` simulates the extracted int1 with the blocks around it in
-ota1_ac (bias, reference and next stage) included as schematics through its
-`[spice]` section, because only int1 is drawn. `signoff/glow_zoom.toml` does
-not name int1's layout yet, so its benches still simulate the schematic int1
-(see `signoff/pending`).
+`signoff/int1.toml` signs off the drawn int1 alone: DRC, LVS, its area and
+wiring budgets, the array's per-unit capacitances and the OTA's gain on the
+extraction, with the blocks around it in ota1_ac (bias, reference and next
+stage) included as schematics through its `[spice]` section.
+`signoff/glow_zoom.toml` names int1's layout too, so all its benches
+simulate the extracted int1.
 
 ## 4. Files
 
