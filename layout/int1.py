@@ -47,13 +47,12 @@ def pcell(cell, name, params, x, y):
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(x, y)))
 
 
-def stack(cell, x, y, low, high, rise=1):
+def stack(cell, x, y, low, high):
     """Vias from Metal`low` up to Metal`high`, each pad 0.29 wide and 0.5 long."""
     for level in range(low, high):
         square(cell, CUTS[level - 1], x, y, 0.095)
     for level in range(low + 1, high + 1):
-        start = y - 0.145 if rise > 0 else y + 0.145
-        box(cell, METALS[level - 1], x - 0.145, start, x + 0.145, start + 0.5 * rise)
+        box(cell, METALS[level - 1], x - 0.145, y - 0.145, x + 0.145, y + 0.355)
 
 
 def pin_pad(cell, x, y, up):
@@ -153,7 +152,7 @@ def resistor(cell, device, x, y):
 
 class Bank:
     def __init__(self, cell, x, y, lines, low_height=1.0, pitch=PITCH):
-        self.cell, self.x0 = cell, x
+        self.cell = cell
         self.low_y = y
         self.line_y = {net: y + low_height + 0.9 + pitch * index for index, net in enumerate(lines)}
         self.high_y = y + low_height + 0.9 + pitch * len(lines) + 0.75
@@ -193,6 +192,11 @@ class Bank:
         self.low_x = self.high_x = x
         self.low(("n", w, 0.13, a, en, b))
         self.high(("p", 2 * w, 0.13, a, enb, b))
+
+    def taps(self):
+        """A substrate tap under the channel and a well tap over it."""
+        self.low(("ptap", "vssa"))
+        self.high(("ntap", "vdda"))
 
     def align(self):
         self.low_x = self.high_x = max(self.low_x, self.high_x)
@@ -356,10 +360,6 @@ def draw_group_switches(cell, y):
     return bank
 
 
-def via3(cell, x, y):
-    square(cell, "Via3", x, y, 0.095)
-
-
 # ----------------------------------------------------------------------------
 # First-integrator switches and capacitors of one side
 # ----------------------------------------------------------------------------
@@ -387,8 +387,7 @@ def draw_side(cell, x, y):
                              ("intp", "intn", "cds", "cdsb", 0.3), ("cmfb", "vbn", "idle", "idleb", 0.3)]:
         bank.tgate(a, b, on, off, w)
         if a in ("lsp", "csap", "y1p"):
-            bank.low(("ptap", "vssa"))
-            bank.high(("ntap", "vdda"))
+            bank.taps()
 
     return bank
 
@@ -422,12 +421,10 @@ def draw_lines(cell, x, y):
                              ("bsn", "cline2", "ph1d", "ph1db", 0.3), ("bsn", "cline1", "ph2d", "ph2db", 0.3)]:
         bank.tgate(a, b, on, off, w)
         if a == "cline2" or (a == "railn" and on == "ph2d"):
-            bank.low(("ptap", "vssa"))
-            bank.high(("ntap", "vdda"))
+            bank.taps()
     bank.low(("n", 0.3, 0.13, "cline1", "pol", "vssa"))
     bank.low(("n", 0.3, 0.13, "cline2", "polb", "vssa"))
-    bank.low(("ptap", "vssa"))
-    bank.high(("ntap", "vdda"))
+    bank.taps()
     return bank
 
 
@@ -451,13 +448,11 @@ OTA_LINES = ["vssa", "-1", "vbcn", "d1p", "-2", "outp", "-3", "d3p", "-4", "ibia
 
 def draw_choppers(cell, x, y):
     bank = Bank(cell, x, y, CHOPPER_LINES, low_height=0.5)
-    bank.low(("ptap", "vssa"))
-    bank.high(("ntap", "vdda"))
+    bank.taps()
     for a, b, on, off in [("sump", "gp", "chopb", "chop"), ("sump", "gn", "chop", "chopb"),
                           ("outp", "y1p", "chopb", "chop"), ("outn", "y1p", "chop", "chopb")]:
         bank.tgate(a, b, on, off, 0.5)
-    bank.low(("ptap", "vssa"))
-    bank.high(("ntap", "vdda"))
+    bank.taps()
     return bank
 
 
