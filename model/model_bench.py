@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_model as model  # noqa: E402
 
 KIT = "ihp-sg13g2"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONSTANTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "trim_constants.toml")
 CONSTANT_NAMES = ["alpha", "a", "b", "c2"]
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -41,6 +43,35 @@ SEARCH_STEPS = 14
 COMPARATOR_STEPS = ["50n", "20n", "10n"]
 
 FRONT_END_COLUMNS = ["temp-sweep", "v(ve1)", "v(ve5)", "i1", "i5"]
+
+# int1 on the whole analog path, at both ends and the trim point
+INT1_TEMPS = [T_START, model.TRIM_C, T_STOP]
+INT1_PERIOD_US = 10.0
+INT1_TOP = "spice/glow_zoom.spice"
+INT1_OPTIONS = "method=gear reltol=5e-3 xtrtol=10 cshunt=1e-17"
+INT1_STEP = "500n"
+
+# The first ph1 trip is read in a run of its own, past the latest trip
+# (2.19 us at slow_cold, -40 C)
+INT1_TRIP_WINDOW_US = 2.8
+INT1_TRIP_STEP = "50n"
+
+# Fine cycles of the int1 stage: pol, clear and whether the cycle is read.
+# Three cycles take the circuit from the operating point toward its cycling
+# state, a chop pair is read with pol 0, pol is set one cycle ahead of its
+# step as the controller does, and a chop pair is read with pol 1. k takes
+# n - 1 and n + 1 in turn, and chop follows the controller.
+INT1_CYCLES = [
+    # pol  clear  read
+    (0,    True,  False),
+    (0,    False, False),
+    (0,    False, False),
+    (0,    False, True),
+    (0,    False, True),
+    (1,    False, False),
+    (1,    True,  True),
+    (1,    False, True),
+]
 
 
 class MeasurementError(Exception):
@@ -178,6 +209,193 @@ end
 """
 
 
+INT1_DECK = """\
+* model: int1 charge of fine cycles on the whole analog path
+.include {header}
+.include {netlist}
+.include {top}
+
+* ----------------------------------------------------------------------------
+* Sequence parameters
+* ----------------------------------------------------------------------------
+* Cycle c takes its controls 10 ns after the ph1 trip that precedes its ph2,
+* as the controller does after clk_ctl, and integrates from c periods.
+* tripd and n are set in the control section.
+.param period = {period}u
+.param half   = {{period/2}}
+.param tripd  = 1u
+.param n      = 2
+.func tc(c)   = {{half + (c - 1)*period + tripd + 10n}}
+.func kbit(k, b) = {{vddd*(1 - (floor(k/pow(2, b)) - 2*floor(k/pow(2, b + 1))))}}
+
+vdda   vdda    0 {{vdd}}
+vddd   vddd    0 {{vddd}}
+vclk   clk_src 0 pulse({{vddd}} 0 {{half}} 1n 1n {{half - 1n}} {{period}})
+rclk   clk_src clk 1k
+
+* ----------------------------------------------------------------------------
+* Controller outputs
+* ----------------------------------------------------------------------------
+* Inverted, as the controller puts them out, and at zero through the
+* operating point, which holds int1 and int2 clear.
+{sources}
+
+xtop   vdda vddd 0 clk clk_ctl bs
++      kbi4 kbi3 kbi2 kbi1 kbi0 guardi poli chopi coarsei rst1i rst2i bypassi
++      glow_zoom
+cctl   clk_ctl 0 5f
+cbs    bs      0 5f
+
+* ----------------------------------------------------------------------------
+* Step limit at the timer trips
+* ----------------------------------------------------------------------------
+* Corners 20 ns apart from 100 ns before each trip to 20 ns after it, as in
+* the conversion deck. A run without them stopped at a trip with 'timestep
+* too small'. The conversion deck's corners in the comparator's decision
+* are left out, which saved about 700 iterations a run at slow_cold.
+vtrip  trip 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 {{half}} 0) r=0 td={{half + tripd - 100n}}
+rtrip  trip 0 1k
+
+.options {options}
+
+.nodeset v(xtop.pbias)={{vdd - 0.4}} v(xtop.xptat.va)=0.65 v(xtop.xptat.vb)=0.65 v(xtop.ve1)=0.65
+.nodeset v(xtop.ph1e)=0 v(xtop.ph1)=0 v(xtop.ph1b)={{vddd}} v(xtop.ph1d)=0 v(xtop.ph1db)={{vddd}}
+.nodeset v(xtop.ph2e)={{vddd}} v(xtop.ph2)={{vddd}} v(xtop.ph2b)=0 v(xtop.ph2d)={{vddd}} v(xtop.ph2db)=0
+
+.control
+{runs}
+.endc
+.end
+"""
+
+# One temperature: a short run to the first ph1 trip gives the trip delay
+# and the operating point, and the sequence runs on them. The temperature
+# is set again after each reset, which brings back the header's. The short
+# run ends at the trip and is not resumed.
+INT1_RUN = """\
+* ----------------------------------------------------------------------------
+* {temp} C
+* ----------------------------------------------------------------------------
+reset
+option temp={temp}
+echo "int1_run = {temp}"
+save vddd xtop.ve1 xtop.ve5 xtop.xclk.doneb1
+stop when v(xtop.xclk.doneb1) < 0.5
+tran 1u {trip_stop}u 0 {trip_step}
+rusage all
+delete all
+let trip_at = 0
+meas tran trip_at when v(xtop.xclk.doneb1)=0.5 fall=1
+let trip_delay = trip_at - {half}u
+if trip_delay le 0
+  echo "error: no ph1 timer trip at {temp} C"
+  quit 1
+end
+let dvbe = v(xtop.ve5)[0] - v(xtop.ve1)[0]
+let x_op = v(xtop.ve1)[0]/dvbe
+let n_op = floor(x_op + 0.5)
+set dvbe_v = $&dvbe
+echo "int1_op = {temp} $&x_op $&dvbe $&n_op $&trip_delay"
+alterparam tripd = $&trip_delay
+alterparam n = $&n_op
+
+reset
+option temp={temp}
+save xtop.xint1.intp xtop.xint1.intn xtop.sump xtop.sumn
+tran 1u {stop}u 0 {tmax}
+rusage all
+
+* charge of each read cycle on Cint1 in steps, without the cycle's sign
+let dvbe = $dvbe_v
+let vcint = (v(xtop.xint1.intp) - v(xtop.sump)) - (v(xtop.xint1.intn) - v(xtop.sumn))
+{measures}
+"""
+
+INT1_MEASURE = """\
+let v_start = 1e30
+let v_end = 1e30
+meas tran v_start find vcint at={start}u
+meas tran v_end find vcint at={end}u
+if (v_start gt 1e29) or (v_end gt 1e29)
+  echo "error: cycle {cycle} not measured at {temp} C"
+  quit 1
+end
+let charge = 2*(v_end - v_start)/dvbe
+echo "int1_charge = {temp} {cycle} $&charge"
+"""
+
+
+def int1_schedule(cycles=INT1_CYCLES):
+    """Each fine cycle's pol, clear, read, chop, sign of its charge and k - n."""
+    if not cycles or not cycles[0][1]:
+        raise MeasurementError("the int1 sequence must start with a clear")
+    schedule, position, sense = [], 0, 1
+    for pol, clear, read in cycles:
+        if clear:
+            position = 0
+            sense = -1 if pol else 1
+        schedule.append({"pol": pol, "clear": clear, "read": read, "chop": position % 2,
+                         "sense": sense, "k": -1 if position % 2 == 0 else 1})
+        position += 1
+    return schedule
+
+
+def pwl_source(name, points):
+    """A controller output through 1 kOhm, four points to a line."""
+    pairs = [f"{time} {value}" for time, value in points]
+    rows = [" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return f"v{name} {name}_s 0 pwl(" + "\n+ ".join(rows) + f")\nr{name} {name}_s {name} 1k"
+
+
+def int1_sources(schedule):
+    """Every controller output: zero at the operating point, then each cycle's value."""
+
+    def steps(values):
+        points, previous = [("0", "0")], "0"
+        for c, value in enumerate(values, start=1):
+            if value is not None and value != previous:
+                points += [(f"{{tc({c})}}", previous), (f"{{tc({c}) + 1n}}", value)]
+                previous = value
+        return points
+
+    once = ["{vddd}"] + [None] * (len(schedule) - 1)
+    sources = []
+    for bit in range(4, -1, -1):
+        sources.append(pwl_source(f"kbi{bit}", steps(
+            [f"{{kbit(n {'-' if cycle['k'] < 0 else '+'} 1, {bit})}}" for cycle in schedule])))
+    sources.append(pwl_source("chopi", steps(["0" if cycle["chop"] else "{vddd}" for cycle in schedule])))
+    sources.append(pwl_source("poli", steps(["0" if cycle["pol"] else "{vddd}" for cycle in schedule])))
+    for name in ("guardi", "coarsei", "bypassi"):
+        sources.append(pwl_source(name, steps(once)))
+
+    # a clear holds rst1 and rst2 from its control change to 20 ns into ph2
+    clear = [("0", "0")]
+    for c, cycle in enumerate(schedule, start=1):
+        if cycle["clear"]:
+            if c > 1:
+                clear += [(f"{{tc({c})}}", "{vddd}"), (f"{{tc({c}) + 1n}}", "0")]
+            clear += [(f"{{{c}*period + 20n}}", "0"), (f"{{{c}*period + 21n}}", "{vddd}")]
+    sources += [pwl_source("rst1i", clear), pwl_source("rst2i", clear)]
+    return "\n".join(sources)
+
+
+def int1_deck(header, netlist, top, temps=INT1_TEMPS, options=INT1_OPTIONS, tmax=INT1_STEP,
+              trip_step=INT1_TRIP_STEP, cycles=INT1_CYCLES):
+    schedule = int1_schedule(cycles)
+    period = INT1_PERIOD_US
+    runs = []
+    for t in temps:
+        measures = "".join(INT1_MEASURE.format(start=f"{c * period:g}", end=f"{c * period + period / 2:g}",
+                                               cycle=c, temp=f"{t:g}")
+                           for c, cycle in enumerate(schedule, start=1) if cycle["read"])
+        runs.append(INT1_RUN.format(temp=f"{t:g}", half=f"{period / 2:g}",
+                                    trip_stop=f"{period / 2 + INT1_TRIP_WINDOW_US:g}", trip_step=trip_step,
+                                    stop=f"{(len(schedule) + 0.5) * period + 0.1:g}", tmax=tmax,
+                                    measures=measures))
+    return INT1_DECK.format(header=header, netlist=netlist, top=top, period=f"{period:g}",
+                            sources=int1_sources(schedule), options=options, runs="\n".join(runs))
+
+
 def front_end_deck(header, netlist):
     sources = ["xm1"], ["xm5a", "xm5b", "xm5c", "xm5d", "xm5e"]
     ids = lambda name: f"@n.xcore.{name}.nsg13_lv_pmos[ids]"
@@ -231,6 +449,38 @@ def read_flip(text):
                                    f"-{SEARCH_MV:g} mV and {float(high[1]):.3g} V at +{SEARCH_MV:g} mV, "
                                    f"so its flip point is outside the search")
     return np.array(temps), 1e-3 * np.array([float(value) for _, value in flips])
+
+
+def read_int1(text, temps=INT1_TEMPS, schedule=None):
+    """Operating point, read charges and Newton iterations of the int1 stage at each temperature."""
+    schedule = schedule or int1_schedule()
+    read = [c for c, cycle in enumerate(schedule, start=1) if cycle["read"]]
+    number = r"([-+0-9.eE]+)"
+    blocks = re.split(rf"^int1_run = {number}\s*$", text, flags=re.M)
+    found = [float(t) for t in blocks[1::2]]
+    if found != [float(t) for t in temps]:
+        raise MeasurementError(f"int1 log: runs at {found} C, not at {list(temps)} C")
+    runs = []
+    for t, block in zip(found, blocks[2::2]):
+        where = f"int1 log at {t:g} C"
+        analyses = [float(value) for value in re.findall(rf"Doing analysis at TEMP = {number}", block)]
+        if not analyses or any(abs(value - t) > 0.01 for value in analyses):
+            raise MeasurementError(f"{where}: analyses at {analyses} C")
+        points = re.findall(rf"^int1_op = {number} {number} {number} {number} {number}\s*$", block, flags=re.M)
+        iterations = [int(value) for value in re.findall(r"^Total iterations = (\d+)\s*$", block, flags=re.M)]
+        charges = re.findall(rf"^int1_charge = {number} (\d+) {number}\s*$", block, flags=re.M)
+        if len(points) != 1 or len(iterations) != 2:
+            raise MeasurementError(f"{where}: {len(points)} operating points and {len(iterations)} "
+                                   f"iteration counts, not one and two")
+        if [int(c) for _, c, _ in charges] != read:
+            raise MeasurementError(f"{where}: charges of cycles {[int(c) for _, c, _ in charges]}, not {read}")
+        _, x_op, dvbe, n, trip = (float(value) for value in points[0])
+        values = [x_op, dvbe, n, trip] + [float(q) for _, _, q in charges]
+        if not np.all(np.isfinite(values)) or dvbe <= 0 or n != np.floor(x_op + 0.5) or trip <= 0:
+            raise MeasurementError(f"{where}: operating point {points[0][1:]} is not usable")
+        runs.append({"temp": t, "x_op": x_op, "n": int(n), "trip_delay": trip, "iterations": sum(iterations),
+                     "charges": {int(c): float(q) for _, c, q in charges}})
+    return runs
 
 
 # ----------------------------------------------------------------------------
@@ -296,24 +546,65 @@ def errors(temps, x, constants):
     return model.temperature(x, alpha, constants["a"], constants["b"], constants["c2"]) - temps, alpha
 
 
+def temperature_name(t):
+    """-40 gives m40c, 30 gives 30c."""
+    return f"{'m' if t < 0 else ''}{abs(t):g}c"
+
+
 def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def figures(table, flip, constants):
+def int1_x_error(run, schedule=None):
+    """X error of one temperature from its read cycles, in steps.
+
+    A cycle's error is its signed charge less X_op - k. Each polarity's
+    error is the mean over its read cycles, a chop pair, so that OTA1's
+    offset cancels, and X takes the mean of the two polarities.
+    """
+    schedule = schedule or int1_schedule()
+    by_polarity = {0: [], 1: []}
+    for c, cycle in enumerate(schedule, start=1):
+        if cycle["read"]:
+            k = run["n"] + cycle["k"]
+            by_polarity[cycle["pol"]].append(cycle["sense"] * run["charges"][c] - (run["x_op"] - k))
+    if not by_polarity[0] or not by_polarity[1]:
+        raise MeasurementError("the int1 sequence reads no cycle of one polarity")
+    return float((np.mean(by_polarity[0]) + np.mean(by_polarity[1])) / 2)
+
+
+def x_op_shift(table, runs):
+    """Largest difference of the int1 stage's X_op from the front end's at the same temperature."""
+    x_op, _ = front_end_ratio(table)
+    return worst([run["x_op"] - float(np.interp(run["temp"], table["temp"], x_op)) for run in runs])
+
+
+def int1_curve(temps, points, at=INT1_TEMPS):
+    """e(T), the quadratic through int1's X error at its three temperatures."""
+    if len(points) != len(at) or len(set(at)) != 3:
+        raise MeasurementError(f"int1 X error at {len(points)} temperatures, not at three")
+    return np.polyval(np.polyfit(np.asarray(at, dtype=float), np.asarray(points, dtype=float), 2), temps)
+
+
+def figures(table, flip, constants, int1_points):
+    """Figures of one die; int1_points is int1's X error at INT1_TEMPS."""
     x_op, dv = front_end_ratio(table)
     temps = table["temp"]
     vcmp = comparator_offset(temps, flip)
-    x = adc(x_op, dv, vcmp)
+    loop = adc(x_op, dv, vcmp)
+    int1 = int1_curve(temps, int1_points)
+    x = loop + int1
     trim_index = int(np.argmin(np.abs(temps - model.TRIM_C)))
 
     error, alpha = errors(temps, x, constants)
+    loop_error, _ = errors(temps, loop, constants)
     front_end, _ = errors(temps, x_op, constants)
     untrimmed = model.temperature(x, constants["alpha"], constants["a"], constants["b"],
                                   constants["c2"]) - temps
     steps = np.abs(model.coarse_offset(vcmp, dv=dv))
     return {
         "error_c": worst(error),
+        "loop_error_c": worst(loop_error),
         "front_end_error_c": worst(front_end),
         "pretrim_error_c": worst(untrimmed),
         "alpha_trimmed": alpha,
@@ -321,7 +612,7 @@ def figures(table, flip, constants):
         "comparator_offset_mv": 1e3 * float(vcmp[trim_index]),
         "comparator_offset_steps": float(np.max(steps)),
         "dvbe_source_offset_mv": 1e3 * source_offset(table),
-    }, np.column_stack([temps, x_op, x, error, 1e3 * vcmp])
+    }, np.column_stack([temps, x_op, loop, int1, x, error, 1e3 * vcmp])
 
 
 # ----------------------------------------------------------------------------
@@ -376,15 +667,27 @@ def main():
         table = read_front_end(os.path.join(folder, "front_end.txt"))
         flip, runs = comparator_search(folder, header, netlist)
 
+        # int1 on the whole analog path, with its CPU time counted apart
+        top = os.path.join(ROOT, INT1_TOP)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        int1_runs = read_int1(simulate(folder, "int1", int1_deck(header, netlist, top)))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        int1_points = [int1_x_error(run) for run in int1_runs]
+
         constants = load_constants()
-        values, rows = figures(table, flip, constants)
+        values, rows = figures(table, flip, constants, int1_points)
         values["comparator_runs"] = runs
+        for t, point in zip(INT1_TEMPS, int1_points):
+            values[f"int1_x_error_{temperature_name(t)}"] = point
+        values["int1_newton_iterations"] = sum(run["iterations"] for run in int1_runs)
+        values["int1_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        values["int1_x_op_shift"] = x_op_shift(table, int1_runs)
     except (OSError, KeyError, ValueError, MeasurementError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
     np.savetxt(os.path.join(folder, "model.txt"), rows, fmt="%.6f",
-               header="temp_c x_op x_model error_c comparator_offset_mv", comments="")
+               header="temp_c x_op x_loop int1_x_error x_model error_c comparator_offset_mv", comments="")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

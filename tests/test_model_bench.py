@@ -13,6 +13,8 @@ import loop_model as model  # noqa: E402
 import model_bench as bench  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "model_garbled")
+INT1_CASE = os.path.join(os.path.dirname(__file__), "cases", "model_int1", "int1.log")
+NO_INT1 = [0.0, 0.0, 0.0]
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19
 CONSTANTS = {"alpha": 10.97, "a": 686.0, "b": 272.15, "c2": 1.4e-6}
 
@@ -152,11 +154,12 @@ def test_worst_in_both_orders():
 
 def test_nominal_die_meets_after_trim():
     table = ideal_die()
-    values, rows = bench.figures(table, bench.read_flip(flip_log((0.0, 0.0, 0.0))), fitted_constants(table))
+    values, rows = bench.figures(table, bench.read_flip(flip_log((0.0, 0.0, 0.0))), fitted_constants(table), NO_INT1)
     assert values["error_c"] < 0.1
     assert values["front_end_error_c"] < 0.01
     assert values["comparator_offset_steps"] == 0
-    assert rows.shape == (bench.TEMPS.size, 5)
+    assert values["loop_error_c"] == values["error_c"]
+    assert rows.shape == (bench.TEMPS.size, 7)
 
 
 def test_dvbe_offset_survives_the_trim():
@@ -164,8 +167,8 @@ def test_dvbe_offset_survives_the_trim():
     table = ideal_die()
     constants = fitted_constants(table)
     flat = bench.read_flip(flip_log((0.0, 0.0, 0.0)))
-    offset = bench.figures(ideal_die(offset=0.3e-3), flat, constants)[0]
-    negative = bench.figures(ideal_die(offset=-0.3e-3), flat, constants)[0]
+    offset = bench.figures(ideal_die(offset=0.3e-3), flat, constants, NO_INT1)[0]
+    negative = bench.figures(ideal_die(offset=-0.3e-3), flat, constants, NO_INT1)[0]
     for values in (offset, negative):
         assert 0.2 < values["front_end_error_c"] < 0.45
         assert values["pretrim_error_c"] > values["front_end_error_c"]
@@ -176,7 +179,7 @@ def test_worst_offset_in_steps_over_temperature():
     constants = fitted_constants(table)
     # 5 mV at -40 C, where dV_BE is 33.4 mV, is 0.30 step
     for flips in ((-5.0, 0.0, 0.0), (0.0, 0.0, -5.0)):
-        values = bench.figures(table, bench.read_flip(flip_log(flips)), constants)[0]
+        values = bench.figures(table, bench.read_flip(flip_log(flips)), constants, NO_INT1)[0]
         dv = K_OVER_Q * (273.15 + (-40 if flips[0] else 85)) * np.log(5)
         assert values["comparator_offset_steps"] == pytest.approx(5e-3 / (0.5 * dv), rel=1e-6)
 
@@ -190,6 +193,90 @@ def test_fit_from_run_folder(tmp_path):
     path = os.path.join(tmp_path, "trim_constants.toml")
     fit_trim.write(path, constants, residue, "test")
     assert bench.load_constants(path) == pytest.approx(constants)
+
+
+# ----------------------------------------------------------------------------
+# int1 stage
+# ----------------------------------------------------------------------------
+def int1_case():
+    with open(INT1_CASE) as handle:
+        return handle.read()
+
+
+def test_int1_schedule_pairs_chop_in_each_polarity():
+    schedule = bench.int1_schedule()
+    for pol, sense in ((0, 1), (1, -1)):
+        read = [cycle for cycle in schedule if cycle["read"] and cycle["pol"] == pol]
+        assert sorted(cycle["chop"] for cycle in read) == [0, 1]
+        assert sorted(cycle["k"] for cycle in read) == [-1, 1]
+        assert all(cycle["sense"] == sense for cycle in read)
+
+
+def test_int1_deck_sets_the_temperature_after_every_reset():
+    deck = bench.int1_deck("header.spice", "cells.spice", "top.spice")
+    lines = deck.splitlines()
+    resets = [i for i, line in enumerate(lines) if line.strip() == "reset"]
+    assert len(resets) == 2 * len(bench.INT1_TEMPS)
+    assert [lines[i + 1] for i in resets] == [f"option temp={t:g}" for t in bench.INT1_TEMPS for _ in range(2)]
+
+
+def test_int1_known_answer():
+    runs = bench.read_int1(int1_case())
+    assert [run["n"] for run in runs] == [21, 13, 10]
+    assert sum(run["iterations"] for run in runs) == 25700
+    # -40 C: pol 0 reads -0.30 and -0.50, pol 1 -0.55 and -0.35
+    assert bench.int1_x_error(runs[0]) == pytest.approx(-0.425, abs=1e-9)
+    assert bench.int1_x_error(runs[1]) == pytest.approx(-0.02, abs=1e-9)
+    # 85 C: +0.01 with pol 0 and -0.01 with pol 1 cancel
+    assert bench.int1_x_error(runs[2]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_int1_log_at_the_header_temperature_fails():
+    with open(os.path.join(CASES, "int1.log")) as handle:
+        text = handle.read()
+    with pytest.raises(bench.MeasurementError):
+        bench.read_int1(text)
+
+
+@pytest.mark.parametrize("cut", [
+    lambda text: text.replace("int1_charge = 30 7 -1.28\n", ""),
+    lambda text: text.replace("Total iterations = 6500\n", ""),
+    lambda text: text.replace("int1_op = -40 20.8 0.0327 21 2.19E-06", "int1_op = -40 20.8 nan 21 2.19E-06"),
+    lambda text: text[:text.index("int1_run = 85")],
+    lambda text: "",
+])
+def test_int1_log_missing_or_garbled_fails(cut):
+    with pytest.raises(bench.MeasurementError):
+        bench.read_int1(cut(int1_case()))
+
+
+def test_int1_curve_through_three_points():
+    curve = bench.int1_curve(np.array([-40.0, 0.0, 30.0, 85.0]), [-0.44, -0.03, -0.01])
+    assert curve[0] == pytest.approx(-0.44) and curve[2] == pytest.approx(-0.03)
+    assert curve[3] == pytest.approx(-0.01)
+    assert -0.44 < curve[1] < -0.03
+    with pytest.raises(bench.MeasurementError):
+        bench.int1_curve(bench.TEMPS, [-0.4, -0.1])
+
+
+def test_int1_low_x_reads_warm_at_cold():
+    # X 0.42 low at -40 C moves the ideal die about 2.7 C up there after the trim
+    table = ideal_die()
+    flat = bench.read_flip(flip_log((0.0, 0.0, 0.0)))
+    values, rows = bench.figures(table, flat, fitted_constants(table), [-0.44, -0.02, -0.01])
+    assert 2.0 < rows[0, 5] < 3.5
+    assert values["error_c"] == pytest.approx(rows[0, 5])
+    assert values["loop_error_c"] < 0.1
+    assert rows[0, 3] == pytest.approx(-0.44)
+
+
+def test_x_op_shift_in_both_orders():
+    table = ideal_die()
+    x_op, _ = bench.front_end_ratio(table)
+    near = {"temp": -40.0, "x_op": x_op[0] + 0.01}
+    far = {"temp": 85.0, "x_op": x_op[-1] - 0.05}
+    assert bench.x_op_shift(table, [near, far]) == pytest.approx(0.05)
+    assert bench.x_op_shift(table, [far, near]) == pytest.approx(0.05)
 
 
 # ----------------------------------------------------------------------------
