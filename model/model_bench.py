@@ -51,10 +51,11 @@ INT1_TOP = "spice/glow_zoom.spice"
 INT1_OPTIONS = "method=gear reltol=5e-3 xtrtol=10 cshunt=1e-17"
 INT1_STEP = "500n"
 
-# The first ph1 trip is read in a run of its own, past the latest trip
-# (2.19 us at slow_cold, -40 C)
-INT1_TRIP_WINDOW_US = 2.8
-INT1_TRIP_STEP = "50n"
+# The first trip of each timer is read in a run of its own, which ends this
+# long after the ph2 edge, past the latest trip (2.56 us in a slow_cold
+# sample at -40 C)
+INT1_TRIP_WINDOW_US = 3.2
+INT1_TRIP_STEP = "100n"
 
 # Fine cycles of the int1 stage: pol, clear and whether the cycle is read.
 # Three cycles take the circuit from the operating point toward its cycling
@@ -220,10 +221,11 @@ INT1_DECK = """\
 * ----------------------------------------------------------------------------
 * Cycle c takes its controls 10 ns after the ph1 trip that precedes its ph2,
 * as the controller does after clk_ctl, and integrates from c periods.
-* tripd and n are set in the control section.
+* tripd, tripd2 (the ph2 timer's delay) and n are set in the control section.
 .param period = {period}u
 .param half   = {{period/2}}
 .param tripd  = 1u
+.param tripd2 = 1u
 .param n      = 2
 .func tc(c)   = {{half + (c - 1)*period + tripd + 10n}}
 .func kbit(k, b) = {{vddd*(1 - (floor(k/pow(2, b)) - 2*floor(k/pow(2, b + 1))))}}
@@ -251,10 +253,14 @@ cbs    bs      0 5f
 * ----------------------------------------------------------------------------
 * Corners 20 ns apart from 100 ns before each trip to 20 ns after it, as in
 * the conversion deck. A run without them stopped at a trip with 'timestep
-* too small'. The conversion deck's corners in the comparator's decision
-* are left out, which saved about 700 iterations a run at slow_cold.
-vtrip  trip 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 {{half}} 0) r=0 td={{half + tripd - 100n}}
-rtrip  trip 0 1k
+* too small'. The two timers are placed apart, because with mismatch their
+* delays differ by more than the window, and a mismatch sample stopped at
+* an uncovered ph2 trip. The conversion deck's corners in the comparator's
+* decision are left out, which saved about 700 iterations a run.
+vtrip1 trip1 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 {{period}} 0) r=0 td={{half + tripd - 100n}}
+vtrip2 trip2 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 {{period}} 0) r=0 td={{period + tripd2 - 100n}}
+rtrip1 trip1 0 1k
+rtrip2 trip2 0 1k
 
 .options {options}
 
@@ -268,10 +274,9 @@ rtrip  trip 0 1k
 .end
 """
 
-# One temperature: a short run to the first ph1 trip gives the trip delay
-# and the operating point, and the sequence runs on them. The temperature
-# is set again after each reset, which brings back the header's. The short
-# run ends at the trip and is not resumed.
+# One temperature: a short run to the first trip of each timer gives their
+# delays and the operating point, and the sequence runs on them. The
+# temperature is set again after each reset, which brings back the header's.
 INT1_RUN = """\
 * ----------------------------------------------------------------------------
 * {temp} C
@@ -279,16 +284,17 @@ INT1_RUN = """\
 reset
 option temp={temp}
 echo "int1_run = {temp}"
-save vddd xtop.ve1 xtop.ve5 xtop.xclk.doneb1
-stop when v(xtop.xclk.doneb1) < 0.5
+save vddd xtop.ve1 xtop.ve5 xtop.xclk.doneb1 xtop.xclk.doneb2
 tran 1u {trip_stop}u 0 {trip_step}
 rusage all
-delete all
 let trip_at = 0
+let trip2_at = 0
 meas tran trip_at when v(xtop.xclk.doneb1)=0.5 fall=1
+meas tran trip2_at when v(xtop.xclk.doneb2)=0.5 fall=1 td={period}u
 let trip_delay = trip_at - {half}u
-if trip_delay le 0
-  echo "error: no ph1 timer trip at {temp} C"
+let trip2_delay = trip2_at - {period}u
+if (trip_delay le 0) or (trip2_delay le 0)
+  echo "error: no timer trip at {temp} C"
   quit 1
 end
 let dvbe = v(xtop.ve5)[0] - v(xtop.ve1)[0]
@@ -297,6 +303,7 @@ let n_op = floor(x_op + 0.5)
 set dvbe_v = $&dvbe
 echo "int1_op = {temp} $&x_op $&dvbe $&n_op $&trip_delay"
 alterparam tripd = $&trip_delay
+alterparam tripd2 = $&trip2_delay
 alterparam n = $&n_op
 
 reset
@@ -388,8 +395,8 @@ def int1_deck(header, netlist, top, temps=INT1_TEMPS, options=INT1_OPTIONS, tmax
         measures = "".join(INT1_MEASURE.format(start=f"{c * period:g}", end=f"{c * period + period / 2:g}",
                                                cycle=c, temp=f"{t:g}")
                            for c, cycle in enumerate(schedule, start=1) if cycle["read"])
-        runs.append(INT1_RUN.format(temp=f"{t:g}", half=f"{period / 2:g}",
-                                    trip_stop=f"{period / 2 + INT1_TRIP_WINDOW_US:g}", trip_step=trip_step,
+        runs.append(INT1_RUN.format(temp=f"{t:g}", half=f"{period / 2:g}", period=f"{period:g}",
+                                    trip_stop=f"{period + INT1_TRIP_WINDOW_US:g}", trip_step=trip_step,
                                     stop=f"{(len(schedule) + 0.5) * period + 0.1:g}", tmax=tmax,
                                     measures=measures))
     return INT1_DECK.format(header=header, netlist=netlist, top=top, period=f"{period:g}",
