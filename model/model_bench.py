@@ -251,14 +251,15 @@ cbs    bs      0 5f
 * ----------------------------------------------------------------------------
 * Step limit at the timer trips
 * ----------------------------------------------------------------------------
-* Corners 20 ns apart from 100 ns before each trip to 20 ns after it, as in
-* the conversion deck. A run without them stopped at a trip with 'timestep
-* too small'. The two timers are placed apart, because with mismatch their
+* Corners 20 ns apart from 100 ns before each trip to 40 ns after it, as in
+* the conversion deck but 20 ns longer, since the trip run's steps of 100 ns
+* read a trip up to 15 ns early. A run without them stopped at a trip with
+* 'timestep too small'. The two timers are placed apart, because with mismatch their
 * delays differ by more than the window, and a mismatch sample stopped at
 * an uncovered ph2 trip. The conversion deck's corners in the comparator's
 * decision are left out, which saved about 700 iterations a run.
-vtrip1 trip1 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 {{period}} 0) r=0 td={{half + tripd - 100n}}
-vtrip2 trip2 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 {{period}} 0) r=0 td={{period + tripd2 - 100n}}
+vtrip1 trip1 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 140n 1 {{period}} 0) r=0 td={{half + tripd - 100n}}
+vtrip2 trip2 0 pwl(0 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 140n 1 {{period}} 0) r=0 td={{period + tripd2 - 100n}}
 rtrip1 trip1 0 1k
 rtrip2 trip2 0 1k
 
