@@ -3017,7 +3017,8 @@ figures below, whose spreads over the 20 samples `signoff sim` prints.
    * - comparator_runs
      - 2 where the first comparator run stopped and its search was rerun
 
-int1's offset and the mismatch of its capacitor array are not in the bench.
+int1 enters the bench through a stage on the whole analog path, described
+in section 10.6.
 
 9.3 Results
 -----------
@@ -3732,6 +3733,247 @@ coarse bit beside its threshold (1 wrong at tt, -38.3 C, 1.32 V) stay in
 signoff/pending with these figures. The
 third attempt shows the way: the Cs bottom plate's switches beside its
 unit, with the wiring budget met by moving other lines.
+
+10.6 int1 in the model bench
+----------------------------
+The model bench (section 9.2) now takes int1's X error from a third deck on
+the whole analog path. The deck holds ptat_gen, bipolar_core, the extracted
+int1, int2, the comparator and clkgen, wired by spice/glow_zoom.spice, with
+the controller's outputs from PWL sources through 1 kOhm as in the sequence
+bench. It runs at -40 C, 30 C and 85 C at the corner's supply. At each
+temperature a short transient through the first trip of each timer gives
+their delays, X_op and n, and a second transient runs eight fine cycles.
+The first three take the circuit from its operating point toward its
+cycling state.
+Cycles 4 and 5 are a chop pair with pol 0 at k = n + 1 and n - 1, cycle 6
+sets pol one cycle ahead as the controller does, and cycles 7 and 8 are a
+chop pair with pol 1 at k = n - 1 and n + 1 after the clear of step B.
+
+Each read cycle's charge on Cint1 is taken in steps of 2 Cs dV_BE, with the
+sign of its step's polarity, less X_op - k. The mean over a chop pair
+cancels OTA1's offset, and the X error e at that temperature is the mean of
+the two polarities. An offset of a cycle's charge moves X one for one, so
+the bench adds the quadratic through the three values of e to the loop
+model's X at every temperature before the alpha trim. The figures below are
+printed beside those of section 9.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - error_c
+     - worst error after the trim, loop model and int1
+   * - loop_error_c
+     - the same without int1, the former error_c
+   * - int1_x_error_m40c, int1_x_error_30c, int1_x_error_85c
+     - e at -40 C, 30 C and 85 C, in steps
+   * - int1_newton_iterations
+     - Newton iterations of the stage, all six transients, from rusage
+   * - int1_cpu_s
+     - CPU time of the stage's ngspice process
+   * - int1_x_op_shift
+     - largest difference between the stage's X_op and the front end's
+
+The stage runs with reltol 5e-3, xtrtol 10, steps of up to 500 ns and the
+conversion deck's corners at the timer trips, and the trip run takes steps
+of up to 100 ns. A run without corners at the trips stopped at a trip with
+'timestep too small'. Each timer gets corners at its own delay, because a
+slow_cold mismatch sample had its ph2 trip 0.65 us away from its ph1 trip
+and stopped at the uncovered one. The conversion deck's corners in the
+comparator's decision were left out, which saved about 700 iterations a
+run. A temperature costs 1,400 to 2,900 iterations in the trip run and
+7,700 to 9,700 in the sequence, against 56,488 for the sequence bench's
+ten cycles at slow_cold. The stage meets the 30,000 iterations aimed at
+for a model run at slow_cold and fast_hot and misses it at tt (32,368,
+section 10.6.3) and in the mismatch samples.
+
+Three cycles ahead of the pol 0 pair are too few for the circuit to settle
+fully. A development run of 16 cycles at slow_cold, -40 C and 1.14 V
+(reltol 1e-3, an idle cycle ahead of the first) read the pol 0 pair at -0.369 step after
+two cycles, -0.437 after three and -0.466 after five, while the pol 1 pair
+read within 0.01 step of its later pairs. e may therefore read about 0.02
+step short there. A fourth settling cycle at every temperature would take
+the stage over 30,000 iterations.
+
+10.6.1 Agreement
+~~~~~~~~~~~~~~~~
+The table below compares e with the sequence bench (`signoff sim
+signoff/glow_zoom.toml int1_sequence --corner C`, offset parts of step A
+and step B at the corner's temperature and supply) and with the
+conversions of section 10.5 (x_error at 1.14 V and 1.32 V). The stage's
+values come from the nominal model runs of section 10.6.3. The tt value at
+27 C is read from the quadratic. All are development runs of the worktree
+on the extracted int1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - e, stage
+     - Sequence bench, step A and step B
+     - Conversions, 1.14 V and 1.32 V
+   * - slow_cold, -40 C
+     - -0.429 (pol 0 -0.421, pol 1 -0.438)
+     - -0.225, -0.432 (1.14 V)
+     - -0.4387, -0.4321
+   * - slow_cold, 85 C
+     - -0.022
+     - 
+     - -0.0102, -0.0070
+   * - tt, -40 C
+     - -0.175
+     - 
+     - -0.2003, -0.1971
+   * - tt, 27 C
+     - -0.022
+     - -0.079, -0.016 (1.2 V)
+     - -0.0436 (1.2 V)
+   * - tt, 85 C
+     - -0.007
+     - 
+     - -0.0129, -0.0141
+   * - fast_hot, -40 C
+     - -0.019
+     - 
+     - -0.0559, -0.0558
+   * - fast_hot, 85 C
+     - -0.005
+     - +0.010, +0.015 (1.32 V)
+     - -0.0083, -0.0088
+
+At slow_cold the stage reads within 0.012 step of the conversions and
+within 0.003 step of the sequence bench's step B. Step A of the sequence
+bench starts from its operating point and is not comparable. At tt the
+stage reads 0.022 to 0.026 step less than the conversions, and at
+fast_hot, -40 C it reads 0.037 step less, which is outside the 0.03 step
+aimed at. At -40 C the stage reads smaller errors than the conversions at
+every corner, so error_c errs toward passing there. The cause of the
+shortfall at fast_hot and tt was not examined.
+
+10.6.2 Reference run
+~~~~~~~~~~~~~~~~~~~~
+The stage's deck of commit 3d04635 at slow_cold, whose corners follow the
+ph1 timer alone, was run at -40 C alone with reltol 1e-5, xtrtol 7, steps
+of up to 50 ns and steps of 5 ns in the trip run, and with its own options
+(development runs of the worktree). The table below gives both. At the
+nominal die both timers trip within a few nanoseconds of each other, and
+the committed stage read e = -0.4294 at the same point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option set
+     - e
+     - pol 0 pair
+     - pol 1 pair
+     - Newton iterations at -40 C
+   * - stage, reltol 5e-3
+     - -0.4291
+     - -0.4211
+     - -0.4372
+     - 10,127
+   * - reference, reltol 1e-5
+     - -0.4354
+     - -0.4287
+     - -0.4420
+     - 59,239
+
+The stage's options read e 0.006 step above the reference. The reference
+took 224 s of CPU for its one temperature.
+
+10.6.3 Results
+~~~~~~~~~~~~~~
+The table below gives the nominal die of `signoff sim
+signoff/glow_zoom.toml model --corner C --samples 0 --out build/dev/model_C`
+at each corner, development runs of the worktree on commit 2f884c8 with
+other simulations sharing the machine, so that the CPU times are high. The
+figures come from the model with schematic front end, comparator, int2 and
+clkgen, and the extracted int1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - error_c
+     - 1.027 C
+     - 2.398 C
+     - 0.247 C
+   * - loop_error_c
+     - 0.054 C
+     - 0.240 C
+     - 0.204 C
+   * - int1_x_error_m40c
+     - -0.1748
+     - -0.4294
+     - -0.0193
+   * - int1_x_error_30c
+     - -0.0183
+     - -0.0799
+     - -0.0003
+   * - int1_x_error_85c
+     - -0.0074
+     - -0.0218
+     - -0.0051
+   * - int1_newton_iterations
+     - 32,368
+     - 29,830
+     - 29,670
+   * - int1_cpu_s
+     - 106.8 s
+     - 94.1 s
+     - 97.6 s
+   * - int1_x_op_shift
+     - 0.006
+     - 0.004
+     - 0.039
+
+The worst error lies at -40 C at every corner. At slow_cold it is +2.40 C
+at -40 C and -0.84 C at 85 C, and at tt +1.03 C at -40 C. temperature_error
+therefore misses the specification's 1.0 C at slow_cold and, by a small
+margin, at tt on the present layout, as x_typical and x_corners do in
+section 10.5. The mismatch samples were not run at 20 samples a corner.
+Two samples at slow_cold (`signoff sim signoff/glow_zoom.toml model
+--corner slow_cold --samples 2 --out build/dev/model_sc_s2`, a development
+run on commit 2f884c8) both ran to the end. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sample 1
+     - Sample 2
+   * - error_c
+     - 1.259 C
+     - 1.969 C
+   * - loop_error_c
+     - 0.228 C
+     - 0.430 C
+   * - int1_x_error_m40c, 30c, 85c
+     - -0.236, -0.032, +0.020
+     - -0.271, -0.044, -0.014
+   * - int1_newton_iterations
+     - 32,229
+     - 31,691
+   * - int1_cpu_s
+     - 99.1 s
+     - 99.4 s
+   * - int1_x_op_shift
+     - 0.003
+     - 0.003
+
+int1_x_op_shift stays at 0.003 in both samples, so the stage's front end
+takes the same mismatch draw as the front-end deck.
+
+The stage's X_op agrees with the conversions' (9.419 and 9.422 at
+fast_hot, 85 C), while the front-end deck of section 9.2 reads 9.462 there.
+The model adds e to the front-end deck's X, so that difference stays in
+error_c, and its cause was not examined. A, B and c2 were fitted by `make
+model-constants` to the loop-only X of the nominal tt die, and were not
+fitted again with int1.
 
 11. Crossed corners
 ===================
