@@ -331,12 +331,19 @@ def draw_half_array(cell, bank):
 # Group switches along the array's upper edge
 # ----------------------------------------------------------------------------
 # The switches sit at the end next to the runs, their NMOS clear of the
-# column gaps where the array's tracks rise to their group lines. railp and
-# line1 belong to this side and railn and line5 to the other, so in the
-# mirror below the names trade places.
-GROUP_LINES = ["vssa", "cs", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn", "line1",
-               "line5", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
-               "guard", "guardb", "vdda"]
+# column gaps where the array's tracks rise to their group lines. railp,
+# line1 and cline1 belong to this side and railn, line5 and cline2 to the
+# other, so in the mirror below the names trade places.
+#
+# The Cs switches sit right above Cs, between two column gaps. Its bottom
+# plate swings by V_BE, and every femtofarad of its wire draws charge from
+# ve1 at the start of ph2 that no k unit returns, which reaches the
+# summing node late. The cline lines are held within a step, so the
+# distance goes on them.
+GROUP_LINES = ["vssa", "cs", "cline1", "cline2", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn",
+               "line1", "line5", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
+               "guard", "guardb", "ph1d", "ph1db", "ph2d", "ph2db", "vdda"]
+CS_SWITCH_X = 5 * PX + TRACK_X[2] + 0.8
 SLOTS = [(f"k{bit}", "railp", f"kb{bit}", f"kbb{bit}", "line1") for bit in range(5)]
 SLOTS += [("g", "railn", "guard", "guardb", "line5")]
 
@@ -344,6 +351,12 @@ SLOTS += [("g", "railn", "guard", "guardb", "line5")]
 def draw_group_switches(cell, y):
     """NMOS two to a column clear of the gaps, PMOS packed, all next to the runs."""
     bank = Bank(cell, 0, y, GROUP_LINES, low_height=1.0)
+    bank.low_x = bank.high_x = CS_SWITCH_X
+    bank.tgate("cs", "cline1", "ph1d", "ph1db")
+    bank.tgate("cs", "cline2", "ph2d", "ph2db")
+    bank.taps()
+    assert bank.low_x < 6 * PX + TRACK_X[0] - 0.5 and bank.high_x < 64.6
+
     for index, (bottom, rail, on, off, park) in enumerate(SLOTS):
         column = 8 + index // 2
         if index % 2 == 0:
@@ -404,7 +417,7 @@ def draw_caps(cell, x, y):
 # ----------------------------------------------------------------------------
 # Reference lines
 # ----------------------------------------------------------------------------
-LINE_LINES = ["vssa", "bsp", "bsn", "railp", "railn", "line1", "line5", "cline1", "cline2", "linehi",
+LINE_LINES = ["vssa", "railp", "railn", "line1", "line5", "cline1", "cline2", "linehi",
               "ve1", "ve5", "ve5r", "ph1d", "ph1db", "ph2d", "ph2db", "pre", "preb", "run", "runb",
               "pol", "polb", "vdda"]
 
@@ -416,11 +429,9 @@ def draw_lines(cell, x, y):
                              ("line5", "linehi", "polb", "pol", 1), ("line5", "ve1", "pol", "polb", 1),
                              ("cline1", "ve1", "polb", "pol", 0.3), ("cline2", "ve1", "pol", "polb", 0.3),
                              ("railp", "line1", "ph1d", "ph1db", 1), ("railp", "line5", "ph2d", "ph2db", 1),
-                             ("railn", "line5", "ph1d", "ph1db", 1), ("railn", "line1", "ph2d", "ph2db", 1),
-                             ("bsp", "cline1", "ph1d", "ph1db", 0.3), ("bsp", "cline2", "ph2d", "ph2db", 0.3),
-                             ("bsn", "cline2", "ph1d", "ph1db", 0.3), ("bsn", "cline1", "ph2d", "ph2db", 0.3)]:
+                             ("railn", "line5", "ph1d", "ph1db", 1), ("railn", "line1", "ph2d", "ph2db", 1)]:
         bank.tgate(a, b, on, off, w)
-        if a == "cline2" or (a == "railn" and on == "ph2d"):
+        if a == "cline2":
             bank.taps()
     bank.low(("n", 0.3, 0.13, "cline1", "pol", "vssa"))
     bank.low(("n", 0.3, 0.13, "cline2", "polb", "vssa"))
@@ -492,7 +503,7 @@ def draw_ota(cell, x, y):
 # decoupling capacitors.
 SIDE_X, SIDE_Y = -48.0, 12.0
 ZONE = SIDE_X - 0.75                  # first run left of the side switches
-LINE_X = 118.5
+LINE_X = 122.1
 SIDE_RUNS = ["vssa", "vdda", "topp", "cmfb", "vcm", "vcmo", "vbn", "idle", "idleb", "cds", "cdsb",
              "clr", "clrn", "tsum", "tvcm", "rf", "rfb", "ph1", "ph1b", "ph2", "ph2b", "sump", "csap",
              "intp", "csbp", "y1p", "lsp", "y1p<", "intp<", "y1n<", "intn<"]
@@ -571,9 +582,11 @@ for net, x in middle_run_x.items():
 
 # runs of the group switches to the lower half, beside the array
 corridor = {net: array_right + 1.2 + RUN_PITCH * index for index, net in enumerate(
-    ["railp", "vssa", "railn", "bsp", "line1", "bsn", "line5", "vdda", "kb0", "kbb0", "kb1", "kbb1",
+    ["railp", "vssa", "railn", "line1", "line5", "cline1", "cline2", "vdda", "ph1d", "ph1db", "ph2d",
+     "ph2db", "kb0", "kbb0", "kb1", "kbb1",
      "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4", "guard", "guardb"])}
-CROSSED = {"railp": "railn", "railn": "railp", "line1": "line5", "line5": "line1"}
+CROSSED = {"railp": "railn", "railn": "railp", "line1": "line5", "line5": "line1",
+           "cline1": "cline2", "cline2": "cline1"}
 square(half, "Via4", corridor["vssa"], 1.5, 0.095)
 for net, x in corridor.items():
     if net in CROSSED or net not in group_bank.line_y:
@@ -625,14 +638,10 @@ for index, net in enumerate(["vcm", "vcmo"]):
         pair.tie(pin_net, pin_x, top)
 
 # reference lines on the axis, right of the runs
-lines = draw_lines(top, LINE_X, -(1.9 + PITCH * (LINE_LINES.index("bsp") + 0.5)))
-for net in ["vssa", "vdda", "railp", "railn", "line1", "line5", "bsp", "bsn"]:
+lines = draw_lines(top, LINE_X, -(1.9 - PITCH * 0.5))
+for net in ["vssa", "vdda", "railp", "railn", "line1", "line5", "cline1", "cline2", "ph1d", "ph1db",
+            "ph2d", "ph2db"]:
     lines.tie(net, corridor[net])
-
-# Cs bottom plates from their switches on the axis
-for net, sign in [("bsp", 1), ("bsn", -1)]:
-    link(top, corridor[net], lines.line_y[net], sign * group_bank.line_y["cs"], (False, False))
-    group_bank.tie("cs", corridor[net], top, sign)
 
 # decoupling, ve1 above the axis and ve5 below, over the lines
 for net, sign in [("ve1", 1), ("ve5", -1)]:
