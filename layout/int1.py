@@ -335,27 +335,41 @@ def draw_half_array(cell, bank):
 # line1 and cline1 belong to this side and railn, line5 and cline2 to the
 # other, so in the mirror below the names trade places.
 #
-# The Cs switches sit right above Cs, between two column gaps. Its bottom
-# plate swings by V_BE, and every femtofarad of its wire draws charge from
-# ve1 at the start of ph2 that no k unit returns, which reaches the
-# summing node late. The cline lines are held within a step, so the
-# distance goes on them.
-GROUP_LINES = ["vssa", "cs", "cline1", "cline2", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn",
+# The Cs switches sit right above Cs, their NMOS right of its column gap
+# and their PMOS left of it, in a well of their own in the NMOS row. The
+# bottom plate swings by V_BE, and every femtofarad of its wire draws
+# charge from ve1 at the start of ph2 that no k unit returns, which
+# reaches the summing node late. The cline lines are held within a step,
+# so the distance goes on them.
+GROUP_LINES = ["cs", "vssa", "cline1", "cline2", "k4", "k0", "k3", "k1", "k2", "g", "railp", "railn",
                "line1", "line5", "kb0", "kbb0", "kb1", "kbb1", "kb2", "kbb2", "kb3", "kbb3", "kb4", "kbb4",
                "guard", "guardb", "ph1d", "ph1db", "ph2d", "ph2db", "vdda"]
-CS_SWITCH_X = 5 * PX + TRACK_X[2] + 0.8
+CS_NMOS_X = 5 * PX + TRACK_X[2] + 0.8
+CS_PMOS_X = 4 * PX + TRACK_X[2] + 0.8
 SLOTS = [(f"k{bit}", "railp", f"kb{bit}", f"kbb{bit}", "line1") for bit in range(5)]
 SLOTS += [("g", "railn", "guard", "guardb", "line5")]
+
+
+def draw_cs_pmos(cell, bank, x, y):
+    """Well tap and the two Cs PMOS, pins up like the NMOS row."""
+    found, after = tap(cell, "n", "vdda", x + 0.3, y, True)
+    for device in [("p", 0.6, 0.13, "cs", "ph1db", "cline1"), ("p", 0.6, 0.13, "cs", "ph2db", "cline2")]:
+        pins, after = mos(cell, device, after + 0.3, y, True)
+        found += pins
+    assert after < 5 * PX + TRACK_X[0] - 0.5
+    box(cell, "NWell", x, y - 0.8, after + 0.2, y + 0.6 + 1.1)
+    bank.pins += [(net, pin_x, pin_y, True) for net, pin_x, pin_y in found]
 
 
 def draw_group_switches(cell, y):
     """NMOS two to a column clear of the gaps, PMOS packed, all next to the runs."""
     bank = Bank(cell, 0, y, GROUP_LINES, low_height=1.0)
-    bank.low_x = bank.high_x = CS_SWITCH_X
-    bank.tgate("cs", "cline1", "ph1d", "ph1db")
-    bank.tgate("cs", "cline2", "ph2d", "ph2db")
-    bank.taps()
-    assert bank.low_x < 6 * PX + TRACK_X[0] - 0.5 and bank.high_x < 64.6
+    bank.low_x = CS_NMOS_X
+    bank.low(("n", 0.3, 0.13, "cs", "ph1d", "cline1"))
+    bank.low(("n", 0.3, 0.13, "cs", "ph2d", "cline2"))
+    bank.low(("ptap", "vssa"))
+    assert bank.low_x < 6 * PX + TRACK_X[0] - 0.5
+    draw_cs_pmos(cell, bank, CS_PMOS_X, y)
 
     for index, (bottom, rail, on, off, park) in enumerate(SLOTS):
         column = 8 + index // 2
@@ -424,14 +438,14 @@ LINE_LINES = ["vssa", "railp", "railn", "line1", "line5", "cline1", "cline2", "l
 
 def draw_lines(cell, x, y):
     bank = Bank(cell, x, y, LINE_LINES, low_height=1.0)
-    for a, b, on, off, w in [("linehi", "ve5r", "pre", "preb", 1), ("linehi", "ve5", "run", "runb", 1),
+    for a, b, on, off, w in [("railp", "line1", "ph1d", "ph1db", 1), ("railp", "line5", "ph2d", "ph2db", 1),
+                             ("railn", "line5", "ph1d", "ph1db", 1), ("railn", "line1", "ph2d", "ph2db", 1),
+                             ("linehi", "ve5r", "pre", "preb", 1), ("linehi", "ve5", "run", "runb", 1),
                              ("line1", "ve1", "polb", "pol", 1), ("line1", "linehi", "pol", "polb", 1),
                              ("line5", "linehi", "polb", "pol", 1), ("line5", "ve1", "pol", "polb", 1),
-                             ("cline1", "ve1", "polb", "pol", 0.3), ("cline2", "ve1", "pol", "polb", 0.3),
-                             ("railp", "line1", "ph1d", "ph1db", 1), ("railp", "line5", "ph2d", "ph2db", 1),
-                             ("railn", "line5", "ph1d", "ph1db", 1), ("railn", "line1", "ph2d", "ph2db", 1)]:
+                             ("cline1", "ve1", "polb", "pol", 0.3), ("cline2", "ve1", "pol", "polb", 0.3)]:
         bank.tgate(a, b, on, off, w)
-        if a == "cline2":
+        if a == "railn" and on == "ph2d":
             bank.taps()
     bank.low(("n", 0.3, 0.13, "cline1", "pol", "vssa"))
     bank.low(("n", 0.3, 0.13, "cline2", "polb", "vssa"))
