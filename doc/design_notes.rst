@@ -3312,7 +3312,8 @@ wiring on both sides by construction. From left to right a half holds the
 bias resistors with the vcm diode, the OTA, the side's switches with the
 capacitors over them, the sampling array with its group switches on its
 outer edge, the runs to the other half, and the reference-line switches
-under the two 40 um decoupling capacitors. Devices stand in banks, a row of
+under the two 40 um decoupling capacitors. The Cs switches sit in the
+group switches' bank right above Cs (section 10.6). Devices stand in banks, a row of
 NMOS below a short channel of Metal3 lines and a row of PMOS or capacitors
 above it. The script names each bank's lines in order, and each line runs
 only from its first pin to its last tie. Shared nets cross the axis on
@@ -3425,9 +3426,10 @@ Cg/Cs stays within 0.001 of 0.5 there.
 10.2 Wiring and budgets
 -----------------------
 
-The figures below come from `signoff run signoff/int1.toml --only
-drc,lvs,pex,spec` at the commit of this section. The kit's density and
-antenna rules were not run.
+The figures below come from `signoff run signoff/int1.toml` on the drawing
+of section 10.6, a development run. The kit's density and antenna rules
+were not run. The wiring is over its goal since the Cs switches moved
+above Cs (section 10.6), and the goal's miss is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -3435,15 +3437,15 @@ antenna rules were not run.
    * - Figure
      - Budget
      - Value
-   * - int1.area_um2 (341.5 um by 106.1 um)
+   * - int1.area_um2 (335.1 um by 112.1 um)
      - 40,000 um2
-     - 36,221 um2
+     - 37,548 um2
    * - int1.wiring_fF
      - 2,500 fF
-     - 2,464 fF
+     - 2,660 fF, missed
    * - Capacitors between two nets in the extraction
      -
-     - 1,294 (4,015 in the first drawing)
+     - 1,387 (4,015 in the first drawing)
    * - array_ratio_error_pct
      - 0.1 %
      - 0.086 %
@@ -3452,10 +3454,10 @@ antenna rules were not run.
      - 0
    * - pn_wiring_mismatch_pct
      - 10 %
-     - 2.5 %
+     - 1.6 %
 
 The P and N wiring of the nets below is the sum of the extracted capacitors
-of each net, from the same run.
+of each net, from `make layout-caps` on the same drawing.
 
 .. list-table::
    :header-rows: 1
@@ -3464,8 +3466,8 @@ of each net, from the same run.
      - P side
      - N side
    * - sump, sumn
-     - 44.95 fF
-     - 44.95 fF
+     - 44.94 fF
+     - 44.94 fF
    * - topp, topn
      - 61.13 fF
      - 61.13 fF
@@ -3473,11 +3475,11 @@ of each net, from the same run.
      - 89.14 fF
      - 90.56 fF
    * - bsp, bsn
-     - 56.01 fF
-     - 54.62 fF
+     - 11.58 fF
+     - 11.58 fF
    * - bkp4, bkn4
-     - 120.91 fF
-     - 120.91 fF
+     - 125.79 fF
+     - 125.79 fF
 
 10.3 Loop crossing on the drawn int1
 ------------------------------------
@@ -3728,10 +3730,96 @@ The attempts at x_typical and x_corners on the drawn int1 were these.
 The clean-clone CI run of commit 8810de9 read the same figures at all 13
 points, with the same iteration counts, in 72 min 9 s on 8 cores, each
 point taking 1,907 s to 2,160 s of CPU. x_typical, x_corners and the
-coarse bit beside its threshold (1 wrong at tt, -38.3 C, 1.32 V) stay in
-signoff/pending with these figures. The
-third attempt shows the way: the Cs bottom plate's switches beside its
-unit, with the wiring budget met by moving other lines.
+coarse bit beside its threshold (1 wrong at tt, -38.3 C, 1.32 V) were
+listed in signoff/pending with these figures until the repair of section
+10.6.
+
+10.6 Cs switches above Cs
+-------------------------
+The Cs bottom plate swings by V_BE in every phase. The side whose bottom
+plate rises to ve1 at the start of ph2 draws the charge of that plate's
+wire from ve1, and no k unit returns it. ve1 recovers through the 1x diode
+and its 2.4 pF decoupling over microseconds, and the k units that sit on
+ve1 in that ph2 carry the dip into the integrator as well, so the charge
+reaches Cint1 late. X then reads low in both polarities, and most at cold,
+where the diode's current is lowest and the OTA slowest. A trim at 30 C
+cannot remove an error that grows toward cold, and with the X errors of
+section 10.5 the slow_cold die missed the specification's +-1.0 C at -40 C.
+
+The four Cs switches now sit in the group switches' bank right above Cs,
+the NMOS right of its column gap and the PMOS left of it in a well of their
+own in the NMOS row. The bottom plate keeps its track in the column gap
+and a 12 um line at the channel's lower edge, 11.58 fF a side against
+56.01 fF before. cline1, cline2 and the four delayed phases run up to the
+switches instead, cline1 and cline2 crossed at the axis like the rails.
+The cline lines are held for a whole step, so their wire draws no charge
+in a phase. The reference-line bank lost the Cs switches and starts with
+the rail switches, which keeps its delayed-phase lines short. The netlist
+is unchanged.
+
+The table below gives the two drawings that were built and run, against the
+drawing of section 10.5 and the schematic. The sequence bench's step-B
+offset part and the coarse trial's charge error come from development runs
+of int1_sequence (slow_cold, -40 C, 1.14 V) and int1_coarse (tt, -37.7 C,
+1.32 V, mode 1). The conversions are development runs of `signoff sim
+signoff/glow_zoom.toml conversion` at one point each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Cs bottom-plate wire
+     - Step-B offset part
+     - Coarse charge error
+     - x_error, slow_cold, -40 C, 1.14 V
+     - x_error, tt, 27 C, 1.2 V
+   * - Section 10.5
+     - 56.01 fF
+     - -0.432 step
+     - -0.184 step
+     - -0.4387
+     - -0.0436
+   * - 1. Switches above Cs, PMOS in the bank's PMOS row
+     - 18.51 fF
+     - -0.037 step
+     - +0.103 step
+     - -0.0363
+     - -0.0036
+   * - 2. PMOS beside the NMOS, Cs line at the channel's edge
+     - 11.58 fF
+     - +0.018 step
+     - +0.141 step
+     - +0.0184
+     - +0.0013
+   * - Schematic
+     -
+     - +0.035 step
+     - +0.023 step
+     - +0.0086
+     - -0.0062
+
+The schematic's conversion figures are those of the CI run of commit
+55545f4, with three OTA1 load units a side, and the figures of the drawing of section 10.5 those of the CI run
+of commit 8810de9. Drawing 2 is the one committed.
+
+In drawing 1 the PMOS drain and source stubs ran down the whole channel side
+by side, and the Cs line lay between vssa and cline1, which left 18.51 fF.
+Drawing 2 puts every Cs switch pin beside its line. Of its 11.58 fF, 5.1 fF
+is the track's coupling to the k0 and guard tracks in the same gap.
+
+The coarse trial's charge error moved the other way as the wire shrank,
+from -0.184 step to +0.141 step against +0.023 on the schematic, and the
+bit at -37.7 C, 0.047 step below the threshold, is now kept, which is
+wrong (coarse_bit_error). The transfer's time constant late in coarse ph2
+reads 1.11 us against 0.74 us on the schematic, and the reference share
++0.040 step against +0.005. The short V_BE sample of section 10.5 had
+hidden that lean. n stays right at the four points whose X_op lies 0.08
+below the threshold 9.5 (tt and fast_hot at 85 C).
+
+The six lines and their runs add about 200 fF of wiring, so int1.wiring_fF
+reads 2,660 fF against the project's goal of 2,500 fF (section 10.2). The
+goal gives way to the specification's rows here, and its miss is listed in
+signoff/pending. The area is 37,548 um2.
 
 11. Crossed corners
 ===================

@@ -617,6 +617,12 @@ development run.
      - Not changed. The mirror makes each P net's neighbours those of its N
        net, which the comparison above read net by net.
      - The per-net comparison of P with mirrored N, a development run.
+   * - R11
+     - Seen in conversions after the review: 56 fF of Cs bottom-plate wire
+       left ve1 late in ph2, and X read 0.44 low at slow_cold.
+     - serious
+     - Cs switches drawn above Cs, 11.6 fF of wire (design notes, 10.6).
+     - x_corners, temperature_error.
 
 The reviewer found sound: the array's per-unit ratios, the absence of any
 coupling from a bottom plate onto the other side's top plate, the P/N match
