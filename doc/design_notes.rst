@@ -3314,9 +3314,9 @@ bias resistors with the vcm diode, the OTA, the side's switches with the
 capacitors over them, the sampling array with its group switches on its
 outer edge, the runs to the other half, and the reference-line switches
 under the two 40 um decoupling capacitors. The Cs switches sit in the
-group switches' bank right above Cs (section 10.6). Devices stand in banks, a row of
-NMOS below a short channel of Metal3 lines and a row of PMOS or capacitors
-above it. The script names each bank's lines in order, and each line runs
+group switches' bank right above Cs (section 10.7). Devices stand in
+banks, a row of NMOS below a short channel of Metal3 lines and a row of
+PMOS or capacitors above it. The script names each bank's lines in order, and each line runs
 only from its first pin to its last tie. Shared nets cross the axis on
 Metal4 runs beside each bank. A switch that joins its own side to the other
 (the crossed input and output choppers, the y1 clear, the Cint1 short) ends
@@ -3428,9 +3428,9 @@ Cg/Cs stays within 0.001 of 0.5 there.
 -----------------------
 
 The figures below come from `signoff run signoff/int1.toml` on the drawing
-of section 10.6, a development run. The kit's density and antenna rules
+of section 10.7, a development run. The kit's density and antenna rules
 were not run. The wiring is over its goal since the Cs switches moved
-above Cs (section 10.6), and the goal's miss is listed in signoff/pending.
+above Cs (section 10.7), and the goal's miss is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -3733,94 +3733,7 @@ points, with the same iteration counts, in 72 min 9 s on 8 cores, each
 point taking 1,907 s to 2,160 s of CPU. x_typical, x_corners and the
 coarse bit beside its threshold (1 wrong at tt, -38.3 C, 1.32 V) were
 listed in signoff/pending with these figures until the repair of section
-10.6.
-
-10.6 Cs switches above Cs
--------------------------
-The Cs bottom plate swings by V_BE in every phase. The side whose bottom
-plate rises to ve1 at the start of ph2 draws the charge of that plate's
-wire from ve1, and no k unit returns it. ve1 recovers through the 1x diode
-and its 2.4 pF decoupling over microseconds, and the k units that sit on
-ve1 in that ph2 carry the dip into the integrator as well, so the charge
-reaches Cint1 late. X then reads low in both polarities, and most at cold,
-where the diode's current is lowest and the OTA slowest. A trim at 30 C
-cannot remove an error that grows toward cold, and with the X errors of
-section 10.5 the slow_cold die missed the specification's +-1.0 C at -40 C.
-
-The four Cs switches now sit in the group switches' bank right above Cs,
-the NMOS right of its column gap and the PMOS left of it in a well of their
-own in the NMOS row. The bottom plate keeps its track in the column gap
-and a 12 um line at the channel's lower edge, 11.58 fF a side against
-56.01 fF before. cline1, cline2 and the four delayed phases run up to the
-switches instead, cline1 and cline2 crossed at the axis like the rails.
-The cline lines are held for a whole step, so their wire draws no charge
-in a phase. The reference-line bank lost the Cs switches and starts with
-the rail switches, which keeps its delayed-phase lines short. The netlist
-is unchanged.
-
-The table below gives the two drawings that were built and run, against the
-drawing of section 10.5 and the schematic. The sequence bench's step-B
-offset part and the coarse trial's charge error come from development runs
-of int1_sequence (slow_cold, -40 C, 1.14 V) and int1_coarse (tt, -37.7 C,
-1.32 V, mode 1). The conversions are development runs of `signoff sim
-signoff/glow_zoom.toml conversion` at one point each.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Drawing
-     - Cs bottom-plate wire
-     - Step-B offset part
-     - Coarse charge error
-     - x_error, slow_cold, -40 C, 1.14 V
-     - x_error, tt, 27 C, 1.2 V
-   * - Section 10.5
-     - 56.01 fF
-     - -0.432 step
-     - -0.184 step
-     - -0.4387
-     - -0.0436
-   * - 1. Switches above Cs, PMOS in the bank's PMOS row
-     - 18.51 fF
-     - -0.037 step
-     - +0.103 step
-     - -0.0363
-     - -0.0036
-   * - 2. PMOS beside the NMOS, Cs line at the channel's edge
-     - 11.58 fF
-     - +0.018 step
-     - +0.141 step
-     - +0.0184
-     - +0.0013
-   * - Schematic
-     -
-     - +0.035 step
-     - +0.023 step
-     - +0.0086
-     - -0.0062
-
-The schematic's conversion figures are those of the CI run of commit
-55545f4, with three OTA1 load units a side, and the figures of the drawing of section 10.5 those of the CI run
-of commit 8810de9. Drawing 2 is the one committed.
-
-In drawing 1 the PMOS drain and source stubs ran down the whole channel side
-by side, and the Cs line lay between vssa and cline1, which left 18.51 fF.
-Drawing 2 puts every Cs switch pin beside its line. Of its 11.58 fF, 5.1 fF
-is the track's coupling to the k0 and guard tracks in the same gap.
-
-The coarse trial's charge error moved the other way as the wire shrank,
-from -0.184 step to +0.141 step against +0.023 on the schematic, and the
-bit at -37.7 C, 0.047 step below the threshold, is now kept, which is
-wrong (coarse_bit_error). The transfer's time constant late in coarse ph2
-reads 1.11 us against 0.74 us on the schematic, and the reference share
-+0.040 step against +0.005. The short V_BE sample of section 10.5 had
-hidden that lean. n stays right at the four points whose X_op lies 0.08
-below the threshold 9.5 (tt and fast_hot at 85 C).
-
-The six lines and their runs add about 200 fF of wiring, so int1.wiring_fF
-reads 2,660 fF against the project's goal of 2,500 fF (section 10.2). The
-goal gives way to the specification's rows here, and its miss is listed in
-signoff/pending. The area is 37,548 um2.
+10.7.
 
 10.6 int1 in the model bench
 ----------------------------
@@ -4021,9 +3934,9 @@ clkgen, and the extracted int1.
 
 The worst error lies at -40 C at every corner. At slow_cold it is +2.40 C
 at -40 C and -0.84 C at 85 C, and at tt +1.03 C at -40 C. temperature_error
-therefore misses the specification's 1.0 C at slow_cold and, by a small
-margin, at tt on the present layout, as x_typical and x_corners do in
-section 10.5. The mismatch samples were not run at 20 samples a corner.
+therefore missed the specification's 1.0 C at slow_cold and, by a small
+margin, at tt on the drawing of section 10.5, as x_typical and x_corners
+did. The mismatch samples were not run at 20 samples a corner there.
 Two samples at slow_cold (`signoff sim signoff/glow_zoom.toml model
 --corner slow_cold --samples 2 --out build/dev/model_sc_s2`, a development
 run on commit 2f884c8) both ran to the end. The table below gives them.
@@ -4062,6 +3975,94 @@ The model adds e to the front-end deck's X, so that difference stays in
 error_c, and its cause was not examined. A, B and c2 were fitted by `make
 model-constants` to the loop-only X of the nominal tt die, and were not
 fitted again with int1.
+
+10.7 Cs switches above Cs
+-------------------------
+The Cs bottom plate swings by V_BE in every phase. The side whose bottom
+plate rises to ve1 at the start of ph2 draws the charge of that plate's
+wire from ve1, and no k unit returns it. ve1 recovers through the 1x diode
+and its 2.4 pF decoupling over microseconds, and the k units that sit on
+ve1 in that ph2 carry the dip into the integrator as well, so the charge
+reaches Cint1 late. X then reads low in both polarities, and most at cold,
+where the diode's current is lowest and the OTA slowest. A trim at 30 C
+cannot remove an error that grows toward cold, and with the X errors of
+section 10.5 the model bench read 2.40 C at slow_cold against the
+specification's 1.0 C (section 10.6.3).
+
+The four Cs switches now sit in the group switches' bank right above Cs,
+the NMOS right of its column gap and the PMOS left of it in a well of their
+own in the NMOS row. The bottom plate keeps its track in the column gap
+and a 12 um line at the channel's lower edge, 11.58 fF a side against
+56.01 fF before. cline1, cline2 and the four delayed phases run up to the
+switches instead, cline1 and cline2 crossed at the axis like the rails.
+The cline lines are held for a whole step, so their wire draws no charge
+in a phase. The reference-line bank lost the Cs switches and starts with
+the rail switches, which keeps its delayed-phase lines short. The netlist
+is unchanged.
+
+The table below gives the two drawings that were built and run, against the
+drawing of section 10.5 and the schematic. The sequence bench's step-B
+offset part and the coarse trial's charge error come from development runs
+of int1_sequence (slow_cold, -40 C, 1.14 V) and int1_coarse (tt, -37.7 C,
+1.32 V, mode 1). The conversions are development runs of `signoff sim
+signoff/glow_zoom.toml conversion` at one point each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Cs bottom-plate wire
+     - Step-B offset part
+     - Coarse charge error
+     - x_error, slow_cold, -40 C, 1.14 V
+     - x_error, tt, 27 C, 1.2 V
+   * - Section 10.5
+     - 56.01 fF
+     - -0.432 step
+     - -0.184 step
+     - -0.4387
+     - -0.0436
+   * - 1. Switches above Cs, PMOS in the bank's PMOS row
+     - 18.51 fF
+     - -0.037 step
+     - +0.103 step
+     - -0.0363
+     - -0.0036
+   * - 2. PMOS beside the NMOS, Cs line at the channel's edge
+     - 11.58 fF
+     - +0.018 step
+     - +0.141 step
+     - +0.0184
+     - +0.0013
+   * - Schematic
+     -
+     - +0.035 step
+     - +0.023 step
+     - +0.0086
+     - -0.0062
+
+The schematic's conversion figures are those of the CI run of commit
+55545f4, with three OTA1 load units a side, and the figures of the drawing of section 10.5 those of the CI run
+of commit 8810de9. Drawing 2 is the one committed.
+
+In drawing 1 the PMOS drain and source stubs ran down the whole channel side
+by side, and the Cs line lay between vssa and cline1, which left 18.51 fF.
+Drawing 2 puts every Cs switch pin beside its line. Of its 11.58 fF, 5.1 fF
+is the track's coupling to the k0 and guard tracks in the same gap.
+
+The coarse trial's charge error moved the other way as the wire shrank,
+from -0.184 step to +0.141 step against +0.023 on the schematic, and the
+bit at -37.7 C, 0.047 step below the threshold, is now kept, which is
+wrong (coarse_bit_error). The transfer's time constant late in coarse ph2
+reads 1.11 us against 0.74 us on the schematic, and the reference share
++0.040 step against +0.005. The short V_BE sample of section 10.5 had
+hidden that lean. n stays right at the four points whose X_op lies 0.08
+below the threshold 9.5 (tt and fast_hot at 85 C).
+
+The six lines and their runs add about 200 fF of wiring, so int1.wiring_fF
+reads 2,660 fF against the project's goal of 2,500 fF (section 10.2). The
+goal gives way to the specification's rows here, and its miss is listed in
+signoff/pending. The area is 37,548 um2.
 
 11. Crossed corners
 ===================

@@ -621,7 +621,7 @@ development run.
      - Seen in conversions after the review: 56 fF of Cs bottom-plate wire
        left ve1 late in ph2, and X read 0.44 low at slow_cold.
      - serious
-     - Cs switches drawn above Cs, 11.6 fF of wire (design notes, 10.6).
+     - Cs switches drawn above Cs, 11.6 fF of wire (design notes, 10.7).
      - x_corners, temperature_error.
 
 The reviewer found sound: the array's per-unit ratios, the absence of any
