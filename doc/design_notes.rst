@@ -4059,6 +4059,100 @@ reads 1.11 us against 0.74 us on the schematic, and the reference share
 hidden that lean. n stays right at the four points whose X_op lies 0.08
 below the threshold 9.5 (tt and fast_hot at 85 C).
 
+The table below gives the 13 conversion points on drawing 2, from
+`signoff sim signoff/glow_zoom.toml conversion` at each point on a clean
+worktree of commit 9779c2c (development runs, up to eight simulations
+sharing the machine). n is right at every point, and every x_error lies
+within the specification's +-0.02 at tt and +-0.05 at the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - X_op
+     - x_error
+     - x_error, section 10.5
+     - Newton iterations
+     - int1 swing
+   * - tt, 27 C, 1.2 V
+     - 13.510
+     - +0.0013
+     - -0.0436
+     - 270,895
+     - 31.8 mV
+   * - tt, -40 C, 1.14 V
+     - 20.772
+     - +0.0009
+     - -0.2003
+     - 284,544
+     - 27.9 mV
+   * - tt, -40 C, 1.32 V
+     - 20.770
+     - +0.0040
+     - -0.1971
+     - 278,609
+     - 33.2 mV
+   * - tt, 85 C, 1.14 V
+     - 9.420
+     - -0.0090
+     - -0.0129
+     - 271,949
+     - 55.9 mV
+   * - tt, 85 C, 1.32 V
+     - 9.423
+     - -0.0107
+     - -0.0141
+     - 275,856
+     - 53.8 mV
+   * - slow_cold, -40 C, 1.14 V
+     - 20.821
+     - +0.0184
+     - -0.4387
+     - 280,357
+     - 54.0 mV
+   * - slow_cold, -40 C, 1.32 V
+     - 20.819
+     - +0.0289
+     - -0.4321
+     - 291,719
+     - 32.1 mV
+   * - slow_cold, 85 C, 1.14 V
+     - 9.477
+     - -0.0190
+     - -0.0102
+     - 265,162
+     - 41.6 mV
+   * - slow_cold, 85 C, 1.32 V
+     - 9.480
+     - -0.0265
+     - -0.0070
+     - 266,512
+     - 42.3 mV
+   * - fast_hot, -40 C, 1.14 V
+     - 20.805
+     - -0.0002
+     - -0.0559
+     - 290,156
+     - 28.4 mV
+   * - fast_hot, -40 C, 1.32 V
+     - 20.803
+     - +0.0004
+     - -0.0558
+     - 291,280
+     - 29.3 mV
+   * - fast_hot, 85 C, 1.14 V
+     - 9.419
+     - -0.0034
+     - -0.0083
+     - 282,445
+     - 50.9 mV
+   * - fast_hot, 85 C, 1.32 V
+     - 9.422
+     - -0.0054
+     - -0.0088
+     - 283,855
+     - 49.2 mV
+
 The six lines and their runs add about 200 fF of wiring, so int1.wiring_fF
 reads 2,660 fF against the project's goal of 2,500 fF (section 10.2). The
 goal gives way to the specification's rows here, and its miss is listed in
