@@ -57,21 +57,34 @@ INT1_STEP = "500n"
 INT1_TRIP_WINDOW_US = 3.2
 INT1_TRIP_STEP = "100n"
 
-# Fine cycles of the int1 stage: pol, clear and whether the cycle is read.
-# Three cycles take the circuit from the operating point toward its cycling
-# state, a chop pair is read with pol 0, pol is set one cycle ahead of its
-# step as the controller does, and a chop pair is read with pol 1. k takes
-# n - 1 and n + 1 in turn, and chop follows the controller.
+# Now and then a mismatch sample stops with 'timestep too small' at an
+# npn13G2, in the trip run or the sequence. The stage is then run again
+# with shorter step limits in both, and only a clean run counts. Pairs are
+# the sequence's limit and the trip run's.
+INT1_RETRY_STEPS = [("100n", "50n"), ("20n", "20n")]
+
+# Fine cycles of the int1 stage: pol, clear, whether the cycle is read and
+# k - n. Three cycles take the circuit from the operating point toward its
+# cycling state, five are read with pol 0, pol is set one cycle ahead of its
+# step as the controller does, and four are read with pol 1. chop follows
+# the controller and toggles every cycle, while k holds for two, so that
+# OTA1's chopped offset, the gain and the charge carried from the cycle
+# before can each be told from the offset of a cycle's charge.
 INT1_CYCLES = [
-    # pol  clear  read
-    (0,    True,  False),
-    (0,    False, False),
-    (0,    False, False),
-    (0,    False, True),
-    (0,    False, True),
-    (1,    False, False),
-    (1,    True,  True),
-    (1,    False, True),
+    # pol  clear  read   k
+    (0,    True,  False, -1),
+    (0,    False, False, +1),
+    (0,    False, False, -1),
+    (0,    False, True,  +1),
+    (0,    False, True,  -1),
+    (0,    False, True,  -1),
+    (0,    False, True,  +1),
+    (0,    False, True,  +1),
+    (1,    False, False, -1),
+    (1,    True,  True,  -1),
+    (1,    False, True,  -1),
+    (1,    False, True,  +1),
+    (1,    False, True,  +1),
 ]
 
 
@@ -338,12 +351,12 @@ def int1_schedule(cycles=INT1_CYCLES):
     if not cycles or not cycles[0][1]:
         raise MeasurementError("the int1 sequence must start with a clear")
     schedule, position, sense = [], 0, 1
-    for pol, clear, read in cycles:
+    for pol, clear, read, k in cycles:
         if clear:
             position = 0
             sense = -1 if pol else 1
         schedule.append({"pol": pol, "clear": clear, "read": read, "chop": position % 2,
-                         "sense": sense, "k": -1 if position % 2 == 0 else 1})
+                         "sense": sense, "k": k})
         position += 1
     return schedule
 
@@ -566,19 +579,33 @@ def worst(values):
 def int1_x_error(run, schedule=None):
     """X error of one temperature from its read cycles, in steps.
 
-    A cycle's error is its signed charge less X_op - k. Each polarity's
-    error is the mean over its read cycles, a chop pair, so that OTA1's
-    offset cancels, and X takes the mean of the two polarities.
+    A cycle's error is its signed charge less its ideal charge X_op - k.
+    Within each polarity it is solved as gain times the ideal charge, plus
+    memory times the ideal charge of the cycle before (none after a clear),
+    plus OTA1's offset with the sign of chop, plus an offset. Only that
+    offset moves X, one for one, and X takes the mean of the two
+    polarities.
     """
     schedule = schedule or int1_schedule()
-    by_polarity = {0: [], 1: []}
+    rows, errors = {0: [], 1: []}, {0: [], 1: []}
+    before = 0.0
     for c, cycle in enumerate(schedule, start=1):
+        ideal = run["x_op"] - (run["n"] + cycle["k"])
+        if cycle["clear"]:
+            before = 0.0
         if cycle["read"]:
-            k = run["n"] + cycle["k"]
-            by_polarity[cycle["pol"]].append(cycle["sense"] * run["charges"][c] - (run["x_op"] - k))
-    if not by_polarity[0] or not by_polarity[1]:
-        raise MeasurementError("the int1 sequence reads no cycle of one polarity")
-    return float((np.mean(by_polarity[0]) + np.mean(by_polarity[1])) / 2)
+            rows[cycle["pol"]].append([ideal, before, 1 - 2 * cycle["chop"], 1.0])
+            errors[cycle["pol"]].append(cycle["sense"] * run["charges"][c] - ideal)
+        before = ideal
+    offsets = []
+    for pol in (0, 1):
+        matrix = np.array(rows[pol])
+        if len(rows[pol]) < 4 or np.linalg.matrix_rank(matrix) < 4:
+            raise MeasurementError(f"the int1 sequence cannot tell the offset of pol {pol} from "
+                                   f"gain, memory and chop")
+        solution, *_ = np.linalg.lstsq(matrix, np.array(errors[pol]), rcond=None)
+        offsets.append(solution[3])
+    return float(np.mean(offsets))
 
 
 def x_op_shift(table, runs):
@@ -655,6 +682,21 @@ def comparator_search(folder, header, netlist):
     raise failed
 
 
+def int1_stage(folder, header, netlist, top):
+    """int1's runs from the first clean stage, and the stages it took."""
+    steps = [(INT1_STEP, INT1_TRIP_STEP)] + INT1_RETRY_STEPS
+    for run, (tmax, trip_step) in enumerate(steps, start=1):
+        try:
+            deck = int1_deck(header, netlist, top, tmax=tmax, trip_step=trip_step)
+            return read_int1(simulate(folder, "int1", deck)), run
+        except MeasurementError as error:
+            failed = error
+            for suffix in (".sp", ".log"):
+                os.replace(os.path.join(folder, "int1" + suffix),
+                           os.path.join(folder, f"int1_failed_{tmax}{suffix}"))
+    raise failed
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -678,7 +720,7 @@ def main():
         # int1 on the whole analog path, with its CPU time counted apart
         top = os.path.join(ROOT, INT1_TOP)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        int1_runs = read_int1(simulate(folder, "int1", int1_deck(header, netlist, top)))
+        int1_runs, int1_stages = int1_stage(folder, header, netlist, top)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         int1_points = [int1_x_error(run) for run in int1_runs]
 
@@ -688,6 +730,7 @@ def main():
         for t, point in zip(INT1_TEMPS, int1_points):
             values[f"int1_x_error_{temperature_name(t)}"] = point
         values["int1_newton_iterations"] = sum(run["iterations"] for run in int1_runs)
+        values["int1_stages"] = int1_stages
         values["int1_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         values["int1_x_op_shift"] = x_op_shift(table, int1_runs)
     except (OSError, KeyError, ValueError, MeasurementError) as error:

@@ -203,13 +203,21 @@ def int1_case():
         return handle.read()
 
 
-def test_int1_schedule_pairs_chop_in_each_polarity():
+def test_int1_schedule_reads_both_chops_at_both_k():
     schedule = bench.int1_schedule()
     for pol, sense in ((0, 1), (1, -1)):
         read = [cycle for cycle in schedule if cycle["read"] and cycle["pol"] == pol]
-        assert sorted(cycle["chop"] for cycle in read) == [0, 1]
-        assert sorted(cycle["k"] for cycle in read) == [-1, 1]
+        assert {(cycle["chop"], cycle["k"]) for cycle in read} == {(0, -1), (0, 1), (1, -1), (1, 1)}
         assert all(cycle["sense"] == sense for cycle in read)
+
+
+def test_int1_x_error_needs_four_reads_a_polarity():
+    cycles = [(0, True, False, -1), (0, False, True, 1), (0, False, True, -1),
+              (1, True, True, -1), (1, False, True, 1)]
+    schedule = bench.int1_schedule(cycles)
+    run = {"x_op": 20.8, "n": 21, "charges": {2: 0.1, 3: 1.9, 4: -1.7, 5: 0.3}}
+    with pytest.raises(bench.MeasurementError):
+        bench.int1_x_error(run, schedule)
 
 
 def test_int1_deck_sets_the_temperature_after_every_reset():
@@ -224,7 +232,8 @@ def test_int1_known_answer():
     runs = bench.read_int1(int1_case())
     assert [run["n"] for run in runs] == [21, 13, 10]
     assert sum(run["iterations"] for run in runs) == 25700
-    # -40 C: pol 0 reads -0.30 and -0.50, pol 1 -0.55 and -0.35
+    # -40 C: offsets -0.40 with pol 0 and -0.45 with pol 1, under a gain of
+    # -5 %, a memory of 4 % and a chopped offset of 0.3 step
     assert bench.int1_x_error(runs[0]) == pytest.approx(-0.425, abs=1e-9)
     assert bench.int1_x_error(runs[1]) == pytest.approx(-0.02, abs=1e-9)
     # 85 C: +0.01 with pol 0 and -0.01 with pol 1 cancel
@@ -239,7 +248,7 @@ def test_int1_log_at_the_header_temperature_fails():
 
 
 @pytest.mark.parametrize("cut", [
-    lambda text: text.replace("int1_charge = 30 7 -1.28\n", ""),
+    lambda text: text.replace("int1_charge = 30 7 -0.873000\n", ""),
     lambda text: text.replace("Total iterations = 6500\n", ""),
     lambda text: text.replace("int1_op = -40 20.8 0.0327 21 2.19E-06", "int1_op = -40 20.8 nan 21 2.19E-06"),
     lambda text: text[:text.index("int1_run = 85")],
@@ -313,6 +322,24 @@ def test_search_fails_when_every_run_stops(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "simulate", simulate)
     with pytest.raises(bench.MeasurementError):
         bench.comparator_search(str(tmp_path), "h", "n")
+
+
+def test_int1_stage_runs_again_after_a_stop(tmp_path, monkeypatch):
+    simulate, calls = fake_simulate([bench.MeasurementError("stopped"), int1_case()])
+    monkeypatch.setattr(bench, "simulate", simulate)
+    runs, stages = bench.int1_stage(str(tmp_path), "h", "n", "t")
+    assert stages == 2
+    assert [run["temp"] for run in runs] == [-40.0, 30.0, 85.0]
+    assert "0 500n" in calls[0] and "0 100n" in calls[1] and "0 50n" in calls[1]
+    assert os.path.exists(os.path.join(tmp_path, "int1_failed_500n.log"))
+
+
+def test_int1_stage_fails_when_every_run_stops(tmp_path, monkeypatch):
+    simulate, _ = fake_simulate([bench.MeasurementError("stopped"), "int1_run = -40\n",
+                                 bench.MeasurementError("stopped")])
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(bench.MeasurementError):
+        bench.int1_stage(str(tmp_path), "h", "n", "t")
 
 
 def fake_ngspice(text, code=0):
