@@ -3743,20 +3743,24 @@ int1, int2, the comparator and clkgen, wired by spice/glow_zoom.spice, with
 the controller's outputs from PWL sources through 1 kOhm as in the sequence
 bench. It runs at -40 C, 30 C and 85 C at the corner's supply. At each
 temperature a short transient through the first trip of each timer gives
-their delays, X_op and n, and a second transient runs eight fine cycles.
+their delays, X_op and n, and a second transient runs 13 fine cycles.
 The first three take the circuit from its operating point toward its
-cycling state.
-Cycles 4 and 5 are a chop pair with pol 0 at k = n + 1 and n - 1, cycle 6
-sets pol one cycle ahead as the controller does, and cycles 7 and 8 are a
-chop pair with pol 1 at k = n - 1 and n + 1 after the clear of step B.
+cycling state, cycles 4 to 8 are read with pol 0, cycle 9 sets pol one
+cycle ahead as the controller does, and cycles 10 to 13 are read with
+pol 1 after the clear of step B. chop toggles every cycle, as the
+controller has it, while k holds for two cycles (n + 1, n - 1, n - 1,
+n + 1, n + 1 and n - 1, n - 1, n + 1, n + 1).
 
 Each read cycle's charge on Cint1 is taken in steps of 2 Cs dV_BE, with the
-sign of its step's polarity, less X_op - k. The mean over a chop pair
-cancels OTA1's offset, and the X error e at that temperature is the mean of
-the two polarities. An offset of a cycle's charge moves X one for one, so
-the bench adds the quadratic through the three values of e to the loop
-model's X at every temperature before the alpha trim. The figures below are
-printed beside those of section 9.2.
+sign of its step's polarity, less its ideal charge X_op - k. Within each
+polarity that error is solved by least squares as a gain times the ideal
+charge, a memory times the ideal charge of the cycle before (none after a
+clear), OTA1's offset with the sign of chop, and an offset. The X error e at
+that temperature is the mean of the two polarities' offsets. An offset of a
+cycle's charge moves X one for one, while the gain, the memory and the
+chopped offset cancel in the loop, so the bench adds the quadratic through
+the three values of e to the loop model's X at every temperature before
+the alpha trim. The figures below are printed beside those of section 9.2.
 
 .. list-table::
    :header-rows: 1
@@ -3771,6 +3775,8 @@ printed beside those of section 9.2.
      - e at -40 C, 30 C and 85 C, in steps
    * - int1_newton_iterations
      - Newton iterations of the stage, all six transients, from rusage
+   * - int1_stages
+     - 1, or 2 and 3 where the stage ran again with shorter steps
    * - int1_cpu_s
      - CPU time of the stage's ngspice process
    * - int1_x_op_shift
@@ -3783,19 +3789,26 @@ of up to 100 ns. A run without corners at the trips stopped at a trip with
 slow_cold mismatch sample had its ph2 trip 0.65 us away from its ph1 trip
 and stopped at the uncovered one. The conversion deck's corners in the
 comparator's decision were left out, which saved about 700 iterations a
-run. A temperature costs 1,400 to 2,900 iterations in the trip run and
-7,700 to 9,700 in the sequence, against 56,488 for the sequence bench's
-ten cycles at slow_cold. The stage meets the 30,000 iterations aimed at
-for a model run at slow_cold and fast_hot and misses it at tt (32,368,
-section 10.6.3) and in the mismatch samples.
+run. Where a mismatch sample still stops with 'timestep too small' at an
+npn13G2, the stage runs again with steps of up to 100 ns and 50 ns, then
+20 ns in both, as the comparator search does, and only a clean run counts.
+In the first 60-sample run one tt and one slow_cold sample stopped that way,
+and both read with the second set.
 
-Three cycles ahead of the pol 0 pair are too few for the circuit to settle
+The stage took 41,083 to 46,866 Newton iterations and 131 s to 147 s of CPU
+at the nominal die of the three corners (section 10.6.4), against the
+30,000 iterations aimed at and 56,488 for the sequence bench's ten cycles at
+slow_cold. A sample that runs the stage again takes about 8,000 more.
+
+Sections 10.6.1 to 10.6.3 give the stage's first version on the drawing of
+section 10.5. It read one chop pair a polarity (cycles 4 and 5 and cycles 7
+and 8 of eight, with k moving with chop) and took e as the mean of each
+pair. Section 10.6.4 gives why it was changed. In that version three
+cycles ahead of the pol 0 pair were too few for the circuit to settle
 fully. A development run of 16 cycles at slow_cold, -40 C and 1.14 V
-(reltol 1e-3, an idle cycle ahead of the first) read the pol 0 pair at -0.369 step after
-two cycles, -0.437 after three and -0.466 after five, while the pol 1 pair
-read within 0.01 step of its later pairs. e may therefore read about 0.02
-step short there. A fourth settling cycle at every temperature would take
-the stage over 30,000 iterations.
+(reltol 1e-3, an idle cycle ahead of the first) read the pol 0 pair at
+-0.369 step after two cycles, -0.437 after three and -0.466 after five,
+while the pol 1 pair read within 0.01 step of its later pairs.
 
 10.6.1 Agreement
 ~~~~~~~~~~~~~~~~
@@ -3976,6 +3989,58 @@ error_c, and its cause was not examined. A, B and c2 were fitted by `make
 model-constants` to the loop-only X of the nominal tt die, and were not
 fitted again with int1.
 
+10.6.4 Offset under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first version's 60-sample run on drawing 2 of section 10.7 read
+error_c up to 1.034 C, at slow_cold sample 13, and two samples stopped
+with 'timestep too small'. A conversion with that sample's mismatch at
+slow_cold and 1.14 V (a development copy of the conversion deck with the
+kit's mismatch sections and seed 13) read x_error -0.0015 at 30 C and
+-0.031 at 85 C, where the stage had read -0.070 and -0.064. Its run at
+-40 C stopped at 861 us with 'timestep too small'. In the first version k
+moved with chop in every read pair, so OTA1's chopped offset, several
+tenths of a step in a mismatch sample, could not be told from the gain,
+and the mean of a pair kept the gain times X_op - n. The second version
+reads both chops at both values of k and solves them apart (section 10.6).
+
+The table below gives the second version against the conversions of drawing
+2 (section 10.7) and the conversion with sample 13, development runs of
+commit 923593e with the netlists of the model runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - e at -40 C, 30 C, 85 C
+     - Conversions, x_error at -40 C, 30 C (27 C at tt), 85 C
+     - error_c
+   * - tt, nominal
+     - +0.0009, +0.0109, +0.0074
+     - +0.0009, +0.0013, -0.0090
+     - 0.094 C
+   * - slow_cold, nominal
+     - +0.0024, -0.0103, -0.0306
+     - +0.0184, , -0.0190
+     - 0.153 C
+   * - fast_hot, nominal
+     - +0.0060, +0.0193, +0.0197
+     - -0.0002, , -0.0034
+     - 0.299 C
+   * - slow_cold, sample 13
+     - +0.0301, -0.0393, -0.0706
+     - stopped, -0.0015, -0.0312
+     - 1.003 C
+
+The second version reads within 0.016 step of the conversions at the
+nominal dies at tt and slow_cold, and 0.023 high at fast_hot, 85 C. In
+sample 13 it still reads 0.038 step below the conversion at 30 C. That
+conversion's coarse step took n = 13 for X_op = 12.336, one step off (the
+coarse lean of section 10.7), so its fine steps used k = 12 and 14, where
+the stage, which takes n = round(X_op), uses 11 and 13. Each k selects
+other binary groups of the array, whose mismatch then enters X
+differently, so the two are not the same measurement. The cause of the
+difference was not examined further.
+
 10.7 Cs switches above Cs
 -------------------------
 The Cs bottom plate swings by V_BE in every phase. The side whose bottom
@@ -4041,9 +4106,11 @@ signoff/glow_zoom.toml conversion` at one point each.
      - +0.0086
      - -0.0062
 
-The schematic's conversion figures are those of the CI run of commit
-55545f4, with three OTA1 load units a side, and the figures of the drawing of section 10.5 those of the CI run
-of commit 8810de9. Drawing 2 is the one committed.
+The conversions of drawings 1 and 2 ran on clean worktrees of commits
+db9f86c and 9779c2c. The schematic's conversion figures are those of the
+CI run of commit 55545f4, with three OTA1 load units a side, and those of
+the drawing of section 10.5 come from the CI run of commit 8810de9.
+Drawing 2 is the one committed.
 
 In drawing 1 the PMOS drain and source stubs ran down the whole channel side
 by side, and the Cs line lay between vssa and cline1, which left 18.51 fF.
@@ -4152,6 +4219,54 @@ within the specification's +-0.02 at tt and +-0.05 at the corners.
      - -0.0088
      - 283,855
      - 49.2 mV
+
+10.7.1 Temperature error of the three drawings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The temperature_error row was run on each drawing with the model bench of
+section 10.6 (second version, commit 923593e). Drawing 1 ran all 60 samples
+(`signoff sim signoff/glow_zoom.toml model --samples 20` on a worktree of
+commit 923593e with drawing 1's script). Drawings 2 and 3 ran the nominal
+die at slow_cold and the samples named in the table, each through
+model/model_bench.py on the header and netlist that signoff wrote for that
+sample (development runs). The 60-sample run of drawing 2, the one
+committed, is the CI run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Cs bottom-plate wire
+     - slow_cold, nominal
+     - slow_cold, sample 10
+     - slow_cold, sample 13
+   * - 1
+     - 18.51 fF
+     - 
+     - 1.033 C
+     - 0.772 C
+   * - 2
+     - 11.58 fF
+     - 0.153 C
+     - 0.719 C
+     - 1.003 C
+   * - 3
+     - 10.50 fF
+     - 0.201 C
+     - 
+     - 1.005 C
+
+Drawing 1 read 1.033 C at slow_cold sample 10 and at most 0.777 C in its
+other 59 samples. Less wire on the Cs bottom plate moves int1's X error at
+-40 C up against 30 C, by about 0.013 step at slow_cold from drawing 1 to
+drawing 2. That helps a die whose front end reads cold at -40 C (sample 13,
+-1.03 C there with drawing 2) and hurts one that reads warm (sample 10,
+whose loop alone reads +0.71 C at -40 C). No drawing of the Cs switches
+meets the row on both samples, so temperature_error is listed in
+signoff/pending with the committed drawing's figure. Drawing 3 took the Cs
+bottom plate's track to the lane beside the next unit in its column gap,
+so that only the k0 track runs beside it (array_ratio 0.087 %), and was
+not committed. What is left lies in the mismatch samples' X error, which
+the Cs bottom plate's wiring does not set.
 
 The six lines and their runs add about 200 fF of wiring, so int1.wiring_fF
 reads 2,660 fF against the project's goal of 2,500 fF (section 10.2). The

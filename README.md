@@ -32,82 +32,100 @@ telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 
 ## 2. Results
 
-The table below comes from one clean-clone run of `.ci/run` on commit
-8810de9, which ran `signoff run` on `signoff/glow_zoom.toml` (SIGNOFF OPEN,
-exit 0) and on `signoff/int1.toml` (SIGNOFF PASS). In glow_zoom.toml int1 is
-simulated from its extracted layout and every other block from its
-schematic with estimated wire loads between the blocks, with no mismatch,
-over the corners tt (27 C, 1.2 V), slow_cold (ss, wcs passives, -40 C,
-1.14 V) and fast_hot (ff, bcs passives, 85 C, 1.32 V). Each conversion row
-is run at tt alone or at the four ends of temperature and supply at each
-corner, 13 points in all. temperature_error comes from the model bench,
-which runs the front end and the comparator on transistors with 20
-fixed-seed mismatch samples a corner through the loop model, and does not
-use int1. Every row that failed is listed in `signoff/pending`. The column
-"From" says whether a figure comes from the schematic, the extracted layout
-or the model.
+In `signoff/glow_zoom.toml` int1 is simulated from its extracted layout and
+every other block from its schematic with estimated wire loads between the
+blocks, with no mismatch, over the corners tt (27 C, 1.2 V), slow_cold (ss,
+wcs passives, -40 C, 1.14 V) and fast_hot (ff, bcs passives, 85 C, 1.32 V).
+Each conversion row is run at tt alone or at the four ends of temperature
+and supply at each corner, 13 points in all. temperature_error comes from
+the model bench, which runs the front end and the comparator on
+transistors with 20 fixed-seed mismatch samples a corner through the loop
+model, and adds int1's X error, measured at -40 C, 30 C and 85 C on the
+whole analog path with the extracted int1 (design notes, section 10.6).
+Every row that fails is listed in `signoff/pending`. The column "From" says
+whether a figure comes from the schematic, the extracted layout or the
+model.
+
+The figures of the rows that involve int1 come from development runs on the
+drawing of commit 9779c2c, whose int1 is the one committed (design notes,
+section 10.7): `signoff sim signoff/glow_zoom.toml conversion` at each of
+the 13 points, `signoff run signoff/int1.toml`, and `signoff sim
+signoff/glow_zoom.toml comparator_decision` on commit 923593e. The
+temperature_error figure comes from development runs of the model bench on
+single samples (design notes, section 10.7.1), and the CI run gives all 60.
+The rows of ptat_gen and int2 alone are those of the clean-clone CI run of
+commit 8810de9, since neither block has changed.
 
 | Row | Limit | Result | At | From | Status |
 |---|---|---|---|---|---|
-| n_typical | 0 steps | 0 (n = 13 for X_op = 13.510) | tt | extracted int1 | met |
-| x_typical | +-0.02 | -0.0436 (X = 13.466, X_op = 13.510) | tt | extracted int1 | missed, pending |
-| supply_current | 4.0 uA | 3.469 uA | tt | extracted int1 | met |
+| n_typical | 0 steps | 0 (n = 14 for X_op = 13.510) | tt | extracted int1 | met |
+| x_typical | +-0.02 | +0.0013 (X = 13.511, X_op = 13.510) | tt | extracted int1 | met |
+| supply_current | 4.0 uA | 3.503 uA | tt | extracted int1 | met |
 | n_corners | 0 steps | 0 at every point | 12 points | extracted int1 | met |
-| x_corners | +-0.05 | -0.439 to -0.007 | 12 points | extracted int1 | missed, pending |
-| int1_swing | 150 mV | 26.3 mV to 59.3 mV | 12 points | extracted int1 | met |
+| x_corners | +-0.05 | -0.0265 to +0.0289 | 12 points | extracted int1 | met |
+| int1_swing | 150 mV | 27.9 mV to 55.9 mV | 12 points | extracted int1 | met |
 | ota1_dc_gain | >= 60 dB | 65.8 dB | fast_hot | extracted int1 | met |
 | ota1_dc_gain, int1.toml | >= 60 dB | 65.8 dB | fast_hot | extracted int1 | met |
 | ota1_phase_margin | >= 60 deg | 82.8 deg | fast_hot | extracted int1 | met |
 | ota2_phase_margin | >= 60 deg | 77.5 deg | slow_cold | schematic | met |
 | ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | schematic | met |
 | ptat_startup | <= 500 us | 32.0 us | slow_cold | schematic | met |
-| temperature_error | 1.0 C | 0.710 C (slow_cold, sample 7) | 3 corners x 20 | model | met |
+| temperature_error | 1.0 C | 1.003 C (slow_cold, sample 13) | 3 corners x 20 | model, extracted int1 | missed, pending |
 | model_agreement | +-0.02 | not built | tt | | pending |
 | resolution (stretch) | 0.15 C rms | not built | tt | | printed only |
 | controller bench, reset, route, setup, hold | | not built | | | pending |
 | ota1_f_cross (project) | >= 127 kHz | 143.3 kHz | slow_cold | extracted int1 | met |
 | comparator_decisions (project) | 0 wrong | 0 wrong | 3 corners | extracted int1 | met |
-| coarse_bit_error (project) | 0 wrong | 1 wrong at -38.3 C | tt, 1.32 V, -37.7 C and -38.3 C | extracted int1 | missed, pending |
-| conversion_cost (project) | 300,000 | 260,993 to 285,194 | 12 points | extracted int1 | met |
-| conversion_cost_typical (project) | 300,000 | 273,751 | tt | extracted int1 | met |
-| int1 area, int1.toml goal | 40,000 um2 | 36,221 um2 | | layout | met |
-| int1 wiring, int1.toml goal | 2,500 fF | 2,464 fF | | extracted int1 | met |
+| coarse_bit_error (project) | 0 wrong | 1 wrong at -37.7 C | tt, 1.32 V, -37.7 C and -38.3 C | extracted int1 | missed, pending |
+| conversion_cost (project) | 300,000 | 265,162 to 291,719 | 12 points | extracted int1 | met |
+| conversion_cost_typical (project) | 300,000 | 270,895 | tt | extracted int1 | met |
+| int1 area, int1.toml goal | 40,000 um2 | 37,548 um2 | | layout | met |
+| int1 wiring, int1.toml goal | 2,500 fF | 2,660 fF | | extracted int1 | missed, pending |
 | array_ratio (project, int1.toml) | 0.1 % | 0.086 % | | extracted int1 | met |
 | array_cross_coupling (project, int1.toml) | 0.1 % | 0 | | extracted int1 | met |
-| array_pn_wiring (project, int1.toml) | 10 % | 2.5 % | | extracted int1 | met |
+| array_pn_wiring (project, int1.toml) | 10 % | 1.6 % | | extracted int1 | met |
 
 All 13 conversion points ran to the end on the extracted int1, with n right
-at every point. X reads low at every cold point: -0.439 and -0.432 at
-slow_cold, -40 C, -0.200 and -0.197 at tt, -40 C, and -0.056 at fast_hot,
--40 C, while the 85 C points read -0.007 to -0.014. On the schematic int1 the
-same rows read -0.0146 to +0.0166 (CI run of commit 55545f4). The cause is
-the drawn wire of the Cs bottom plate, which couples onto moving nets and
-leaves the V_BE sample short (design notes, section 10.5). Of three
-attempts, moving the Cs switches beside the array came nearest in the
-sequence bench, but that drawing is not yet within the wiring budget, so
-x_typical, x_corners and the coarse bit beside its threshold stay pending.
+and X within its limits at every point. The Cs bottom plate's switches sit
+right above Cs, so that the plate carries 11.6 fF of wire a side. The
+charge of a longer wire is drawn from ve1 at the start of ph2, and no k
+unit returns it, so it reached the integrator late and left X low at cold
+(design notes, sections 10.5 to 10.7). The coarse trial beside its
+threshold leans 0.14 step toward keeping the trial at tt, -37.7 C, 1.32 V,
+and keeps the wrong bit there, which the fine step absorbs (n and X are
+right at every conversion point). It is listed.
 
-int1 is redrawn as a floorplan of a P half and its mirror (design notes,
-section 10; design review, L1). It covers 36,221 um2 with 2,464 fF of
-wiring, against 123,924 um2 and 7,862 fF before, and its extraction holds
-1,294 capacitors between nets against 4,015. The array's top-to-bottom
-capacitance per unit agrees within 0.086 % between Cs, every group and the
-guard, no bottom plate couples onto the other side's top plate, and the P
-and N wiring agree within 2.5 %. OTA1 runs on four load units a side, so
-that its loop still crosses 127 kHz at slow_cold with the drawn wiring
-(143.3 kHz, against 119.1 kHz with three on the drawing before). The switch decode moved into clkgen
-(design notes, section 5.5).
+With int1's X error in the model, one slow_cold die of 20 reads 1.003 C at
+-40 C against the specification's 1.0 C, and the row is listed. Less wire
+on the Cs bottom plate moves the cold X error up, which helps dies whose
+front end reads cold at -40 C and hurts those that read warm, and none of
+three drawings of the Cs switches met the row on every die (design notes,
+section 10.7.1).
+
+int1 is drawn as a floorplan of a P half and its mirror (design notes,
+section 10; design review, L1). It covers 37,548 um2 with 2,660 fF of
+wiring, and its extraction holds 1,387 capacitors between nets. The wiring
+is 160 fF over the project's goal, because cline1, cline2 and the four
+delayed phases now run up to the Cs switches, and that miss is listed. The
+array's top-to-bottom capacitance per unit agrees within 0.086 % between
+Cs, every group and the guard, no bottom plate couples onto the other
+side's top plate, and the P and N wiring agree within 1.6 %. OTA1 runs on
+four load units a side, so that its loop still crosses 127 kHz at
+slow_cold with the drawn wiring. The switch decode sits in clkgen (design
+notes, section 5.5).
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. The 12 corner points took 260,993 to 285,194
-Newton iterations each and tt 273,751, so conversion_cost and
+bench beside its CPU time. The 12 corner points took 265,162 to 291,719
+Newton iterations each and tt 270,895, so conversion_cost and
 conversion_cost_typical are met. The deck runs at the default charge
 tolerance of 1e-14 C, with step-limit corners 20 ns apart at the timer
 trips and in each decision, steps of up to 100 ns and xtrtol 10 (section
 7.22). The comparator still takes about 45 ns to decide (design review,
-V4), and that is listed. Each point took 1,907 s to 2,160 s of CPU with eight runs
-sharing the cores, and the CI run took 72 min 9 s on 8 cores, against the 30
-minutes aimed at, which is listed too.
+V4), and that is listed. Each point took 831 s to 1,236 s of CPU with up
+to eight simulations sharing the cores. The model bench adds about 30,000
+Newton iterations and 100 s of CPU a run for int1's stage, 60 runs in all.
+The last CI run took 72 min 9 s on 8 cores (commit 8810de9), against the
+30 minutes aimed at, which is listed.
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
 integrated as charge in the bench. The co-simulated controller draws no
@@ -117,8 +135,10 @@ cycles at tt, on the netlist as it stood before the fixes of the timing
 review (design review, section 3), with the comparator before the resize.
 Its total, 3.16 uA, agreed with the CI figure then. The resized comparator
 drew about 30 nA more, and the repairs of the corners left the total at
-3.202 uA at chgtol 1e-15 C (3.212 uA in the run above, 0.3 % high at
-1e-14 C, section 7.22). The shares are given against the design budget.
+3.202 uA at chgtol 1e-15 C (3.212 uA at 1e-14 C, section 7.22), on the
+schematic int1. OTA1's fourth load units and the drawn int1 bring the total
+to 3.503 uA in the run above. The shares are given against the design
+budget.
 
 | Block | Current at tt | Budget |
 |---|---|---|
