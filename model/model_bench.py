@@ -587,7 +587,7 @@ def int1_x_error(run, schedule=None):
     polarities.
     """
     schedule = schedule or int1_schedule()
-    rows, errors = {0: [], 1: []}, {0: [], 1: []}
+    rows, misses = {0: [], 1: []}, {0: [], 1: []}
     before = 0.0
     for c, cycle in enumerate(schedule, start=1):
         ideal = run["x_op"] - (run["n"] + cycle["k"])
@@ -595,7 +595,7 @@ def int1_x_error(run, schedule=None):
             before = 0.0
         if cycle["read"]:
             rows[cycle["pol"]].append([ideal, before, 1 - 2 * cycle["chop"], 1.0])
-            errors[cycle["pol"]].append(cycle["sense"] * run["charges"][c] - ideal)
+            misses[cycle["pol"]].append(cycle["sense"] * run["charges"][c] - ideal)
         before = ideal
     offsets = []
     for pol in (0, 1):
@@ -603,7 +603,7 @@ def int1_x_error(run, schedule=None):
         if len(rows[pol]) < 4 or np.linalg.matrix_rank(matrix) < 4:
             raise MeasurementError(f"the int1 sequence cannot tell the offset of pol {pol} from "
                                    f"gain, memory and chop")
-        solution, *_ = np.linalg.lstsq(matrix, np.array(errors[pol]), rcond=None)
+        solution, *_ = np.linalg.lstsq(matrix, np.array(misses[pol]), rcond=None)
         offsets.append(solution[3])
     return float(np.mean(offsets))
 
@@ -669,32 +669,35 @@ def simulate(folder, name, deck):
     return text
 
 
-def comparator_search(folder, header, netlist):
-    """Flip points from the first clean comparator run, and the runs it took."""
-    for run, tmax in enumerate(COMPARATOR_STEPS, start=1):
+def first_clean_run(folder, name, decks, read):
+    """What read takes from the first deck that runs and reads cleanly, and its number.
+
+    decks holds (label, deck) in the order to try. A failed deck's files are
+    kept as NAME_failed_LABEL.
+    """
+    for run, (label, deck) in enumerate(decks, start=1):
         try:
-            return read_flip(simulate(folder, "comparator", comparator_deck(header, netlist, tmax))), run
+            return read(simulate(folder, name, deck)), run
         except MeasurementError as error:
             failed = error
             for suffix in (".sp", ".log"):
-                os.replace(os.path.join(folder, "comparator" + suffix),
-                           os.path.join(folder, f"comparator_failed_{tmax}{suffix}"))
+                os.replace(os.path.join(folder, name + suffix),
+                           os.path.join(folder, f"{name}_failed_{label}{suffix}"))
     raise failed
+
+
+def comparator_search(folder, header, netlist):
+    """Flip points from the first clean comparator run, and the runs it took."""
+    decks = [(tmax, comparator_deck(header, netlist, tmax)) for tmax in COMPARATOR_STEPS]
+    return first_clean_run(folder, "comparator", decks, read_flip)
 
 
 def int1_stage(folder, header, netlist, top):
     """int1's runs from the first clean stage, and the stages it took."""
     steps = [(INT1_STEP, INT1_TRIP_STEP)] + INT1_RETRY_STEPS
-    for run, (tmax, trip_step) in enumerate(steps, start=1):
-        try:
-            deck = int1_deck(header, netlist, top, tmax=tmax, trip_step=trip_step)
-            return read_int1(simulate(folder, "int1", deck)), run
-        except MeasurementError as error:
-            failed = error
-            for suffix in (".sp", ".log"):
-                os.replace(os.path.join(folder, "int1" + suffix),
-                           os.path.join(folder, f"int1_failed_{tmax}{suffix}"))
-    raise failed
+    decks = [(tmax, int1_deck(header, netlist, top, tmax=tmax, trip_step=trip_step))
+             for tmax, trip_step in steps]
+    return first_clean_run(folder, "int1", decks, read_int1)
 
 
 def main():
