@@ -3560,6 +3560,15 @@ Shared nets of the mirrored OTA (tail, vbcp, ibias1) and the chopper
 controls first stayed within each half, and LVS found two of each. Their
 runs now cross the axis, where the two halves' runs meet.
 
+Drawing 1 of section 10.7 first failed the kit's rule NBL.b under the ve1
+decoupling capacitor. With the Cs switches gone from the reference-line
+bank, the tap pair after its rail switches and the one at its end stood
+side by side, and their wells left a 0.52 um notch. The tap pair after the
+rail switches now stands only where other switches follow it. Spacer lines
+between the four delayed-phase lines and runs, tried for the wiring goal,
+raised the wiring from 2,660 fF to 2,682 fF and left six Metal3 endcap
+faults (V3.c1) at the empty runs, and were taken back.
+
 The wiring came to 5,218 fF at first, against 2,500 fF. Most of it was
 coupling between long parallel lines and runs, since the extraction
 couples a wire to its neighbours up to 8 um away. Lines trimmed to their
@@ -4065,11 +4074,11 @@ in a phase. The reference-line bank lost the Cs switches and starts with
 the rail switches, which keeps its delayed-phase lines short. The netlist
 is unchanged.
 
-The table below gives the two drawings that were built and run, against the
-drawing of section 10.5 and the schematic. The sequence bench's step-B
-offset part and the coarse trial's charge error come from development runs
-of int1_sequence (slow_cold, -40 C, 1.14 V) and int1_coarse (tt, -37.7 C,
-1.32 V, mode 1). The conversions are development runs of `signoff sim
+The table below gives the first two drawings that were built and run,
+against the drawing of section 10.5 and the schematic. The sequence bench's
+step-B offset part and the coarse trial's charge error come from development
+runs of int1_sequence (slow_cold, -40 C, 1.14 V) and int1_coarse (tt, -37.7
+C, 1.32 V, mode 1). The conversions are development runs of `signoff sim
 signoff/glow_zoom.toml conversion` at one point each.
 
 .. list-table::

@@ -122,10 +122,10 @@ tolerance of 1e-14 C, with step-limit corners 20 ns apart at the timer
 trips and in each decision, steps of up to 100 ns and xtrtol 10 (section
 7.22). The comparator still takes about 45 ns to decide (design review,
 V4), and that is listed. Each point took 831 s to 1,236 s of CPU with up
-to eight simulations sharing the cores. The model bench adds about 30,000
-Newton iterations and 100 s of CPU a run for int1's stage, 60 runs in all.
-The last CI run took 72 min 9 s on 8 cores (commit 8810de9), against the
-30 minutes aimed at, which is listed.
+to eight simulations sharing the cores. In the CI run of commit e008f2f the
+model bench's int1 stage took 40,710 to 88,245 Newton iterations and 134 s
+to 497 s of CPU in each of its 60 runs, and the whole run took 62 min 11 s
+on 8 cores, against the 30 minutes aimed at, which is listed.
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
 integrated as charge in the bench. The co-simulated controller draws no
