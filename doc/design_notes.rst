@@ -4238,7 +4238,9 @@ commit 923593e with drawing 1's script). Drawings 2 and 3 ran the nominal
 die at slow_cold and the samples named in the table, each through
 model/model_bench.py on the header and netlist that signoff wrote for that
 sample (development runs). The 60-sample run of drawing 2, the one
-committed, is the CI run's.
+committed, is the clean-clone CI run of commit e008f2f: 0.049 C to
+1.0035 C, sample 13 at slow_cold the only die outside 1.0 C, and the loop
+model alone, without int1's X error, at most 0.710 C (slow_cold, sample 7).
 
 .. list-table::
    :header-rows: 1

@@ -430,7 +430,7 @@ them. L1 belongs to the redrawn int1, which follows the corner repairs.
        spread.
      - serious (margin)
      - Three npn13G2 units for each core branch (design notes, section 9.5).
-       The worst die reads 0.710 C.
+       The loop model's worst die reads 0.710 C without int1's X error.
      - temperature_error and front_end_error_c at three corners with 20
        samples.
 

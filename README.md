@@ -3,13 +3,13 @@
 glow-zoom is a BJT temperature-to-digital converter IP for a passive RFID
 sensor tag on IHP SG13G2. Two diode-connected npn13G2 transistors biased 1:5
 give V_BE and dV_BE, and a zoom ADC converts X = V_BE/dV_BE: a 5-bit SAR
-coarse step finds n = round(X), then a second-order incremental delta-sigma
-fine step of 40 cycles chooses k = n - 1 or n + 1 in every cycle. The fine
-step runs twice, the second time with the input polarity swapped, and the
-two results are averaged, 85 cycles of 10 us in all. V_BE is sampled on Cs
-and -dV_BE on k Cs in the same phase (same-phase sampling), so one cycle
-integrates 2 Cs (V_BE - k dV_BE) and the first integrator is a low-swing
-telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
+coarse step finds n, the integer nearest X, then a second-order
+incremental delta-sigma fine step of 40 cycles chooses k = n - 1 or n + 1
+in every cycle. The fine step runs twice, the second time with the input
+polarity swapped, and the two results are averaged, 85 cycles of 10 us in
+all. V_BE is sampled on Cs and -dV_BE on k Cs in the same phase (same-phase
+sampling), so one cycle integrates 2 Cs (V_BE - k dV_BE) and the first
+integrator is a low-swing telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
 85 C after a one-point trim, at 4 uA from a 1.14 V to 1.32 V supply.
 
 ## 1. Block diagram
@@ -46,15 +46,14 @@ Every row that fails is listed in `signoff/pending`. The column "From" says
 whether a figure comes from the schematic, the extracted layout or the
 model.
 
-The figures of the rows that involve int1 come from development runs on the
-drawing of commit 9779c2c, whose int1 is the one committed (design notes,
-section 10.7): `signoff sim signoff/glow_zoom.toml conversion` at each of
-the 13 points, `signoff run signoff/int1.toml`, and `signoff sim
-signoff/glow_zoom.toml comparator_decision` on commit 923593e. The
-temperature_error figure comes from development runs of the model bench on
-single samples (design notes, section 10.7.1), and the CI run gives all 60.
-The rows of ptat_gen and int2 alone are those of the clean-clone CI run of
-commit 8810de9, since neither block has changed.
+Every figure in the table is that of the clean-clone CI run of commit
+e008f2f (`.ci/run`, 62 min 11 s on 8 cores), whose int1 is the drawing
+committed (design notes, section 10.7). n is correct when it equals
+round(X_op), or either neighbour where X_op lies within 0.05 of a half step,
+since the fine step absorbs a one-step coarse error. temperature_error
+gives the worst of the 60 dies with int1's X error included. The loop model
+alone, without int1's X error, reads at most 0.710 C (slow_cold, sample 7)
+in the same run.
 
 | Row | Limit | Result | At | From | Status |
 |---|---|---|---|---|---|
@@ -69,8 +68,8 @@ commit 8810de9, since neither block has changed.
 | ota1_phase_margin | >= 60 deg | 82.8 deg | fast_hot | extracted int1 | met |
 | ota2_phase_margin | >= 60 deg | 77.5 deg | slow_cold | schematic | met |
 | ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | schematic | met |
-| ptat_startup | <= 500 us | 32.0 us | slow_cold | schematic | met |
-| temperature_error | 1.0 C | 1.003 C (slow_cold, sample 13) | 3 corners x 20 | model, extracted int1 | missed, pending |
+| ptat_startup | <= 500 us | 32.0 us (ptat_gen with bipolar_core and 20 fF of wire as its only load) | slow_cold | schematic | met |
+| temperature_error | 1.0 C | 1.0035 C (slow_cold, sample 13; 59 of 60 dies within 1.0 C) | 3 corners x 20 | model, extracted int1 | missed, pending |
 | model_agreement | +-0.02 | not built | tt | | pending |
 | resolution (stretch) | 0.15 C rms | not built | tt | | printed only |
 | controller bench, reset, route, setup, hold | | not built | | | pending |
@@ -95,12 +94,17 @@ threshold leans 0.14 step toward keeping the trial at tt, -37.7 C, 1.32 V,
 and keeps the wrong bit there, which the fine step absorbs (n and X are
 right at every conversion point). It is listed.
 
-With int1's X error in the model, one slow_cold die of 20 reads 1.003 C at
+With int1's X error in the model, one slow_cold die of 20 reads 1.0035 C at
 -40 C against the specification's 1.0 C, and the row is listed. Less wire
 on the Cs bottom plate moves the cold X error up, which helps dies whose
 front end reads cold at -40 C and hurts those that read warm, and none of
 three drawings of the Cs switches met the row on every die (design notes,
 section 10.7.1).
+
+The ptat_startup bench loads ptat_gen with bipolar_core and 20 fF of wire
+alone. In glow_zoom pbias also drives int1, int2 and clkgen, and no bench
+times the start-up of the PTAT current under that load, so the row's
+figure is not the wake-up time of the whole IP.
 
 int1 is drawn as a floorplan of a P half and its mirror (design notes,
 section 10; design review, L1). It covers 37,548 um2 with 2,660 fF of
@@ -121,8 +125,8 @@ conversion_cost_typical are met. The deck runs at the default charge
 tolerance of 1e-14 C, with step-limit corners 20 ns apart at the timer
 trips and in each decision, steps of up to 100 ns and xtrtol 10 (section
 7.22). The comparator still takes about 45 ns to decide (design review,
-V4), and that is listed. Each point took 831 s to 1,236 s of CPU with up
-to eight simulations sharing the cores. In the CI run of commit e008f2f the
+V4), and that is listed. In the CI run of commit e008f2f each point took
+940 s to 1,087 s of CPU with up to eight simulations sharing the cores, the
 model bench's int1 stage took 40,710 to 88,245 Newton iterations and 134 s
 to 497 s of CPU in each of its 60 runs, and the whole run took 62 min 11 s
 on 8 cores, against the 30 minutes aimed at, which is listed.
