@@ -9,8 +9,9 @@ in every cycle. The fine step runs twice, the second time with the input
 polarity swapped, and the two results are averaged, 85 cycles of 10 us in
 all. V_BE is sampled on Cs and -dV_BE on k Cs in the same phase (same-phase
 sampling), so one cycle integrates 2 Cs (V_BE - k dV_BE) and the first
-integrator is a low-swing telescopic OTA. The target is an inaccuracy within +-1.0 C from -40 C to
-85 C after a one-point trim, at 4 uA from a 1.14 V to 1.32 V supply.
+integrator is a low-swing telescopic OTA. The target is an inaccuracy
+within +-1.0 C from -40 C to 85 C after a one-point trim, at 4 uA from a
+1.14 V to 1.32 V supply.
 
 ## 1. Block diagram
 
@@ -47,13 +48,11 @@ whether a figure comes from the schematic, the extracted layout or the
 model.
 
 Every figure in the table is that of the clean-clone CI run of commit
-e008f2f (`.ci/run`, 62 min 11 s on 8 cores), whose int1 is the drawing
-committed (design notes, section 10.7). n is correct when it equals
-round(X_op), or either neighbour where X_op lies within 0.05 of a half step,
-since the fine step absorbs a one-step coarse error. temperature_error
-gives the worst of the 60 dies with int1's X error included. The loop model
-alone, without int1's X error, reads at most 0.710 C (slow_cold, sample 7)
-in the same run.
+e008f2f (`.ci/run`), whose int1 is the drawing committed (design notes,
+section 10.7). n is correct when it equals round(X_op), or either neighbour
+where X_op lies within 0.05 of a half step, since the fine step absorbs a
+one-step coarse error. The loop model alone, without int1's X error, reads
+at most 0.710 C (slow_cold, sample 7) in the same run.
 
 | Row | Limit | Result | At | From | Status |
 |---|---|---|---|---|---|
