@@ -65,7 +65,7 @@ model-constants: venv
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 INT1_GDS      := build/gds/int1.gds
 
-.PHONY: layout layout-png layout-caps signoff-int1
+.PHONY: layout layout-png layout-caps signoff-int1 layout-ties
 
 layout: $(INT1_GDS)
 
@@ -86,12 +86,18 @@ layout-caps: $(INT1_GDS)
 signoff-int1: $(INT1_GDS)
 	signoff run signoff/int1.toml
 
+# The kit's deck flags N+ active under the latch-up rule LU.b only where a
+# whole shape lies farther than 20 um from a substrate tie, so the distance
+# of every part is measured here.
+layout-ties: $(INT1_GDS)
+	$(LAYOUT_PYTHON) layout/tie_distance.py $(INT1_GDS) 20
+
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
 # Everything CI runs, in order.
-check: all venv test-python controller-test cosim-smoke signoff signoff-int1 pending
+check: all venv test-python controller-test cosim-smoke signoff signoff-int1 layout-ties pending
 
 clean:
 	rm -rf build

@@ -3428,8 +3428,8 @@ Cg/Cs stays within 0.001 of 0.5 there.
 -----------------------
 
 The figures below come from `signoff run signoff/int1.toml` on the drawing
-of section 10.7, a development run. The kit's density and antenna rules
-were not run. The wiring is over its goal since the Cs switches moved
+of section 10.7 with the vcm diode's second tap (section 10.4), a
+development run. The kit's density and antenna rules were not run. The wiring is over its goal since the Cs switches moved
 above Cs (section 10.7), and the goal's miss is listed in signoff/pending.
 
 .. list-table::
@@ -3456,6 +3456,14 @@ above Cs (section 10.7), and the goal's miss is listed in signoff/pending.
    * - pn_wiring_mismatch_pct
      - 10 %
      - 1.6 %
+
+The kit's deck tests the latch-up rule LU.b shape by shape. It flags an N+
+active shape outside NWell only when no part of it lies within 20 um of a
+substrate tie, so a long device tied at one end passes it. `make
+layout-ties`, which CI runs, measures the distance of every part of that
+active from the nearest tie (layout/tie_distance.py). In a development run
+on this drawing the farthest part lies 12.431 um from a tie, in the middle
+of a 15 um input-pair device (-151.265 um, -13.099 um).
 
 The P and N wiring of the nets below is the sum of the extracted capacitors
 of each net, from `make layout-caps` on the same drawing.
@@ -3568,6 +3576,10 @@ rail switches now stands only where other switches follow it. Spacer lines
 between the four delayed-phase lines and runs, tried for the wiring goal,
 raised the wiring from 2,660 fF to 2,682 fF and left six Metal3 endcap
 faults (V3.c1) at the empty runs, and were taken back.
+
+The vcm diode's active is 20.68 um long, and with a substrate tap at its
+right end only, its left end lay 21.43 um from a tie, over the 20 um of
+LU.b. The kit's deck passed it, as above. A tap now stands at each end.
 
 The wiring came to 5,218 fF at first, against 2,500 fF. Most of it was
 coupling between long parallel lines and runs, since the extraction

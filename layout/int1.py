@@ -630,6 +630,10 @@ for net, other in [("gp", "gn"), ("gn", "gp"), ("outp", "outn"), ("outn", "outp"
 # bias resistors and the vcm diode left of the OTA, upright across the axis
 RES_LINES = ["vssa", "vcm", "vbcn", "vcmo"]
 resistors = Bank(top, left_edge + 0.5, -52.5, RES_LINES, low_height=0.5)
+
+# The diode's active runs 20.7 um, so it takes a tap at each end to keep
+# every part of it within the 20 um of the kit's latch-up rule LU.b.
+resistors.low(("ptap", "vssa"))
 resistors.low(("n", 0.5, 20, "vcm", "vcm", "vssa"))
 resistors.low(("ptap", "vssa"))
 resistors.high(("res", 62.5, "vcmo", "vbcn", 2))

@@ -110,12 +110,16 @@ section 10; design review, L1). It covers 37,548 um2 with 2,660 fF of
 wiring, and its extraction holds 1,387 capacitors between nets. The wiring
 is 160 fF over the project's goal, because cline1, cline2 and the four
 delayed phases now run up to the Cs switches, and that miss is listed. The
-array's top-to-bottom capacitance per unit agrees within 0.086 % between
-Cs, every group and the guard, no bottom plate couples onto the other
-side's top plate, and the P and N wiring agree within 1.6 %. OTA1 runs on
-four load units a side, so that its loop still crosses 127 kHz at
-slow_cold with the drawn wiring. The switch decode sits in clkgen (design
-notes, section 5.5).
+array's top-to-bottom capacitance per unit agrees within 0.086 % between Cs,
+every group and the guard, no bottom plate couples onto the other side's top
+plate, and the P and N wiring agree within 1.6 %. No part of its N+ active
+outside NWell lies farther than 12.431 um from a substrate tie, against the
+20 um of the kit's latch-up rule LU.b (`make layout-ties`, a development run
+on this drawing). The kit's deck, which signoff runs, tests that rule only
+on whole shapes, so CI measures it with layout/tie_distance.py. OTA1 runs on
+four load units a side, so that its loop still crosses 127 kHz at slow_cold
+with the drawn wiring. The switch decode sits in clkgen (design notes,
+section 5.5).
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
 bench beside its CPU time. The 12 corner points took 265,162 to 291,719
@@ -175,7 +179,8 @@ The tests, the same command that CI runs:
 
 `make check` builds the controller's co-simulation library and the int1
 layout, runs the tests of the Python measurement code and of the controller,
-then `signoff run` on `signoff/glow_zoom.toml` and on `signoff/int1.toml`, and
+then `signoff run` on `signoff/glow_zoom.toml` and on `signoff/int1.toml`,
+measures the distance of int1's N+ active from its substrate ties, and
 prints `signoff/pending`. `.ci/run` prints the time that took.
 
 Other targets, outside CI:
@@ -206,7 +211,7 @@ The table below lists where each part lives.
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks of the specification's rows and of the project's own (sequence, coarse trial, comparator decisions), and the conversion's measurement script |
 | model/ | loop model, the model bench of the temperature error and its fitted constants |
-| layout/ | the int1 layout script, its PNG renderer, the array's capacitance measurement and the planted layout fault |
+| layout/ | the int1 layout script, its PNG renderer, the array's capacitance and substrate-tie distance measurements and the planted layout fault |
 | crossed/ | configurations of the crossed corners, outside CI |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the Python code and of the controller, and the planted circuit faults |
