@@ -3438,9 +3438,9 @@ above Cs (section 10.7), and the goal's miss is listed in signoff/pending.
    * - Figure
      - Budget
      - Value
-   * - int1.area_um2 (335.1 um by 112.1 um)
+   * - int1.area_um2 (336.4 um by 112.1 um)
      - 40,000 um2
-     - 37,548 um2
+     - 37,697 um2
    * - int1.wiring_fF
      - 2,500 fF
      - 2,660 fF, missed
@@ -3462,8 +3462,8 @@ active shape outside NWell only when no part of it lies within 20 um of a
 substrate tie, so a long device tied at one end passes it. `make
 layout-ties`, which CI runs, measures the distance of every part of that
 active from the nearest tie (layout/tie_distance.py). In a development run
-on this drawing the farthest part lies 12.431 um from a tie, in the middle
-of a 15 um input-pair device (-151.265 um, -13.099 um).
+on this drawing the farthest part lies 12.430 um from a tie, in the middle
+of a 15 um input-pair device (-151.265 um, -13.097 um).
 
 The P and N wiring of the nets below is the sum of the extracted capacitors
 of each net, from `make layout-caps` on the same drawing.
@@ -3580,6 +3580,13 @@ faults (V3.c1) at the empty runs, and were taken back.
 The vcm diode's active is 20.68 um long, and with a substrate tap at its
 right end only, its left end lay 21.43 um from a tie, over the 20 um of
 LU.b. The kit's deck passed it, as above. A tap now stands at each end.
+Where the diode moved 1.5 um right to make room for the left tap, Magic
+listed the extracted devices in another order, and in the CI run of commit
+ba94683 the conversion at fast_hot, 85 C, 1.14 V stopped at 61.56 us with
+'timestep too small', where the coarse step hands over to the fine step.
+The left tap now stands before the bank's start, the diode keeps its place,
+and the extraction differs from the one before only by 2.6 aF between vcm
+and vssa.
 
 The wiring came to 5,218 fF at first, against 2,500 fF. Most of it was
 coupling between long parallel lines and runs, since the extraction
@@ -4294,7 +4301,8 @@ the Cs bottom plate's wiring does not set.
 The six lines and their runs add about 200 fF of wiring, so int1.wiring_fF
 reads 2,660 fF against the project's goal of 2,500 fF (section 10.2). The
 goal gives way to the specification's rows here, and its miss is listed in
-signoff/pending. The area is 37,548 um2.
+signoff/pending. The area is 37,697 um2 with the vcm diode's second tap
+(section 10.4).
 
 11. Crossed corners
 ===================

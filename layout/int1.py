@@ -632,8 +632,11 @@ RES_LINES = ["vssa", "vcm", "vbcn", "vcmo"]
 resistors = Bank(top, left_edge + 0.5, -52.5, RES_LINES, low_height=0.5)
 
 # The diode's active runs 20.7 um, so it takes a tap at each end to keep
-# every part of it within the 20 um of the kit's latch-up rule LU.b.
-resistors.low(("ptap", "vssa"))
+# every part of it within the 20 um of the kit's latch-up rule LU.b. The
+# left tap stands before the bank's start, so that the diode keeps its place
+# and the extraction its device order, on which the whole-circuit
+# transients' time steps depend.
+resistors.low(("ptap", "vssa"), gap=-1.2)
 resistors.low(("n", 0.5, 20, "vcm", "vcm", "vssa"))
 resistors.low(("ptap", "vssa"))
 resistors.high(("res", 62.5, "vcmo", "vbcn", 2))

@@ -77,7 +77,7 @@ at most 0.710 C (slow_cold, sample 7) in the same run.
 | coarse_bit_error (project) | 0 wrong | 1 wrong at -37.7 C | tt, 1.32 V, -37.7 C and -38.3 C | extracted int1 | missed, pending |
 | conversion_cost (project) | 300,000 | 265,162 to 291,719 | 12 points | extracted int1 | met |
 | conversion_cost_typical (project) | 300,000 | 270,895 | tt | extracted int1 | met |
-| int1 area, int1.toml goal | 40,000 um2 | 37,548 um2 | | layout | met |
+| int1 area, int1.toml goal | 40,000 um2 | 37,697 um2 | | layout | met |
 | int1 wiring, int1.toml goal | 2,500 fF | 2,660 fF | | extracted int1 | missed, pending |
 | array_ratio (project, int1.toml) | 0.1 % | 0.086 % | | extracted int1 | met |
 | array_cross_coupling (project, int1.toml) | 0.1 % | 0 | | extracted int1 | met |
@@ -106,14 +106,14 @@ times the start-up of the PTAT current under that load, so the row's
 figure is not the wake-up time of the whole IP.
 
 int1 is drawn as a floorplan of a P half and its mirror (design notes,
-section 10; design review, L1). It covers 37,548 um2 with 2,660 fF of
+section 10; design review, L1). It covers 37,697 um2 with 2,660 fF of
 wiring, and its extraction holds 1,387 capacitors between nets. The wiring
 is 160 fF over the project's goal, because cline1, cline2 and the four
 delayed phases now run up to the Cs switches, and that miss is listed. The
 array's top-to-bottom capacitance per unit agrees within 0.086 % between Cs,
 every group and the guard, no bottom plate couples onto the other side's top
 plate, and the P and N wiring agree within 1.6 %. No part of its N+ active
-outside NWell lies farther than 12.431 um from a substrate tie, against the
+outside NWell lies farther than 12.430 um from a substrate tie, against the
 20 um of the kit's latch-up rule LU.b (`make layout-ties`, a development run
 on this drawing). The kit's deck, which signoff runs, tests that rule only
 on whole shapes, so CI measures it with layout/tie_distance.py. OTA1 runs on
