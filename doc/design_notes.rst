@@ -3586,7 +3586,13 @@ ba94683 the conversion at fast_hot, 85 C, 1.14 V stopped at 61.56 us with
 'timestep too small', where the coarse step hands over to the fine step.
 The left tap now stands before the bank's start, the diode keeps its place,
 and the extraction differs from the one before only by 2.6 aF between vcm
-and vssa.
+and vssa. In the CI run of commit 195ec2d all 13 conversion points ran
+to the end. On the extraction of commit ba94683 the conversion at fast_hot,
+85 C, 1.14 V ran to the end with steps of up to 50 ns (294,238 iterations)
+and 20 ns (341,960), both reading x_error -0.0034, as the CI run of commit
+195ec2d does there, and a reference at reltol 1e-5, trtol 7, chgtol
+1e-15 C and 50 ns stopped at 101 us (development runs of the deck with
+only these options changed).
 
 The wiring came to 5,218 fF at first, against 2,500 fF. Most of it was
 coupling between long parallel lines and runs, since the extraction
@@ -4260,6 +4266,14 @@ sample (development runs). The 60-sample run of drawing 2, the one
 committed, is the clean-clone CI run of commit e008f2f: 0.049 C to
 1.0035 C, sample 13 at slow_cold the only die outside 1.0 C, and the loop
 model alone, without int1's X error, at most 0.710 C (slow_cold, sample 7).
+The clean-clone CI run of commit 195ec2d, with the vcm diode's second tap
+(section 10.4) and an extraction that differs from drawing 2's by 2.6 aF
+between vcm and vssa, gave no figure for the row. The int1 stage of
+slow_cold sample 8 stopped with 'timestep too small' at 85.0 us with step
+limits of 100 ns and 20 ns and at 7.2 us with 500 ns. The other 59 dies
+read 0.049 C to 0.962 C (slow_cold, sample 12), sample 13 at slow_cold
+0.953 C, and the loop model alone again at most 0.710 C. The stage's
+figure for one die thus moves by some 0.05 C with the simulator's steps.
 
 .. list-table::
    :header-rows: 1

@@ -48,8 +48,8 @@ whether a figure comes from the schematic, the extracted layout or the
 model.
 
 Every figure in the table is that of the clean-clone CI run of commit
-e008f2f (`.ci/run`), whose int1 is the drawing committed (design notes,
-section 10.7). n is correct when it equals round(X_op), or either neighbour
+195ec2d (`.ci/run`), whose int1 is the drawing committed (design notes,
+sections 10.4 and 10.7). n is correct when it equals round(X_op), or either neighbour
 where X_op lies within 0.05 of a half step, since the fine step absorbs a
 one-step coarse error. The loop model alone, without int1's X error, reads
 at most 0.710 C (slow_cold, sample 7) in the same run.
@@ -68,15 +68,15 @@ at most 0.710 C (slow_cold, sample 7) in the same run.
 | ota2_phase_margin | >= 60 deg | 77.5 deg | slow_cold | schematic | met |
 | ptat_loop_phase_margin | >= 45 deg | 59.3 deg | slow_cold | schematic | met |
 | ptat_startup | <= 500 us | 32.0 us (ptat_gen with bipolar_core and 20 fF of wire as its only load) | slow_cold | schematic | met |
-| temperature_error | 1.0 C | 1.0035 C (slow_cold, sample 13; 59 of 60 dies within 1.0 C) | 3 corners x 20 | model, extracted int1 | missed, pending |
+| temperature_error | 1.0 C | no figure (slow_cold sample 8 gave none; the other 59 dies 0.049 C to 0.962 C) | 3 corners x 20 | model, extracted int1 | not measured, pending |
 | model_agreement | +-0.02 | not built | tt | | pending |
 | resolution (stretch) | 0.15 C rms | not built | tt | | printed only |
 | controller bench, reset, route, setup, hold | | not built | | | pending |
 | ota1_f_cross (project) | >= 127 kHz | 143.3 kHz | slow_cold | extracted int1 | met |
 | comparator_decisions (project) | 0 wrong | 0 wrong | 3 corners | extracted int1 | met |
 | coarse_bit_error (project) | 0 wrong | 1 wrong at -37.7 C | tt, 1.32 V, -37.7 C and -38.3 C | extracted int1 | missed, pending |
-| conversion_cost (project) | 300,000 | 265,162 to 291,719 | 12 points | extracted int1 | met |
-| conversion_cost_typical (project) | 300,000 | 270,895 | tt | extracted int1 | met |
+| conversion_cost (project) | 300,000 | 264,684 to 290,975 | 12 points | extracted int1 | met |
+| conversion_cost_typical (project) | 300,000 | 274,271 | tt | extracted int1 | met |
 | int1 area, int1.toml goal | 40,000 um2 | 37,697 um2 | | layout | met |
 | int1 wiring, int1.toml goal | 2,500 fF | 2,660 fF | | extracted int1 | missed, pending |
 | array_ratio (project, int1.toml) | 0.1 % | 0.086 % | | extracted int1 | met |
@@ -93,12 +93,17 @@ threshold leans 0.14 step toward keeping the trial at tt, -37.7 C, 1.32 V,
 and keeps the wrong bit there, which the fine step absorbs (n and X are
 right at every conversion point). It is listed.
 
-With int1's X error in the model, one slow_cold die of 20 reads 1.0035 C at
--40 C against the specification's 1.0 C, and the row is listed. Less wire
-on the Cs bottom plate moves the cold X error up, which helps dies whose
-front end reads cold at -40 C and hurts those that read warm, and none of
-three drawings of the Cs switches met the row on every die (design notes,
-section 10.7.1).
+With int1's X error in the model, the row has no figure in this run. The
+int1 stage of slow_cold sample 8 stopped with 'timestep too small' at each
+of its three step limits, so that die gave no value, and the row is listed.
+The other 59 dies read 0.049 C to 0.962 C (slow_cold, sample 12). In the CI
+run of commit e008f2f, whose extraction differed only by 2.6 aF between vcm
+and vssa, slow_cold sample 13 read 1.0035 C, and it reads 0.953 C here, so
+the int1 stage's figure moves by some 0.05 C with the simulator's time
+steps. Less wire on the Cs bottom plate moves the cold X error up, which
+helps dies whose front end reads cold at -40 C and hurts those that read
+warm, and none of three drawings of the Cs switches met the row on every die
+(design notes, section 10.7.1).
 
 The ptat_startup bench loads ptat_gen with bipolar_core and 20 fF of wire
 alone. In glow_zoom pbias also drives int1, int2 and clkgen, and no bench
@@ -114,25 +119,26 @@ array's top-to-bottom capacitance per unit agrees within 0.086 % between Cs,
 every group and the guard, no bottom plate couples onto the other side's top
 plate, and the P and N wiring agree within 1.6 %. No part of its N+ active
 outside NWell lies farther than 12.430 um from a substrate tie, against the
-20 um of the kit's latch-up rule LU.b (`make layout-ties`, a development run
-on this drawing). The kit's deck, which signoff runs, tests that rule only
-on whole shapes, so CI measures it with layout/tie_distance.py. OTA1 runs on
-four load units a side, so that its loop still crosses 127 kHz at slow_cold
-with the drawn wiring. The switch decode sits in clkgen (design notes,
-section 5.5).
+20 um of the kit's latch-up rule LU.b (`make layout-ties` in the same CI
+run). The kit's deck, which signoff runs, tests that rule only on whole
+shapes, so CI measures it with layout/tie_distance.py. OTA1 runs on four
+load units a side, so that its loop still crosses 127 kHz at slow_cold with
+the drawn wiring. The switch decode sits in clkgen (design notes, section
+5.5).
 
 The conversion's cost is counted by ngspice (rusage) and printed by the
-bench beside its CPU time. The 12 corner points took 265,162 to 291,719
-Newton iterations each and tt 270,895, so conversion_cost and
+bench beside its CPU time. The 12 corner points took 264,684 to 290,975
+Newton iterations each and tt 274,271, so conversion_cost and
 conversion_cost_typical are met. The deck runs at the default charge
 tolerance of 1e-14 C, with step-limit corners 20 ns apart at the timer
 trips and in each decision, steps of up to 100 ns and xtrtol 10 (section
 7.22). The comparator still takes about 45 ns to decide (design review,
-V4), and that is listed. In the CI run of commit e008f2f each point took
-940 s to 1,087 s of CPU with up to eight simulations sharing the cores, the
-model bench's int1 stage took 40,710 to 88,245 Newton iterations and 134 s
-to 497 s of CPU in each of its 60 runs, and the whole run took 62 min 11 s
-on 8 cores, against the 30 minutes aimed at, which is listed.
+V4), and that is listed. In the CI run of commit 195ec2d each point took
+927 s to 1,254 s of CPU with up to eight simulations sharing the cores (and
+two development simulations beside them in the first 20 minutes), the
+model bench's int1 stage took 40,807 to 51,727 Newton iterations and 111 s
+to 320 s of CPU in each of its 59 clean runs, and the whole run took
+59 min 45 s on 8 cores, against the 30 minutes aimed at, which is listed.
 
 The supply current at tt is the mean of vdda plus vddd over one conversion,
 integrated as charge in the bench. The co-simulated controller draws no
